@@ -1,0 +1,160 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .ngspice import ROOT, SimulationError, parallel, project_includes, read_table, run
+from .trim import trim_search
+
+# Ring nodes forced to opposite rails at the start, so the ring never waits at its midpoint
+RING_START = ("xchannel.xcore.xring.out", "xchannel.xcore.xring.n1")
+
+COUNTER_VVP = ROOT / "build" / "rtl" / "talvik_counter_cosim.vvp"
+COUNTER_HARNESS = ROOT / "benches" / "counter_cosim.spice"
+COUNTER_TOP = "talvik_counter_cosim"
+
+FREQUENCY_STOP = 0.8e-6
+RESET_RELEASE = 1.0e-6
+FIRST_SAMPLE = 1.1e-6
+SAMPLES = 36
+
+
+def testbench(vdd, vin, code):
+    """Channel with its bench sources and its real counter load, ring started from a known state."""
+    lines = [
+        "* SUPPLY",
+        "vsupply vdda 0 dc %g" % vdd,
+        "",
+        "* SENSOR BEHIND 10 KOHM",
+        "vsensor sensor 0 dc %g" % vin,
+        "rsensor sensor vin 10k",
+        "",
+        "* REFERENCE CURRENT WITH FINITE OUTPUT RESISTANCE",
+        "iref ibias 0 dc 10u",
+        "rref ibias 0 10meg",
+        "",
+        "* TRIM CODE",
+    ]
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
+                  "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
+    lines += [
+        "",
+        "xchannel vdda 0 vin ibias trim0 trim1 trim2 trim3 trim4 clk_vco talvik_channel",
+        "",
+        "* COUNTER CLOCK PINS",
+    ]
+    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d sky130_fd_sc_hd__dfxtp_1" % (n, n)
+              for n in range(1, 8)]
+    lines += ["", ".ic v(%s)=0 v(%s)=%g" % (RING_START[0], RING_START[1], vdd), ""]
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, title, body, vdd=None, temp=None):
+    return ("%s\n" % title + corner.header_text(vdd=vdd, temp=temp)
+            + ".include %s\n" % corner.netlist + project_includes() + body + ".end\n")
+
+
+def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None):
+    """Buffer output frequency for one input and trim code, from a transient."""
+    vdd = corner.vdd if vdd is None else vdd
+    temp = corner.temp if temp is None else temp
+    name = "osc_vin%.3f_code%02d_t%g_v%g" % (vin, code, temp, vdd)
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "save v(clk_vco)",
+        "tran 0.1n %g" % FREQUENCY_STOP,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata %s.txt v(clk_vco)" % name,
+        ".endc",
+    ]) + "\n"
+    text = deck(corner, "* Talvik oscillator frequency", testbench(vdd, vin, code) + control,
+                vdd=vdd, temp=temp)
+    run(text, folder, name)
+    table = read_table(Path(folder) / (name + ".txt"))
+    return measure.frequency(table["time"], table["v(clk_vco)"], vdd / 2)
+
+
+def counter_harness(vvp=COUNTER_VVP, harness=COUNTER_HARNESS):
+    """The d_cosim subcircuit with the path of a counter vvp that is known to load.
+
+    d_cosim only warns when Icarus cannot load its vvp, and ngspice then either drives
+    zeros or hangs, so the vvp is checked here first. It must exist, hold the wrapper as
+    its one root module and run alone (it has no stimulus and ends at time 0).
+    """
+    vvp = Path(vvp).resolve()
+    if not vvp.is_file() or vvp.stat().st_size == 0:
+        raise SimulationError("counter vvp %s is missing or empty (run make rtl)" % vvp)
+    if '"' in str(vvp):
+        raise SimulationError("counter vvp path %s holds a quote" % vvp)
+    roots = re.findall(r'^S_\w+ \.scope module, "\w+" "(\w+)" \d+ \d+;$',
+                       vvp.read_text(errors="replace"), re.MULTILINE)
+    if roots != [COUNTER_TOP]:
+        raise SimulationError("counter vvp %s has root modules %s, not %s alone"
+                              % (vvp, ", ".join(roots) or "none", COUNTER_TOP))
+    result = subprocess.run(["vvp", "-n", str(vvp)], stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        message = result.stdout.strip().splitlines()
+        raise SimulationError("counter vvp %s does not load: %s"
+                              % (vvp, message[0] if message else "exit %d" % result.returncode))
+    text = Path(harness).read_text()
+    if "TALVIK_COUNTER_VVP" not in text:
+        raise SimulationError("no TALVIK_COUNTER_VVP in %s" % harness)
+    return text.replace("TALVIK_COUNTER_VVP", str(vvp))
+
+
+def conversion(corner, folder, vin, code):
+    """Mean count per sample over 32 valid samples of the counter, acting through d_cosim."""
+    vdd = corner.vdd
+    name = "channel_vin%.3f_code%02d" % (vin, code)
+    period = 1.0 / measure.SAMPLE_RATE
+    stop = FIRST_SAMPLE + (SAMPLES - 0.5) * period
+    bits = " ".join("v(count%d)" % bit for bit in range(6))
+    body = testbench(vdd, vin, code) + "\n".join([
+        "* SAMPLE CLOCK AND RESET THROUGH 50 OHM",
+        "vsample sample_drive 0 pulse(0 %g %g 1n 1n %g %g)"
+        % (vdd, FIRST_SAMPLE - 0.5e-9, period / 2 - 1e-9, period),
+        "rsample sample_drive clk_sample 50",
+        "csample clk_sample 0 5f",
+        "vreset reset_drive 0 pwl(0 0 %g 0 %g %g)" % (RESET_RELEASE, RESET_RELEASE + 1e-9, vdd),
+        "rreset reset_drive rst_n 50",
+        "creset rst_n 0 5f",
+        "",
+        "xcounter clk_vco clk_sample rst_n count0 count1 count2 count3 count4 count5 valid "
+        "talvik_counter_cosim vdd=%g" % vdd,
+        "",
+        counter_harness(),
+        ".options interp",
+        ".control",
+        "set num_threads=1",
+        "save v(clk_sample) %s v(valid)" % bits,
+        "tran 5n %g 0 0.1n" % stop,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata %s.txt v(clk_sample) %s v(valid)" % (name, bits),
+        ".endc",
+    ]) + "\n"
+    run(deck(corner, "* Talvik channel conversion", body), folder, name)
+    table = read_table(Path(folder) / (name + ".txt"))
+    edges = measure.crossings(table["time"], table["v(clk_sample)"], vdd / 2)
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size < SAMPLES:
+        raise SimulationError("%d sample clock edges after reset, %d expected" % (edges.size, SAMPLES))
+    instants = edges[:SAMPLES] + period / 2 - 20e-9
+    words, flags = measure.counts_at(table["time"], [table["v(count%d)" % bit] for bit in range(6)],
+                                     table["v(valid)"], instants, vdd / 2)
+    return measure.mean_count(words, flags), words, flags
+
+
+def trim(corner, folder, vdd=None, temp=None):
+    """Trim code for 80 MHz at zero input (0.3 V), and the frequencies it measured."""
+    def measure_codes(codes):
+        return parallel(lambda code: oscillator_frequency(corner, folder, 0.3, code, vdd, temp), codes)
+
+    return trim_search(measure_codes)
