@@ -44,6 +44,7 @@ build/kit/sky130_fd_sc_hd__dfxtp_1.spice: $(HD_SPICE)
 
 # CHECKS
 test: all
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 sim: all
@@ -54,3 +55,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ERROR BUDGET, schematic at typical
+# signoff sim exits 1 while the nonlinearity row is missed; the budget script checks the run itself
+budget: all
+	-signoff sim signoff/talvik.toml tuning --corner tt --out build/signoff/budget
+	$(PYTHON) -m talvik.budget build/signoff/budget/spec/tuning/tt doc/error_budget.rst

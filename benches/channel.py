@@ -13,9 +13,10 @@ def main():
     print("trim_code = %d" % code)
     print("trimmed frequency: %.3f MHz" % (measured[code] / 1e6))
     results = parallel(lambda vin: conversion(corner, folder, vin, code), INPUTS)
-    for vin, (mean, words, flags) in zip(INPUTS, results):
+    for vin, (mean, words, flags, reversals) in zip(INPUTS, results):
         print("vin %.1f V: mean %.4f count over 32 valid samples; counts %s"
               % (vin, mean, " ".join(str(word) if flag else "-" for word, flag in zip(words, flags))))
+        print("vin %.1f V: %d rejected ngspice steps held back the Icarus time" % (vin, reversals))
     print("span_counts = %.4f" % (results[-1][0] - results[0][0]))
 
 

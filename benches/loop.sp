@@ -1,4 +1,5 @@
 Talvik V2I loop stability, Tian probe between src and fb
+.include $ROOT/spice/talvik_core.spice
 
 * SUPPLY AND REFERENCE
 VDDA vdda 0 {vdd}
@@ -13,8 +14,10 @@ RSOURCE source vin 10k
 XBIAS vdda 0 ibias vbp vbpc talvik_bias
 XV2I vdda 0 vin fb src iout vbp vbpc talvik_v2i
 
-* RING NMOS DIODE STAND-IN
-XLOAD iout iout 0 0 sky130_fd_pr__nfet_01v8 W=20 L=15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* NEXT STAGE: OSCILLATOR CORE AT MID CODE
+rtrim_low trim_low 0 1k
+rtrim_high trim_high vdda 1k
+XCORE vdda 0 vbp vbpc trim_low trim_low trim_low trim_low trim_high iout clk_vco talvik_core
 
 * LOOP BREAK
 VPROBE src fb DC 0 AC 1
@@ -23,7 +26,7 @@ IPROBE 0 fb DC 0 AC 0
 .control
 set num_threads=1
 
-* voltage injection, then current injection
+* VOLTAGE THEN CURRENT INJECTION
 ac dec 20 10 1g
 let tv = -v(src)/v(fb)
 alter @vprobe[acmag] = 0

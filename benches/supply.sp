@@ -33,7 +33,7 @@ xload5 clk_vco 0 0 0 vdda vdda unused5 sky130_fd_sc_hd__dfxtp_1
 xload6 clk_vco 0 0 0 vdda vdda unused6 sky130_fd_sc_hd__dfxtp_1
 xload7 clk_vco 0 0 0 vdda vdda unused7 sky130_fd_sc_hd__dfxtp_1
 
-.ic v(xchannel.xcore.xring.out)=0 v(xchannel.xcore.xring.n1)={vdd}
+.ic v(xchannel.xcore.ring_out)=0 v(xchannel.xcore.xring.n1)={vdd}
 
 * The load cells draw from vdda too, so their clock-pin current is counted with the channel's
 .control

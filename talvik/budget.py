@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .channel import deck, testbench
-from .ngspice import Corner, SimulationError, run
+from .ngspice import ROOT, Corner, SimulationError, run
 
 BAND = (31.0, 10e3)
 FULL_SCALE = 0.2
@@ -19,6 +19,11 @@ CODE = re.compile(r"^trim_code = (\d+)$")
 
 NMOS_GATE = "xchannel.isig"
 PMOS_GATE = "xchannel.xcore.xring.vpb"
+
+# Sensor resistor, op-amp (xm1 to xm7), follower (xm8), zero resistor (xr1) and the 50 kohm (xr2)
+INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.xchannel\.xv2i\.x(m[1-8]|r[12])\b")
+SENSE_RESISTOR = "r.xchannel.xv2i.xr2.rbody"
+PARTS = re.compile(r"(_thermal|_1overf|\.1overf|\.id|\.rd|\.rs|\.ig\w*)$")
 
 
 def read_tuning(log):
@@ -75,19 +80,20 @@ def noise_run(corner, folder, code, node):
     for line in log.splitlines():
         found = re.match(r"^inoise_total(\S*)\s*=\s*(\S+)$", line.strip())
         if found:
-            totals[found.group(1).lstrip("_")] = float(found.group(2))
+            totals[found.group(1).lstrip("._")] = float(found.group(2))
     if "" not in totals:
         raise SimulationError("no integrated input noise in %s" % name)
     return totals
 
 
-def group_power(totals, pattern):
-    return sum(value ** 2 for key, value in totals.items()
-               if key and re.search(pattern, key) and not key.endswith(("_1overf", "_thermal")))
+def group_noise(totals, pattern):
+    """Input-referred noise of the devices whose names match, summed in power."""
+    return math.sqrt(sum(value ** 2 for key, value in totals.items()
+                         if key and not PARTS.search(key) and pattern.search(key)))
 
 
 def main(run_folder, output):
-    run_folder = Path(run_folder)
+    run_folder = Path(run_folder).resolve()
     corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", 1.8, 27, "tt")
     code, inputs, frequencies = read_tuning(run_folder / "command.log")
     slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
@@ -95,50 +101,56 @@ def main(run_folder, output):
 
     nmos = noise_run(corner, folder, code, NMOS_GATE)
     pmos = noise_run(corner, folder, code, PMOS_GATE)
-    resistor = [key for key in nmos if re.search(r"xv2i.*rbody$", key)]
-    if not resistor or nmos[resistor[0]] <= 0:
-        raise SimulationError("the 50 kohm poly resistor shows no noise")
+    if not nmos.get(SENSE_RESISTOR, 0) > 0:
+        raise SimulationError("the 50 kohm poly resistor (%s) shows no noise" % SENSE_RESISTOR)
 
     # Both bias nodes move the frequency, each through half of every period
     signal = FULL_SCALE * TONE / math.sqrt(2)
     noise = (nmos[""] + pmos[""]) / 2
-    network = math.sqrt((group_power(nmos, r"^r[s.]?sensor|rsensor") + group_power(nmos, r"xv2i\.")))
-    network = network if network > 0 else float("nan")
+    network = group_noise(nmos, INPUT_NETWORK)
+    if not network > 0:
+        raise SimulationError("no input network devices among the noise contributions")
     rows = [
-        ("quantization", quantization_db(slope), "first-order shaping of a one-count step, tuning bench gain"),
-        ("tuning nonlinearity", distortion_db(inputs, frequencies), "cubic fitted to the nine tuning points"),
-        ("control-current noise and jitter", 20 * math.log10(signal / noise),
+        ("quantization", quantization_db(slope), "79", "first-order shaping of a one-count step, tuning bench gain"),
+        ("tuning nonlinearity", distortion_db(inputs, frequencies), "53 to 60",
+         "cubic fitted to the nine tuning points"),
+        ("control-current noise and jitter", 20 * math.log10(signal / noise), "60 and 79",
          "estimate from .noise at both ring bias nodes, 1/f included"),
-        ("input network", 20 * math.log10(signal / network),
+        ("input network", 20 * math.log10(signal / network), "80",
          "estimate from .noise: sensor resistor and V-to-I devices"),
     ]
     total = power_sum_db([row[1] for row in rows[:3]])
-    write(output, rows, total, code, nmos, resistor[0])
+    print("noise runs: %s, %s" % (folder / "noise_isig.log", folder / "noise_vpb.log"))
+    write(output, rows, total, code, nmos, SENSE_RESISTOR, run_folder.relative_to(ROOT))
 
 
-def write(output, rows, total, code, nmos, resistor):
+def write(output, rows, total, code, nmos, resistor, run_folder):
     lines = [
         "Error budget",
         "============",
         "",
         "We set each error term against the -6 dBFS, 1 kHz tone in the 10 kHz band (31 Hz to 10 kHz).",
-        "Figures come from the schematic at the typical corner, trim code %d, made by ``make budget``" % code,
-        "(the tuning bench, then a .noise run at 0.3 V). ngspice has no periodic noise analysis, so the",
-        "noise rows are estimates from .noise, with the ring held at its operating point. The input network",
-        "is part of the control-current noise row too, so the total sums the first three rows.",
+        "The figures come from the schematic at the typical corner, trim code %d. ``make budget`` made" % code,
+        "them from the tuning bench run in ``%s`` and two .noise runs at 0.3 V in its" % run_folder,
+        "``budget`` folder, one at each ring bias node. ngspice has no periodic noise analysis, so the",
+        "noise rows are estimates from .noise with the ring held at its operating point. The input",
+        "network is part of the control-current noise row as well, so the total sums the first three",
+        "rows. The planned column is the plan's estimate at +-25 MHz.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - term",
         "     - SNR (dB)",
+        "     - planned (dB)",
         "     - basis",
     ]
-    for name, value, basis in rows:
-        lines += ["   * - %s" % name, "     - %.1f" % value, "     - %s" % basis]
-    lines += ["   * - total", "     - %.1f" % total, "     - power sum of the first three rows", "",
-              "The 50 kohm poly resistor (%s) contributes %.3g V rms, input-referred, so it makes noise"
-              % (resistor, nmos[resistor]), "in this run.", ""]
+    for name, value, planned, basis in rows:
+        lines += ["   * - %s" % name, "     - %.1f" % value, "     - %s" % planned, "     - %s" % basis]
+    lines += ["   * - total", "     - %.1f" % total, "     - 52", "     - power sum of the first three rows", "",
+              "The 50 kohm poly resistor (``%s``) contributes %.3g V rms, input-referred, in the"
+              % (resistor, nmos[resistor]),
+              "same run, so it makes noise there.", ""]
     Path(output).write_text("\n".join(lines))
     print("\n".join(lines))
 

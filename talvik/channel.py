@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .ngspice import ROOT, SimulationError, parallel, project_includes, read_table, run
+from .ngspice import ROOT, TIME_REVERSAL, SimulationError, parallel, project_includes, read_table, run
 from .trim import trim_search
 
 # Ring nodes forced to opposite rails at the start, so the ring never waits at its midpoint
-RING_START = ("xchannel.xcore.xring.out", "xchannel.xcore.xring.n1")
+RING_START = ("xchannel.xcore.ring_out", "xchannel.xcore.xring.n1")
 
 COUNTER_VVP = ROOT / "build" / "rtl" / "talvik_counter_cosim.vvp"
 COUNTER_HARNESS = ROOT / "benches" / "counter_cosim.spice"
@@ -59,15 +59,30 @@ def deck(corner, title, body, vdd=None, temp=None):
 
 
 def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None):
-    """Buffer output frequency for one input and trim code, from a transient."""
+    """Buffer output frequency for one input and trim code, from a transient.
+
+    A slow case that shows fewer than 30 periods in the standard window is run once more, long
+    enough for 34 periods at the frequency the first run showed.
+    """
     vdd = corner.vdd if vdd is None else vdd
     temp = corner.temp if temp is None else temp
     name = "osc_vin%.3f_code%02d_t%g_v%g" % (vin, code, temp, vdd)
+    time, clock = _clock(corner, folder, name, vin, code, vdd, temp, FREQUENCY_STOP)
+    edges = measure.crossings(time, clock, vdd / 2)
+    edges = edges[edges >= measure.SETTLE]
+    if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
+        estimate = (edges.size - 1) / (edges[-1] - edges[0])
+        stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
+        time, clock = _clock(corner, folder, name + "_long", vin, code, vdd, temp, stop)
+    return measure.frequency(time, clock, vdd / 2)
+
+
+def _clock(corner, folder, name, vin, code, vdd, temp, stop):
     control = "\n".join([
         ".control",
         "set num_threads=1",
         "save v(clk_vco)",
-        "tran 0.1n %g" % FREQUENCY_STOP,
+        "tran 0.1n %g" % stop,
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata %s.txt v(clk_vco)" % name,
@@ -77,7 +92,7 @@ def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None):
                 vdd=vdd, temp=temp)
     run(text, folder, name)
     table = read_table(Path(folder) / (name + ".txt"))
-    return measure.frequency(table["time"], table["v(clk_vco)"], vdd / 2)
+    return table["time"], table["v(clk_vco)"]
 
 
 def counter_harness(vvp=COUNTER_VVP, harness=COUNTER_HARNESS):
@@ -140,7 +155,8 @@ def conversion(corner, folder, vin, code):
         "wrdata %s.txt v(clk_sample) %s v(valid)" % (name, bits),
         ".endc",
     ]) + "\n"
-    run(deck(corner, "* Talvik channel conversion", body), folder, name)
+    log = run(deck(corner, "* Talvik channel conversion", body), folder, name)
+    reversals = len([line for line in log.splitlines() if TIME_REVERSAL.match(line.strip())])
     table = read_table(Path(folder) / (name + ".txt"))
     edges = measure.crossings(table["time"], table["v(clk_sample)"], vdd / 2)
     edges = edges[edges > RESET_RELEASE]
@@ -149,7 +165,7 @@ def conversion(corner, folder, vin, code):
     instants = edges[:SAMPLES] + period / 2 - 20e-9
     words, flags = measure.counts_at(table["time"], [table["v(count%d)" % bit] for bit in range(6)],
                                      table["v(valid)"], instants, vdd / 2)
-    return measure.mean_count(words, flags), words, flags
+    return measure.mean_count(words, flags), words, flags, reversals
 
 
 def trim(corner, folder, vdd=None, temp=None):

@@ -1,5 +1,6 @@
 import os
 import sys
+import warnings
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 # Lines of ngspice's log that void a run
-FATAL = re.compile(r"^(error|.*\berror:|.*\bfatal\b|.*simulation\(s\) aborted|.*doAnalyses: |.*mismatched XSPICE/co-simulator)", re.IGNORECASE)
+FATAL = re.compile(r"^(error|.*\berror:|.*\bfatal\b|.*simulation\(s\) aborted|.*doAnalyses: "
+                   r"|.*mismatched XSPICE/co-simulator|.*non-existent node)", re.IGNORECASE)
+
+# Icarus cannot step back when ngspice rejects a time step after an event, so its shim reports
+# the rejected step and holds the Verilog time until ngspice catches up. Such lines are counted
+# by the channel bench instead of voiding the run.
+TIME_REVERSAL = re.compile(r"^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!$")
 
 
 class SimulationError(RuntimeError):
@@ -78,7 +85,8 @@ def run(deck, folder, name):
                             cwd=folder, env=env, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    bad = [line for line in (log + result.stdout).splitlines() if FATAL.match(line.strip())]
+    bad = [line for line in (log + result.stdout).splitlines()
+           if FATAL.match(line.strip()) and not TIME_REVERSAL.match(line.strip())]
     if result.returncode != 0 or bad:
         raise SimulationError("%s failed (exit %d): %s; see %s"
                               % (name, result.returncode, "; ".join(bad[:3]) or "no message", log_path))
@@ -93,7 +101,9 @@ def read_table(path):
     with path.open() as handle:
         names = handle.readline().split()
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise SimulationError("garbled data in %s: %s" % (path, error)) from None
     if not names or data.size == 0 or data.shape[1] != len(names):

@@ -21,22 +21,22 @@ C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=top}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
-T {cascode units, sets Vsd like every copy} 760 -60 0 0 0.2 0.2 {}
+T {cascode units, copies see the same Vsd} 760 -60 0 0 0.2 0.2 {}
 T {CASCODE GATE DROP} 300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 300 230 0 1 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 200 0 0 {name=l11 sig_type=std_logic lab=vssa}
-T {reference current drop sets the copies Vsd} 360 140 0 0 0.2 0.2 {}
+T {drop sets the copies Vsd near 0.3 V} 360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=R2 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 1 {name=l12 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 700 230 0 1 {name=l13 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 680 200 0 0 {name=l14 sig_type=std_logic lab=vssa}
-T {isolates the cascode gates from the ibias pin} 760 140 0 0 0.2 0.2 {}
+T {no DC current, keeps the pin off the gates} 760 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l15 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1100 230 0 1 {name=l16 sig_type=std_logic lab=vdda}
-T {cascode gate filter} 1160 140 0 0 0.2 0.2 {}
+T {filters the cascode gate line} 1160 140 0 0 0.2 0.2 {}
 T {WIRING} 300 380 0 0 0.3 0.3 {}
 C {capa.sym} 300 400 0 0 {name=C2 m=1 value=20f}
 C {lab_pin.sym} 300 370 0 1 {name=l17 sig_type=std_logic lab=vbp}

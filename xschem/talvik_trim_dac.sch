@@ -20,23 +20,26 @@ C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {0.40 uA units, 12 um2 gate for matching} 360 -60 0 0 0.2 0.2 {}
+T {0.40 uA base units, 12 um2 gate for matching} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2[5:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=base}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
+T {cascodes hold the units Vsd} 760 -60 0 0 0.2 0.2 {}
 T {BIT 0} 300 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M10[0:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 200 0 0 {name=l10 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 320 230 0 1 {name=l11 sig_type=std_logic lab=node0}
 C {lab_pin.sym} 320 200 0 1 {name=l12 sig_type=std_logic lab=vdda}
+T {same unit as the base} 360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M11[0:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l13 sig_type=std_logic lab=node0}
 C {lab_pin.sym} 680 200 0 0 {name=l14 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 230 0 1 {name=l15 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 200 0 1 {name=l16 sig_type=std_logic lab=vdda}
+T {same cascode as the base} 760 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=M12 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l17 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 1080 200 0 0 {name=l18 sig_type=std_logic lab=trim0_b}
@@ -54,22 +57,26 @@ C {lab_pin.sym} 320 370 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 400 0 0 {name=l26 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 320 430 0 1 {name=l27 sig_type=std_logic lab=trim0_b}
 C {lab_pin.sym} 320 400 0 1 {name=l28 sig_type=std_logic lab=vdda}
+T {static inverter, minimum size} 360 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l29 sig_type=std_logic lab=trim0_b}
 C {lab_pin.sym} 680 400 0 0 {name=l30 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 400 0 1 {name=l32 sig_type=std_logic lab=vssa}
+T {static inverter, minimum size} 760 340 0 0 0.2 0.2 {}
 T {BIT 1} 300 580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M20[1:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l33 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 600 0 0 {name=l34 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 320 630 0 1 {name=l35 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 320 600 0 1 {name=l36 sig_type=std_logic lab=vdda}
+T {same unit as the base} 360 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=M21[1:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l37 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 680 600 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 630 0 1 {name=l39 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 600 0 1 {name=l40 sig_type=std_logic lab=vdda}
+T {same cascode as the base} 760 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M22 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l41 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1080 600 0 0 {name=l42 sig_type=std_logic lab=trim1_b}
@@ -87,22 +94,26 @@ C {lab_pin.sym} 320 770 0 1 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 800 0 0 {name=l50 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 320 830 0 1 {name=l51 sig_type=std_logic lab=trim1_b}
 C {lab_pin.sym} 320 800 0 1 {name=l52 sig_type=std_logic lab=vdda}
+T {static inverter, minimum size} 360 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l53 sig_type=std_logic lab=trim1_b}
 C {lab_pin.sym} 680 800 0 0 {name=l54 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 720 830 0 1 {name=l55 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 800 0 1 {name=l56 sig_type=std_logic lab=vssa}
+T {static inverter, minimum size} 760 740 0 0 0.2 0.2 {}
 T {BIT 2} 300 980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M30[3:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1000 0 0 {name=l58 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 320 1030 0 1 {name=l59 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 320 1000 0 1 {name=l60 sig_type=std_logic lab=vdda}
+T {same unit as the base} 360 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M31[3:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l61 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 680 1000 0 0 {name=l62 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1030 0 1 {name=l63 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1000 0 1 {name=l64 sig_type=std_logic lab=vdda}
+T {same cascode as the base} 760 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1000 0 0 {name=M32 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 970 0 1 {name=l65 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1080 1000 0 0 {name=l66 sig_type=std_logic lab=trim2_b}
@@ -120,22 +131,26 @@ C {lab_pin.sym} 320 1170 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1200 0 0 {name=l74 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 320 1230 0 1 {name=l75 sig_type=std_logic lab=trim2_b}
 C {lab_pin.sym} 320 1200 0 1 {name=l76 sig_type=std_logic lab=vdda}
+T {static inverter, minimum size} 360 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=M35 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=trim2_b}
 C {lab_pin.sym} 680 1200 0 0 {name=l78 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 720 1230 0 1 {name=l79 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 1200 0 1 {name=l80 sig_type=std_logic lab=vssa}
+T {static inverter, minimum size} 760 1140 0 0 0.2 0.2 {}
 T {BIT 3} 300 1380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M40[7:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l81 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1400 0 0 {name=l82 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 320 1430 0 1 {name=l83 sig_type=std_logic lab=node3}
 C {lab_pin.sym} 320 1400 0 1 {name=l84 sig_type=std_logic lab=vdda}
+T {same unit as the base} 360 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M41[7:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l85 sig_type=std_logic lab=node3}
 C {lab_pin.sym} 680 1400 0 0 {name=l86 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1430 0 1 {name=l87 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1400 0 1 {name=l88 sig_type=std_logic lab=vdda}
+T {same cascode as the base} 760 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1400 0 0 {name=M42 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 1370 0 1 {name=l89 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1080 1400 0 0 {name=l90 sig_type=std_logic lab=trim3_b}
@@ -153,22 +168,26 @@ C {lab_pin.sym} 320 1570 0 1 {name=l97 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1600 0 0 {name=l98 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 320 1630 0 1 {name=l99 sig_type=std_logic lab=trim3_b}
 C {lab_pin.sym} 320 1600 0 1 {name=l100 sig_type=std_logic lab=vdda}
+T {static inverter, minimum size} 360 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l101 sig_type=std_logic lab=trim3_b}
 C {lab_pin.sym} 680 1600 0 0 {name=l102 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 720 1630 0 1 {name=l103 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 1600 0 1 {name=l104 sig_type=std_logic lab=vssa}
+T {static inverter, minimum size} 760 1540 0 0 0.2 0.2 {}
 T {BIT 4} 300 1780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=M50[15:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l105 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1800 0 0 {name=l106 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 320 1830 0 1 {name=l107 sig_type=std_logic lab=node4}
 C {lab_pin.sym} 320 1800 0 1 {name=l108 sig_type=std_logic lab=vdda}
+T {same unit as the base} 360 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1800 0 0 {name=M51[15:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 1 {name=l109 sig_type=std_logic lab=node4}
 C {lab_pin.sym} 680 1800 0 0 {name=l110 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1830 0 1 {name=l111 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1800 0 1 {name=l112 sig_type=std_logic lab=vdda}
+T {same cascode as the base} 760 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1800 0 0 {name=M52 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 1770 0 1 {name=l113 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1080 1800 0 0 {name=l114 sig_type=std_logic lab=trim4_b}
@@ -186,11 +205,13 @@ C {lab_pin.sym} 320 1970 0 1 {name=l121 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 2000 0 0 {name=l122 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 320 2030 0 1 {name=l123 sig_type=std_logic lab=trim4_b}
 C {lab_pin.sym} 320 2000 0 1 {name=l124 sig_type=std_logic lab=vdda}
+T {static inverter, minimum size} 360 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 2000 0 0 {name=M55 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1970 0 1 {name=l125 sig_type=std_logic lab=trim4_b}
 C {lab_pin.sym} 680 2000 0 0 {name=l126 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 720 2030 0 1 {name=l127 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 2000 0 1 {name=l128 sig_type=std_logic lab=vssa}
+T {static inverter, minimum size} 760 1940 0 0 0.2 0.2 {}
 T {WIRING} 300 2180 0 0 0.3 0.3 {}
 C {capa.sym} 300 2200 0 0 {name=C1 m=1 value=20f}
 C {lab_pin.sym} 300 2170 0 1 {name=l129 sig_type=std_logic lab=iout}
