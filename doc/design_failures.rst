@@ -39,6 +39,15 @@ Benches
 - **uic charged ictl from 0 V in the ring sweeps.** The runs then measured the bias start-up rather
   than the ring. Frequency runs use .ic on two ring nodes without uic, and only the start-up bench
   uses uic.
+- **The ring's initial condition named a node that does not exist.** The ring's output port is the
+  core's ``ring_out`` net, so ``.ic`` on ``xring.out`` was ignored with only a warning and the first
+  channel runs started from the operating point. ngspice's "non-existent node" warning now voids a
+  run, and the initial condition is on ``xcore.ring_out`` and ``xcore.xring.n1``.
+- **Icarus reports a "time reversal" when ngspice rejects a step.** The Verilog time cannot step
+  back, so the shim holds it until ngspice catches up, and the counts stay whole (the channel at
+  typical gave 27.50, 39.19 and 50.22 counts, as the trimmed frequency predicts). These lines no
+  longer void a run. The channel bench prints how many each run had, and any other error still
+  voids it.
 - **A 10 ps transient step also capped the largest step.** In the counter harness, `tran 10p` gave
   505,000 points and 20 s for 5 us. The benches give the output step and the largest step separately.
 
