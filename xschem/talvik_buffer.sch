@@ -29,6 +29,7 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=x2}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=x1}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vssa}
+T {minimum size, sharpens the edge at little load} 340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=x2}
