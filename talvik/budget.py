@@ -74,8 +74,8 @@ def noise_run(corner, folder, code, node):
         "print all",
         ".endc",
     ]) + "\n"
-    body = testbench(corner.vdd, 0.3, code).replace("vsensor sensor 0 dc 0.3", "vsensor sensor 0 dc 0.3 ac 1")
-    log = run(deck(corner, "* Talvik control-current noise", body + control), folder, name)
+    body = testbench(corner.vdd, 0.3, code, small_signal=True) + control
+    log = run(deck(corner, "* Talvik control-current noise", body), folder, name)
     totals = {}
     for line in log.splitlines():
         found = re.match(r"^inoise_total(\S*)\s*=\s*(\S+)$", line.strip())

@@ -21,14 +21,14 @@ FIRST_SAMPLE = 1.1e-6
 SAMPLES = 36
 
 
-def testbench(vdd, vin, code):
+def testbench(vdd, vin, code, small_signal=False):
     """Channel with its bench sources and its real counter load, ring started from a known state."""
     lines = [
         "* SUPPLY",
         "vsupply vdda 0 dc %g" % vdd,
         "",
         "* SENSOR BEHIND 10 KOHM",
-        "vsensor sensor 0 dc %g" % vin,
+        "vsensor sensor 0 dc %g%s" % (vin, " ac 1" if small_signal else ""),
         "rsensor sensor vin 10k",
         "",
         "* REFERENCE CURRENT WITH FINITE OUTPUT RESISTANCE",
