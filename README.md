@@ -69,7 +69,8 @@ and `doc/design_review.rst` keeps the review findings and where each is covered.
 
 The whole CI run (`.ci/run` on a clean clone, 8 cores) took 3064 s of wall time on 2026-12-22, of
 which the sign-off run took 3051 s. The channel bench at tt took 59 minutes of CPU (user time of
-`signoff sim signoff/talvik.toml channel --corner tt`, run alone on the same day): the trim search
+`signoff sim signoff/talvik.toml channel --corner tt` on the same day, while benches of the other corners
+shared the machine): the trim search
 plus three 18.5 us transients with the counter through d_cosim, 18 to 20 minutes each. The three
 transients run in parallel, one ngspice thread each, so the channel bench sets the CI wall time.
 
