@@ -15,31 +15,31 @@ C {ipin.sym} 0 -60 0 0 {name=p8 lab=trim3}
 C {ipin.sym} 0 -40 0 0 {name=p9 lab=trim4}
 C {opin.sym} 0 -20 0 0 {name=p10 lab=iout}
 T {BASE UNITS} 300 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1[5:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=14.4 L=5 nf=6 mult=1 ad=2.088 as=2.088 pd=16.14 ps=16.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {0.40 uA base units, 12 um2 gate for matching} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2[5:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {six 0.40 uA units of 12 um2 as fingers, area for matching} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=14.4 L=0.5 nf=6 mult=1 ad=2.088 as=2.088 pd=16.14 ps=16.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=base}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {cascodes hold the units Vsd} 760 -60 0 0 0.2 0.2 {}
 T {BIT 0} 300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M10[0:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M10 W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 200 0 0 {name=l10 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 320 230 0 1 {name=l11 sig_type=std_logic lab=node0}
 C {lab_pin.sym} 320 200 0 1 {name=l12 sig_type=std_logic lab=vdda}
-T {same unit as the base} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M11[0:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fingers of the base unit, one per 0.40 uA} 360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=M11 W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l13 sig_type=std_logic lab=node0}
 C {lab_pin.sym} 680 200 0 0 {name=l14 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 230 0 1 {name=l15 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 200 0 1 {name=l16 sig_type=std_logic lab=vdda}
-T {same cascode as the base} 760 140 0 0 0.2 0.2 {}
+T {cascode fingers, one per unit} 760 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=M12 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l17 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 1080 200 0 0 {name=l18 sig_type=std_logic lab=trim0_b}
@@ -65,18 +65,18 @@ C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 400 0 1 {name=l32 sig_type=std_logic lab=vssa}
 T {static inverter, minimum size} 760 340 0 0 0.2 0.2 {}
 T {BIT 1} 300 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M20[1:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M20 W=4.8 L=5 nf=2 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l33 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 600 0 0 {name=l34 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 320 630 0 1 {name=l35 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 320 600 0 1 {name=l36 sig_type=std_logic lab=vdda}
-T {same unit as the base} 360 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=M21[1:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fingers of the base unit, one per 0.40 uA} 360 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=M21 W=4.8 L=0.5 nf=2 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l37 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 680 600 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 630 0 1 {name=l39 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 600 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {same cascode as the base} 760 540 0 0 0.2 0.2 {}
+T {cascode fingers, one per unit} 760 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M22 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l41 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1080 600 0 0 {name=l42 sig_type=std_logic lab=trim1_b}
@@ -102,18 +102,18 @@ C {lab_pin.sym} 720 830 0 1 {name=l55 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 800 0 1 {name=l56 sig_type=std_logic lab=vssa}
 T {static inverter, minimum size} 760 740 0 0 0.2 0.2 {}
 T {BIT 2} 300 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M30[3:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M30 W=9.6 L=5 nf=4 mult=1 ad=1.392 as=1.392 pd=10.76 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1000 0 0 {name=l58 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 320 1030 0 1 {name=l59 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 320 1000 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {same unit as the base} 360 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M31[3:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fingers of the base unit, one per 0.40 uA} 360 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M31 W=9.6 L=0.5 nf=4 mult=1 ad=1.392 as=1.392 pd=10.76 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 970 0 1 {name=l61 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 680 1000 0 0 {name=l62 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1030 0 1 {name=l63 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1000 0 1 {name=l64 sig_type=std_logic lab=vdda}
-T {same cascode as the base} 760 940 0 0 0.2 0.2 {}
+T {cascode fingers, one per unit} 760 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1000 0 0 {name=M32 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 970 0 1 {name=l65 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1080 1000 0 0 {name=l66 sig_type=std_logic lab=trim2_b}
@@ -139,18 +139,18 @@ C {lab_pin.sym} 720 1230 0 1 {name=l79 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 1200 0 1 {name=l80 sig_type=std_logic lab=vssa}
 T {static inverter, minimum size} 760 1140 0 0 0.2 0.2 {}
 T {BIT 3} 300 1380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M40[7:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M40 W=19.2 L=5 nf=8 mult=1 ad=2.784 as=2.784 pd=21.52 ps=21.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l81 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1400 0 0 {name=l82 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 320 1430 0 1 {name=l83 sig_type=std_logic lab=node3}
 C {lab_pin.sym} 320 1400 0 1 {name=l84 sig_type=std_logic lab=vdda}
-T {same unit as the base} 360 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M41[7:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fingers of the base unit, one per 0.40 uA} 360 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M41 W=19.2 L=0.5 nf=8 mult=1 ad=2.784 as=2.784 pd=21.52 ps=21.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l85 sig_type=std_logic lab=node3}
 C {lab_pin.sym} 680 1400 0 0 {name=l86 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1430 0 1 {name=l87 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1400 0 1 {name=l88 sig_type=std_logic lab=vdda}
-T {same cascode as the base} 760 1340 0 0 0.2 0.2 {}
+T {cascode fingers, one per unit} 760 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1400 0 0 {name=M42 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 1370 0 1 {name=l89 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 1080 1400 0 0 {name=l90 sig_type=std_logic lab=trim3_b}
@@ -176,18 +176,18 @@ C {lab_pin.sym} 720 1630 0 1 {name=l103 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 720 1600 0 1 {name=l104 sig_type=std_logic lab=vssa}
 T {static inverter, minimum size} 760 1540 0 0 0.2 0.2 {}
 T {BIT 4} 300 1780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=M50[15:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1800 0 0 {name=M50 W=38.4 L=5 nf=16 mult=1 ad=5.568 as=5.568 pd=43.04 ps=43.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l105 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1800 0 0 {name=l106 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 320 1830 0 1 {name=l107 sig_type=std_logic lab=node4}
 C {lab_pin.sym} 320 1800 0 1 {name=l108 sig_type=std_logic lab=vdda}
-T {same unit as the base} 360 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1800 0 0 {name=M51[15:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fingers of the base unit, one per 0.40 uA} 360 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1800 0 0 {name=M51 W=38.4 L=0.5 nf=16 mult=1 ad=5.568 as=5.568 pd=43.04 ps=43.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 1 {name=l109 sig_type=std_logic lab=node4}
 C {lab_pin.sym} 680 1800 0 0 {name=l110 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 1830 0 1 {name=l111 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 720 1800 0 1 {name=l112 sig_type=std_logic lab=vdda}
-T {same cascode as the base} 760 1740 0 0 0.2 0.2 {}
+T {cascode fingers, one per unit} 760 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1800 0 0 {name=M52 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 1770 0 1 {name=l113 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 1080 1800 0 0 {name=l114 sig_type=std_logic lab=trim4_b}
