@@ -3,15 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget signoff clean
+.PHONY: all netlists rtl kitcells test sim budget signoff clean layout core core-extract core-picture
 
-all: netlists rtl kitcells
+all: netlists rtl kitcells layout
 
 # XSCHEM LEAVES
 # xschem can exit 1 with no netlist when several start at once, so leaves are netlisted one at a time
@@ -63,3 +64,28 @@ clean:
 budget: all
 	-signoff sim signoff/talvik.toml tuning --corner tt --out build/signoff/budget
 	$(PYTHON) -m talvik.budget build/signoff/budget/spec/tuning/tt doc/error_budget.rst
+
+# DRAWN OSCILLATOR CORE
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_LEAVES := talvik_trim_dac talvik_ring talvik_buffer
+
+layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice
+
+build/layout/talvik_core.gds: layout/talvik_core.tcl
+	@test -r $(MAGICRC) || { echo "no Magic setup at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+# The wire estimates (ideal capacitors) stay in the simulated schematics but are not drawn devices
+build/lvs/talvik_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/talvik_core.spice
+	@mkdir -p build/lvs
+	cat $^ | grep -v -i '^c' > $@
+
+core-extract: all
+	signoff extract signoff/core.toml
+
+core: all
+	signoff run signoff/core.toml -j 2
+
+core-picture: build/layout/talvik_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/talvik_core.png

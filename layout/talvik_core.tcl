@@ -1,0 +1,382 @@
+# RING SIZES, following xschem/talvik_ring.sch
+# Each entry is {device W-per-finger L fingers}. Starvers and the diodes share one unit.
+set ring_nmos_unit {nfet 0.42 0.42}
+set ring_pmos_unit {pfet 0.84 0.42}
+set ring_diode_fingers 4                  ;# MND
+set ring_copy_fingers 1                   ;# MNC
+set ring_pdiode_fingers 1                 ;# MPD
+set ring_starver_fingers 4                ;# MPS and MNS of every stage
+set ring_pswitch {pfet 2.0 0.15}
+set ring_nswitch {nfet 1.0 0.15}
+set ring_pdummy {pfet 0.84 0.5}           ;# copies of the buffer input on n1 to n4
+set ring_ndummy {nfet 0.42 0.5}
+set ring_mim {2.25 2.25}
+
+# TOOL CHECKS
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    puts stderr "talvik_core.tcl: PDK_ROOT is not set"
+    exit 1
+}
+set techfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+if {![file readable $techfile] || [tech name] ne "sky130A"} {
+    puts stderr "talvik_core.tcl: sky130A tech not loaded (expected $techfile, run magic with its sky130A.magicrc)"
+    exit 1
+}
+
+set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+file delete -force talvik_core.mag talvik_core.gds
+load talvik_core -silent
+snap internal
+
+# GEOMETRY HELPERS
+# Coordinates are in um and snapped to the 5 nm grid.
+proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc r {layer x1 y1 x2 y2} {
+    set x1 [g $x1]; set x2 [g $x2]; set y1 [g $y1]; set y2 [g $y2]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Rows are drawn in a frame u that grows away from the diffusion towards the gate straps,
+# so the PMOS row is the NMOS row mirrored about the channel.
+array set edge {}
+array set sense {n 1 p -1}
+array set railnet {n vssa p vdda}
+array set rail {}
+proc y {row u} { return [expr {$::edge($row) + $::sense($row) * $u}] }
+proc ru {layer row x1 u1 x2 u2} { r $layer $x1 [y $row $u1] $x2 [y $row $u2] }
+
+set pitch 0.55
+set cursor 0.0
+set pins {}
+proc pin {net row x u} { lappend ::pins [list $net $row $x $u] }
+
+# MOS STACK
+# gates: {net L net L ...}, sds: the diffusion nets between and beside them, W per finger.
+proc stack {row type w gates sds} {
+    global cursor pitch
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set rnet $::railnet($row)
+    set lengths {}
+    set gnets {}
+    foreach {net l} $gates { lappend gnets $net; lappend lengths $l }
+    set span 0.29
+    foreach l $lengths { set span [expr {$span + $l + 0.29}] }
+
+    # sd buses, one level per net
+    set levels {}
+    foreach net $sds {
+        if {$net ne $rnet && [lsearch $levels $net] < 0} { lappend levels $net }
+    }
+    set groups {}
+    set previous ""
+    foreach net $gnets {
+        if {$net ne $previous} { lappend groups $net }
+        set previous $net
+    }
+    set npins [expr {[llength $groups] + [llength $levels]}]
+    set width [expr {max($span, $pitch * $npins - 0.25)}]
+    set x0 [expr {$cursor + ($width - $span) / 2.0}]
+
+    # diffusion and gates
+    ru $diff $row $x0 [expr {-$w}] [expr {$x0 + $span}] 0
+    set x [expr {$x0 + 0.29}]
+    set gx {}
+    foreach l $lengths {
+        lappend gx $x
+        ru $type $row $x [expr {-$w}] [expr {$x + $l}] 0
+        ru poly $row $x [expr {-$w - 0.13}] [expr {$x + $l}] -$w
+        ru poly $row $x 0 [expr {$x + $l}] 0.15
+        set x [expr {$x + $l + 0.29}]
+    }
+
+    # gate straps: poly bar, contacts, li, m1
+    set taken {}
+    set straps {}
+    set i 0
+    while {$i < [llength $gnets]} {
+        set net [lindex $gnets $i]
+        set j $i
+        while {$j + 1 < [llength $gnets] && [lindex $gnets [expr {$j + 1}]] eq $net} { incr j }
+        set left [lindex $gx $i]
+        set right [expr {[lindex $gx $j] + [lindex $lengths $j]}]
+        if {$right - $left < 0.33} {
+            set centre [expr {($left + $right) / 2.0}]
+            set left [expr {$centre - 0.165}]; set right [expr {$centre + 0.165}]
+        }
+        ru poly $row $left 0.15 $right 0.62
+        ru pc $row [expr {$left + 0.08}] 0.37 [expr {$right - 0.08}] 0.54
+        ru li $row $left 0.37 $right 0.54
+        ru mcon $row [expr {$left + 0.08}] 0.37 [expr {$right - 0.08}] 0.54
+        set slot [expr {round((($left + $right) / 2.0 - $cursor - 0.15) / $pitch)}]
+        set slot [expr {max(0, min($slot, int(($width - 0.3) / $pitch)))}]
+        while {[lsearch $taken $slot] >= 0} { incr slot }
+        lappend taken $slot
+        set px [expr {$cursor + 0.15 + $pitch * $slot}]
+        set left [expr {min($left, $px - 0.16)}]
+        set right [expr {max($right, $px + 0.16)}]
+        lappend straps [list $left $right $net $px]
+        set i [expr {$j + 1}]
+    }
+    set previous -1e9
+    foreach strap [lsort -real -index 0 $straps] {
+        lassign $strap left right net px
+        if {$left - $previous < 0.14} { error "gate straps too close at x=$left" }
+        set previous $right
+        ru m1 $row $left 0.31 $right 0.60
+        pin $net $row $px 0.325
+    }
+
+    # contact columns and their li down to a bus or the rail
+    set x $x0
+    set columns {}
+    foreach net $sds l [concat $lengths 0] {
+        set cx [expr {$x + 0.06}]
+        ru $cont $row $cx [expr {-$w + 0.06}] [expr {$cx + 0.17}] -0.06
+        lappend columns [list $net $cx]
+        set x [expr {$x + 0.29 + $l}]
+    }
+    foreach column $columns {
+        lassign $column net cx
+        if {$net eq $rnet} {
+            ru li $row $cx $::rail($row) [expr {$cx + 0.17}] 0.02
+        } else {
+            set level [lsearch $levels $net]
+            set uc [expr {-$w - 0.45 - 0.5 * $level}]
+            ru li $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] 0.02
+            ru mcon $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] [expr {$uc + 0.085}]
+        }
+    }
+    set slot 0
+    foreach net $levels {
+        while {[lsearch $taken $slot] >= 0} { incr slot }
+        lappend taken $slot
+        set px [expr {$cursor + 0.15 + $pitch * $slot}]
+        set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
+        set left [expr {$px - 0.16}]; set right [expr {$px + 0.16}]
+        foreach column $columns {
+            lassign $column cnet cx
+            if {$cnet eq $net} {
+                set left [expr {min($left, $cx - 0.03)}]
+                set right [expr {max($right, $cx + 0.2)}]
+            }
+        }
+        ru m1 $row $left [expr {$uc - 0.145}] $right [expr {$uc + 0.145}]
+        pin $net $row $px [expr {$uc - 0.13}]
+    }
+    if {$slot >= int(($width + 0.25) / $pitch)} { error "no room for pins" }
+    set cursor [expr {$cursor + $width + 0.8}]
+}
+
+proc mos {row spec fingers gate drain source} {
+    lassign $spec type w l
+    set gates {}
+    set sds [list $source]
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates $gate $l
+        lappend sds [expr {$i % 2 ? $source : $drain}]
+    }
+    stack $row $type $w $gates $sds
+}
+
+# A rail brought up to its channel track
+proc tie {row} {
+    global cursor
+    set px [expr {$cursor + 0.15}]
+    pin $::railnet($row) $row $px [expr {$::rail($row) - 0.43}]
+    set cursor [expr {$cursor + 1.0}]
+}
+
+# FLOORPLAN
+# The NMOS row's diffusion ends at edge(n), the channel holds one m3 track per net
+# (nets with spans apart share one), and the PMOS row starts above it.
+set tracks {
+    vssa 0 vdda 1 iin 2
+    vbp 3 vbpc 4 base 5 gate0 6 gate1 7 gate2 8 gate3 9 gate4 10
+    node0 11 node1 12 node2 13 node3 14 node4 15
+    trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
+    trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
+    n1 3 n2 4 n3 5 n4 6 ring_out 7 vpb 8
+    ps0 9 ps1 9 ps2 9 ps3 9 ps4 9 ns0 10 ns1 10 ns2 10 ns3 10 ns4 10
+    x1 11 x2 12 out 13
+}
+set track_count 26
+set track_pitch 0.8
+set wmax_n 2.4
+set wmax_p 2.4
+set edge(n) 0.0
+set rail(n) [expr {-($wmax_n + 1.5)}]
+set channel [expr {$edge(n) + 1.3}]
+set edge(p) [expr {$channel + $track_pitch * ($track_count - 1) + 1.4}]
+set rail(p) [expr {-($wmax_p + 1.5)}]
+proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tracks $net]}] }
+
+# TRIM DAC ARRAY
+# Units in one row, symmetric about the bit-0 unit, with a dummy at each end.
+set half {4 3 4 B 4 2 4 3 B 4 1 4 3 2 4 B 3 4}
+set order [concat D $half 0 [lreverse $half] D]
+set dac_start $cursor
+foreach unit $order {
+    switch -- $unit {
+        D { stack p pfetlvt 2.4 {vdda 5 vdda 0.5} {vdda vdda vdda} }
+        B { stack p pfetlvt 2.4 {vbp 5 vbpc 0.5} {vdda base iin} }
+        default { stack p pfetlvt 2.4 [list gate$unit 5 vbpc 0.5] [list vdda node$unit iin] }
+    }
+}
+
+# TRIM SWITCHES
+for {set bit 0} {$bit < 5} {incr bit} {
+    mos p {pfetlvt 0.42 2} 1 trim${bit}_b vbp gate$bit
+    mos p {pfet 0.42 0.5} 1 trim$bit gate$bit vdda
+    mos p {pfet 0.84 0.15} 1 trim$bit trim${bit}_b vdda
+    mos n {nfet 0.42 0.15} 1 trim$bit trim${bit}_b vssa
+}
+tie p
+tie n
+set dac_end $cursor
+
+# RING BIAS
+set ring_start $cursor
+mos n $ring_nmos_unit $ring_diode_fingers iin iin vssa
+mos n $ring_nmos_unit $ring_copy_fingers iin vpb vssa
+mos p $ring_pmos_unit $ring_pdiode_fingers vpb vpb vdda
+
+# RING STAGES
+# Every stage is the same sequence of devices, so their geometry differs only by a shift.
+set nodes {ring_out n1 n2 n3 n4 ring_out}
+set mim_x {}
+for {set k 0} {$k < 5} {incr k} {
+    set input [lindex $nodes $k]
+    set output [lindex $nodes [expr {$k + 1}]]
+    lappend mim_x [list $cursor $output]
+    mos p $ring_pmos_unit $ring_starver_fingers vpb ps$k vdda
+    mos p $ring_pswitch 1 $input $output ps$k
+    mos n $ring_nswitch 1 $input $output ns$k
+    mos n $ring_nmos_unit $ring_starver_fingers iin ns$k vssa
+    if {$k < 4} {
+        mos p $ring_pdummy 1 $output vdda vdda
+        mos n $ring_ndummy 1 $output vssa vssa
+    } else {
+        set cursor [expr {$cursor + 2 * 1.1}]
+    }
+}
+
+# BUFFER
+set buffer_start $cursor
+mos p {pfet 0.84 0.5} 1 ring_out x1 vdda
+mos n {nfet 0.42 0.5} 1 ring_out x1 vssa
+mos p {pfet 0.84 0.15} 1 x1 x2 vdda
+mos n {nfet 0.42 0.15} 1 x1 x2 vssa
+mos p {pfet 1.68 0.15} 1 x2 out vdda
+mos n {nfet 0.84 0.15} 1 x2 out vssa
+set core_end $cursor
+
+# RAILS AND TAPS
+set left -1.0
+set right [expr {$core_end + 0.2}]
+foreach row {n p} tap {psd nsd} contact {psc nsc} {
+    set ur $rail($row)
+    ru $tap $row $left [expr {$ur - 0.6}] $right $ur
+    ru $contact $row [expr {$left + 0.2}] [expr {$ur - 0.385}] [expr {$right - 0.2}] [expr {$ur - 0.215}]
+    ru li $row $left [expr {$ur - 0.5}] $right $ur
+    ru mcon $row [expr {$left + 0.2}] [expr {$ur - 0.385}] [expr {$right - 0.2}] [expr {$ur - 0.215}]
+    ru m1 $row $left [expr {$ur - 0.55}] $right [expr {$ur - 0.05}]
+}
+ru nwell p [expr {$left - 0.4}] [expr {$rail(p) - 0.9}] [expr {$right + 0.4}] 0.8
+
+# RING CAPACITORS
+# The MIMs sit below the NMOS row on one vssa plate, and each top plate climbs in m4 to its node.
+lassign $ring_mim mim_w mim_l
+set mim_top [expr {$rail(n) - 0.55 - 1.2}]
+set mim_bottom [expr {$mim_top - $mim_l}]
+set plate_left [expr {$ring_start - 0.2}]
+set plate_right [expr {[lindex $mim_x end 0] + $mim_w + 0.14}]
+r m3 $plate_left [expr {$mim_bottom - 0.14}] $plate_right [expr {$mim_top + 0.14}]
+foreach entry $mim_x {
+    lassign $entry x net
+    r mimcap $x $mim_bottom [expr {$x + $mim_w}] $mim_top
+    r mimcc [expr {$x + 0.3}] [expr {$mim_bottom + 0.3}] [expr {$x + $mim_w - 0.3}] [expr {$mim_top - 0.3}]
+    r m4 [expr {$x + 0.235}] [expr {$mim_bottom + 0.235}] [expr {$x + $mim_w - 0.235}] [expr {$mim_top - 0.235}]
+    set ty [track_y $net]
+    r m4 [expr {$x + 0.235}] [expr {$mim_bottom + 0.235}] [expr {$x + 0.635}] [expr {$ty + 0.2}]
+    r via3 [expr {$x + 0.275}] [expr {$ty - 0.16}] [expr {$x + 0.595}] [expr {$ty + 0.16}]
+    lappend pins [list $net none [expr {$x + 0.435}] 0]
+}
+
+# plate to the vssa rail through a stack beside the bias devices
+set px [expr {$ring_start - 0.7}]
+r m2 [expr {$px - 0.15}] [expr {$mim_top - 0.3}] [expr {$px + 0.15}] [expr {[y n $rail(n)] - 0.14}]
+r via2 [expr {$px - 0.14}] [expr {$mim_top - 0.24}] [expr {$px + 0.14}] [expr {$mim_top + 0.04}]
+r m3 [expr {$px - 0.165}] [expr {$mim_top - 0.265}] $plate_left [expr {$mim_top + 0.065}]
+r via1 [expr {$px - 0.13}] [expr {[y n $rail(n)] - 0.43}] [expr {$px + 0.13}] [expr {[y n $rail(n)] - 0.17}]
+
+# CHANNEL
+# Each pin climbs in m2 to its net's m3 track. Ring nodes all span the same length.
+array set span {}
+foreach p $pins {
+    lassign $p net row x u
+    if {![dict exists $tracks $net]} { error "no track for $net" }
+    set lo [expr {$x - 0.4}]; set hi [expr {$x + 0.4}]
+    if {[info exists span($net)]} {
+        lassign $span($net) a b
+        set lo [expr {min($a, $lo)}]; set hi [expr {max($b, $hi)}]
+    }
+    set span($net) [list $lo $hi]
+    if {$row eq "none"} { continue }
+    set py [y $row $u]
+    set ty [track_y $net]
+    set s $sense($row)
+    r via1 [expr {$x - 0.13}] $py [expr {$x + 0.13}] [expr {$py + $s * 0.26}]
+    r m2 [expr {$x - 0.15}] [expr {$py - $s * 0.05}] [expr {$x + 0.15}] [expr {$ty + $s * 0.2}]
+    r via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+}
+set ring_end 0
+foreach net {n1 n2 n3 n4 ring_out} { set ring_end [expr {max($ring_end, [lindex $span($net) 1])}] }
+foreach net {n1 n2 n3 n4 ring_out} { set span($net) [list [expr {$ring_start - 0.2}] $ring_end] }
+foreach net {vssa vdda iin} { set span($net) [list $left [expr {max($right, [lindex $span($net) 1])}]] }
+
+set used {}
+foreach net [array names span] {
+    lassign $span($net) lo hi
+    set index [dict get $tracks $net]
+    foreach other $used {
+        lassign $other oindex olo ohi onet
+        if {$oindex == $index && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
+            error "tracks of $net and $onet overlap"
+        }
+    }
+    lappend used [list $index $lo $hi $net]
+    set ty [track_y $net]
+    r m3 $lo [expr {$ty - 0.2}] $hi [expr {$ty + 0.2}]
+}
+
+# PORTS
+set number 0
+foreach net {vdda vssa vbp vbpc trim0 trim1 trim2 trim3 trim4 iin out} {
+    incr number
+    if {$net in {vdda vssa}} {
+        set row [expr {$net eq "vdda" ? "p" : "n"}]
+        set yy [y $row [expr {$rail($row) - 0.3}]]
+        box values [g $left]um [g [expr {$yy - 0.2}]]um [g [expr {$left + 1.0}]]um [g [expr {$yy + 0.2}]]um
+        label $net FreeSans 0.3 0 0 0 c metal1
+    } else {
+        set ty [track_y $net]
+        set lo [lindex $span($net) 0]
+        box values [g $lo]um [g [expr {$ty - 0.2}]]um [g [expr {$lo + 0.4}]]um [g [expr {$ty + 0.2}]]um
+        label $net FreeSans 0.3 0 0 0 c metal3
+    }
+    port make $number
+}
+
+# OUTPUT
+select top cell
+puts "talvik_core: [box values] internal units"
+save talvik_core
+gds write talvik_core.gds
+quit -noprompt
