@@ -45,23 +45,29 @@ proc r {layer x1 y1 x2 y2} {
 # Rows are drawn in a frame u that grows away from the diffusion towards the gate straps,
 # so the PMOS row is the NMOS row mirrored about the channel.
 array set edge {}
-array set sense {n 1 p -1}
-array set railnet {n vssa p vdda}
+array set sense {n 1 p -1 rn 1 rp -1}
+array set railnet {n vssa p vdda rn vssa rp vdda}
 array set rail {}
 proc y {row u} { return [expr {$::edge($row) + $::sense($row) * $u}] }
 proc ru {layer row x1 u1 x2 u2} { r $layer $x1 [y $row $u1] $x2 [y $row $u2] }
 
-set pitch 0.55
-set cursor 0.0
+# Pins sit on one grid. The ring's rows share their x range, so an NMOS and a PMOS pin can
+# meet in one column; the check at the channel refuses two nets whose m2 would touch.
+array set step {n 0.55 p 0.55 rn 0.55 rp 0.55}
+array set offset {n 0.15 p 0.15 rn 0.15 rp 0.15}
+array set lane {n dac p dac rn rn rp rp}
+array set cursor {dac 0.0}
 set pins {}
 proc pin {net row x u} { lappend ::pins [list $net $row $x $u] }
 
 # MOS STACK
 # gates: {net L net L ...}, sds: the diffusion nets between and beside them, W per finger.
 proc stack {row type w gates sds} {
-    global cursor pitch
-    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$row eq "n" ? "ndc" : "pdc"}]
+    set key $::lane($row)
+    set start $::cursor($key)
+    set pitch $::step($row)
+    set diff [expr {$row in {n rn} ? "ndiff" : "pdiff"}]
+    set cont [expr {$row in {n rn} ? "ndc" : "pdc"}]
     set rnet $::railnet($row)
     set lengths {}
     set gnets {}
@@ -81,8 +87,13 @@ proc stack {row type w gates sds} {
         set previous $net
     }
     set npins [expr {[llength $groups] + [llength $levels]}]
-    set width [expr {max($span, $pitch * $npins - 0.25)}]
-    set x0 [expr {$cursor + ($width - $span) / 2.0}]
+    set width [expr {max($span, $pitch * $npins + 0.3)}]
+    set x0 [expr {$start + ($width - $span) / 2.0}]
+    set free {}
+    set first [expr {int(ceil(($start + 0.15 - $::offset($row)) / $pitch - 1e-6))}]
+    for {set i $first} {$::offset($row) + $pitch * $i <= $start + $width - 0.15 + 1e-6} {incr i} {
+        lappend free [expr {$::offset($row) + $pitch * $i}]
+    }
 
     # diffusion and gates
     ru $diff $row $x0 [expr {-$w}] [expr {$x0 + $span}] 0
@@ -97,8 +108,8 @@ proc stack {row type w gates sds} {
     }
 
     # gate straps: poly bar, contacts, li, m1
-    set taken {}
     set straps {}
+    set reach -1e9
     set i 0
     while {$i < [llength $gnets]} {
         set net [lindex $gnets $i]
@@ -114,14 +125,20 @@ proc stack {row type w gates sds} {
         ru pc $row [expr {$left + 0.08}] 0.37 [expr {$right - 0.08}] 0.54
         ru li $row $left 0.37 $right 0.54
         ru mcon $row [expr {$left + 0.08}] 0.37 [expr {$right - 0.08}] 0.54
-        set slot [expr {round((($left + $right) / 2.0 - $cursor - 0.15) / $pitch)}]
-        set slot [expr {max(0, min($slot, int(($width - 0.3) / $pitch)))}]
-        while {[lsearch $taken $slot] >= 0} { incr slot }
-        lappend taken $slot
-        set px [expr {$cursor + 0.15 + $pitch * $slot}]
+        set centre [expr {($left + $right) / 2.0}]
+        set limit 1e9
+        if {$j + 1 < [llength $gnets]} { set limit [expr {[lindex $gx [expr {$j + 1}]] - 0.39}] }
+        set fits {}
+        foreach candidate $free {
+            if {$candidate - 0.16 >= $reach + 0.14 && $candidate + 0.16 <= $limit} { lappend fits $candidate }
+        }
+        if {$fits eq ""} { error "no pin for gate $net at x=$left" }
+        set px [lindex [lsort -command [list nearer $centre] $fits] 0]
+        set free [lsearch -all -inline -not -exact $free $px]
         set left [expr {min($left, $px - 0.16)}]
         set right [expr {max($right, $px + 0.16)}]
         lappend straps [list $left $right $net $px]
+        set reach $right
         set i [expr {$j + 1}]
     }
     set previous -1e9
@@ -147,17 +164,14 @@ proc stack {row type w gates sds} {
         if {$net eq $rnet} {
             ru li $row $cx $::rail($row) [expr {$cx + 0.17}] 0.02
         } else {
-            set level [lsearch $levels $net]
-            set uc [expr {-$w - 0.45 - 0.5 * $level}]
+            set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
             ru li $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] 0.02
             ru mcon $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] [expr {$uc + 0.085}]
         }
     }
-    set slot 0
     foreach net $levels {
-        while {[lsearch $taken $slot] >= 0} { incr slot }
-        lappend taken $slot
-        set px [expr {$cursor + 0.15 + $pitch * $slot}]
+        set px [lindex $free 0]
+        set free [lrange $free 1 end]
         set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
         set left [expr {$px - 0.16}]; set right [expr {$px + 0.16}]
         foreach column $columns {
@@ -170,8 +184,12 @@ proc stack {row type w gates sds} {
         ru m1 $row $left [expr {$uc - 0.145}] $right [expr {$uc + 0.145}]
         pin $net $row $px [expr {$uc - 0.13}]
     }
-    if {$slot >= int(($width + 0.25) / $pitch)} { error "no room for pins" }
-    set cursor [expr {$cursor + $width + 0.8}]
+    set ::cursor($key) [expr {$start + $width + 0.8}]
+    return [list $start [expr {$start + $width}]]
+}
+
+proc nearer {centre a b} {
+    return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : (abs($a - $centre) > abs($b - $centre) ? 1 : 0)}]
 }
 
 proc mos {row spec fingers gate drain source} {
@@ -187,41 +205,49 @@ proc mos {row spec fingers gate drain source} {
 
 # A rail brought up to its channel track
 proc tie {row} {
-    global cursor
-    set px [expr {$cursor + 0.15}]
+    set key $::lane($row)
+    set px [expr {$::offset($row) + $::step($row) * ceil(($::cursor($key) + 0.15 - $::offset($row)) / $::step($row))}]
     pin $::railnet($row) $row $px [expr {$::rail($row) - 0.43}]
-    set cursor [expr {$cursor + 1.0}]
+    set ::cursor($key) [expr {$px + 1.0}]
+}
+
+# Aligns the ring's two rows for the next pair of devices
+proc column {} {
+    set x [expr {max($::cursor(rn), $::cursor(rp))}]
+    set x [expr {$::step(rn) * ceil($x / $::step(rn))}]
+    set ::cursor(rn) $x
+    set ::cursor(rp) $x
+    return $x
 }
 
 # FLOORPLAN
-# The NMOS row's diffusion ends at edge(n), the channel holds one m3 track per net
-# (nets with spans apart share one), and the PMOS row starts above it.
+# Both NMOS rows end their diffusion at y = 0. The channel above holds one m3 track per
+# net, and nets whose spans lie apart share a track. The DAC's PMOS row sits above all
+# its tracks, and the ring's PMOS row lower, above the ring's fewer tracks.
 set tracks {
     vssa 0 vdda 1 iin 2
     vbp 3 vbpc 4 base 5 gate0 6 gate1 7 gate2 8 gate3 9 gate4 10
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
     trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
-    n1 3 n2 4 n3 5 n4 6 ring_out 7 vpb 8
-    ps0 9 ps1 9 ps2 9 ps3 9 ps4 9 ns0 10 ns1 10 ns2 10 ns3 10 ns4 10
-    x1 11 x2 12 out 13
+    ns0 0 ns1 0 ns2 0 ns3 0 ns4 0 x1 0 n1 4 n2 6 n3 8 n4 10 ring_out 12
+    ps0 14 ps1 14 ps2 14 ps3 14 ps4 14 x2 14 vpb 15 out 15
 }
-set track_count 26
+set dac_tracks 26
+set ring_tracks 16
 set track_pitch 0.8
-set wmax_n 2.4
-set wmax_p 2.4
-set edge(n) 0.0
-set rail(n) [expr {-($wmax_n + 1.5)}]
-set channel [expr {$edge(n) + 1.3}]
-set edge(p) [expr {$channel + $track_pitch * ($track_count - 1) + 1.4}]
-set rail(p) [expr {-($wmax_p + 1.5)}]
+set wmax 2.4
+set channel 1.3
+foreach row {n rn} { set edge($row) 0.0 }
+set edge(p) [expr {$channel + $track_pitch * ($dac_tracks - 1) + 1.4}]
+set edge(rp) [expr {$channel + $track_pitch * ($ring_tracks - 1) + 1.4}]
+foreach row {n p rn rp} { set rail($row) [expr {-($wmax + 1.5)}] }
 proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tracks $net]}] }
 
 # TRIM DAC ARRAY
 # Units in one row, symmetric about the bit-0 unit, with a dummy at each end.
 set half {4 3 4 B 4 2 4 3 B 4 1 4 3 2 4 B 3 4}
 set order [concat D $half 0 [lreverse $half] D]
-set dac_start $cursor
 foreach unit $order {
     switch -- $unit {
         D { stack p pfetlvt 2.4 {vdda 5 vdda 0.5} {vdda vdda vdda} }
@@ -239,56 +265,71 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 tie p
 tie n
-set dac_end $cursor
+set dac_end $cursor(dac)
 
 # RING BIAS
-set ring_start $cursor
-mos n $ring_nmos_unit $ring_diode_fingers iin iin vssa
-mos n $ring_nmos_unit $ring_copy_fingers iin vpb vssa
-mos p $ring_pmos_unit $ring_pdiode_fingers vpb vpb vdda
+set ring_start [expr {$dac_end + 1.0}]
+set cursor(rn) $ring_start
+set cursor(rp) $ring_start
+tie rp
+column
+mos rn $ring_nmos_unit $ring_diode_fingers iin iin vssa
+mos rn $ring_nmos_unit $ring_copy_fingers iin vpb vssa
+mos rp $ring_pmos_unit $ring_pdiode_fingers vpb vpb vdda
 
 # RING STAGES
-# Every stage is the same sequence of devices, so their geometry differs only by a shift.
+# Every stage is the same set of devices, so their geometry differs only by a shift. They
+# are placed in the order 2 1 3 0 4, so no node spans more than two stages, and every
+# node's track is then drawn to the length of the longest.
 set nodes {ring_out n1 n2 n3 n4 ring_out}
 set mim_x {}
-for {set k 0} {$k < 5} {incr k} {
+foreach k {2 1 3 0 4} {
     set input [lindex $nodes $k]
     set output [lindex $nodes [expr {$k + 1}]]
-    lappend mim_x [list $cursor $output]
-    mos p $ring_pmos_unit $ring_starver_fingers vpb ps$k vdda
-    mos p $ring_pswitch 1 $input $output ps$k
-    mos n $ring_nswitch 1 $input $output ns$k
-    mos n $ring_nmos_unit $ring_starver_fingers iin ns$k vssa
+    lappend mim_x [list [column] $output]
+    mos rp $ring_pmos_unit $ring_starver_fingers vpb ps$k vdda
+    mos rn $ring_nmos_unit $ring_starver_fingers iin ns$k vssa
+    column
+    mos rp $ring_pswitch 1 $input $output ps$k
+    mos rn $ring_nswitch 1 $input $output ns$k
+    column
     if {$k < 4} {
-        mos p $ring_pdummy 1 $output vdda vdda
-        mos n $ring_ndummy 1 $output vssa vssa
+        lassign [mos rp $ring_pdummy 1 $output vdda vdda] a b
+        set pdummy_width [expr {$b - $a + 0.8}]
+        lassign [mos rn $ring_ndummy 1 $output vssa vssa] a b
+        set ndummy_width [expr {$b - $a + 0.8}]
     } else {
-        set cursor [expr {$cursor + 2 * 1.1}]
+        set cursor(rp) [expr {$cursor(rp) + $pdummy_width}]
+        set cursor(rn) [expr {$cursor(rn) + $ndummy_width}]
     }
 }
 
 # BUFFER
-set buffer_start $cursor
-mos p {pfet 0.84 0.5} 1 ring_out x1 vdda
-mos n {nfet 0.42 0.5} 1 ring_out x1 vssa
-mos p {pfet 0.84 0.15} 1 x1 x2 vdda
-mos n {nfet 0.42 0.15} 1 x1 x2 vssa
-mos p {pfet 1.68 0.15} 1 x2 out vdda
-mos n {nfet 0.84 0.15} 1 x2 out vssa
-set core_end $cursor
+set buffer_start [column]
+mos rp {pfet 0.84 0.5} 1 ring_out x1 vdda
+mos rn {nfet 0.42 0.5} 1 ring_out x1 vssa
+column
+mos rp {pfet 0.84 0.15} 1 x1 x2 vdda
+mos rn {nfet 0.42 0.15} 1 x1 x2 vssa
+column
+mos rp {pfet 1.68 0.15} 1 x2 out vdda
+mos rn {nfet 0.84 0.15} 1 x2 out vssa
+set core_end [column]
 
 # RAILS AND TAPS
 set left -1.0
 set right [expr {$core_end + 0.2}]
-foreach row {n p} tap {psd nsd} contact {psc nsc} {
+foreach row {n p rp} tap {psd nsd nsd} contact {psc nsc nsc} \
+        x1 [list $left $left [expr {$dac_end + 0.8}]] x2 [list $right $dac_end $right] {
     set ur $rail($row)
-    ru $tap $row $left [expr {$ur - 0.6}] $right $ur
-    ru $contact $row [expr {$left + 0.2}] [expr {$ur - 0.385}] [expr {$right - 0.2}] [expr {$ur - 0.215}]
-    ru li $row $left [expr {$ur - 0.5}] $right $ur
-    ru mcon $row [expr {$left + 0.2}] [expr {$ur - 0.385}] [expr {$right - 0.2}] [expr {$ur - 0.215}]
-    ru m1 $row $left [expr {$ur - 0.55}] $right [expr {$ur - 0.05}]
+    ru $tap $row $x1 [expr {$ur - 0.6}] $x2 $ur
+    ru $contact $row [expr {$x1 + 0.2}] [expr {$ur - 0.385}] [expr {$x2 - 0.2}] [expr {$ur - 0.215}]
+    ru li $row $x1 [expr {$ur - 0.5}] $x2 $ur
+    ru mcon $row [expr {$x1 + 0.2}] [expr {$ur - 0.385}] [expr {$x2 - 0.2}] [expr {$ur - 0.215}]
+    ru m1 $row $x1 [expr {$ur - 0.55}] $x2 [expr {$ur - 0.05}]
 }
-ru nwell p [expr {$left - 0.4}] [expr {$rail(p) - 0.9}] [expr {$right + 0.4}] 0.8
+ru nwell p [expr {$left - 0.4}] [expr {$rail(p) - 0.9}] [expr {$dac_end + 0.4}] 0.8
+ru nwell rp [expr {$dac_end + 0.4}] [expr {$rail(rp) - 0.9}] [expr {$right + 0.4}] 0.8
 
 # RING CAPACITORS
 # The MIMs sit below the NMOS row on one vssa plate, and each top plate climbs in m4 to its node.
@@ -336,10 +377,37 @@ foreach p $pins {
     r m2 [expr {$x - 0.15}] [expr {$py - $s * 0.05}] [expr {$x + 0.15}] [expr {$ty + $s * 0.2}]
     r via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
 }
-set ring_end 0
-foreach net {n1 n2 n3 n4 ring_out} { set ring_end [expr {max($ring_end, [lindex $span($net) 1])}] }
-foreach net {n1 n2 n3 n4 ring_out} { set span($net) [list [expr {$ring_start - 0.2}] $ring_end] }
-foreach net {vssa vdda iin} { set span($net) [list $left [expr {max($right, [lindex $span($net) 1])}]] }
+set longest 0
+foreach net {n1 n2 n3 n4 ring_out} {
+    lassign $span($net) lo hi
+    set longest [expr {max($longest, $hi - $lo)}]
+}
+foreach net {n1 n2 n3 n4 ring_out} {
+    set lo [lindex $span($net) 0]
+    set span($net) [list $lo [expr {$lo + $longest}]]
+}
+set span(iin) [list $left [expr {max($right, [lindex $span(iin) 1])}]]
+foreach net {vssa vdda} { set span($net) [list $left [lindex $span($net) 1]] }
+
+set stubs {}
+foreach p $pins {
+    lassign $p net row x u
+    if {$row eq "none"} { continue }
+    set py [y $row $u]
+    set ty [track_y $net]
+    lappend stubs [list $x [expr {min($py, $ty) - 0.2}] [expr {max($py, $ty) + 0.2}] $net]
+}
+set stubs [lsort -real -index 0 $stubs]
+for {set i 0} {$i < [llength $stubs]} {incr i} {
+    lassign [lindex $stubs $i] xa loa hia neta
+    for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
+        lassign [lindex $stubs $j] xb lob hib netb
+        if {$xb - $xa >= 0.44} { break }
+        if {$neta ne $netb && $loa < $hib && $lob < $hia} {
+            error "m2 of $neta and $netb meet at x=$xa"
+        }
+    }
+}
 
 set used {}
 foreach net [array names span] {

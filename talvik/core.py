@@ -1,0 +1,134 @@
+import re
+from pathlib import Path
+
+from . import measure
+from .ngspice import ROOT, SimulationError, parallel, read_table, run
+from .trim import trim_search
+
+MIRROR_RATIO = 1.25  # V2I mirror, M
+ZERO_INPUT = 0.3
+SOURCE_RESISTANCE = "10meg"
+
+BIAS_NETLIST = ROOT / "build" / "xschem" / "talvik_bias.spice"
+V2I_NETLIST = ROOT / "build" / "xschem" / "talvik_v2i.spice"
+LOAD_NETLIST = ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice"
+
+FREQUENCY_STOP = 0.8e-6
+
+
+def v2i_resistor(path=V2I_NETLIST):
+    """Model and size of the V2I's resistor from src to vssa, as its netlist has it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("missing %s (run make)" % path)
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 5 or not fields[0].upper().startswith("XR"):
+            continue
+        if "sky130_fd_pr__res_high_po" not in fields[4] or {fields[1], fields[2]} != {"src", "vssa"}:
+            continue
+        sizes = dict(re.findall(r"\b([WL])=([0-9.eE+-]+)", line))
+        if set(sizes) != {"W", "L"}:
+            raise SimulationError("resistor %s in %s has no W and L" % (fields[0], path))
+        found.append((fields[4], float(sizes["W"]), float(sizes["L"])))
+    if len(found) != 1:
+        raise SimulationError("%d res_high_po from src to vssa in %s, one expected" % (len(found), path))
+    return found[0]
+
+
+def ring_start_nodes(netlist):
+    """Two neighbouring ring nodes of the core, flat for an extracted netlist or nested for a schematic."""
+    text = Path(netlist).read_text()
+    if re.search(r"\bxring_n1\b", text):
+        return "xcore.ring_out", "xcore.xring_n1"
+    return "xcore.ring_out", "xcore.xring.n1"
+
+
+def testbench(vdd, code, resistor, start_nodes):
+    model, width, length = resistor
+    lines = [
+        "* SUPPLY",
+        "vsupply vdda 0 dc %g" % vdd,
+        "",
+        "* BIAS FROM A 10 UA REFERENCE",
+        "iref ibias 0 dc 10u",
+        "rref ibias 0 10meg",
+        "xbias vdda 0 ibias vbp vbpc talvik_bias",
+        "",
+        "* ZERO-INPUT V2I CURRENT THROUGH A FINITE SOURCE RESISTANCE",
+        "vsense sense 0 dc %g" % ZERO_INPUT,
+        "vmeter sense sense_r dc 0",
+        "xsense sense_r 0 0 %s W=%g L=%g mult=1 m=1" % (model, width, length),
+        "fbench 0 iin vmeter %g" % MIRROR_RATIO,
+        "rbench iin 0 %s" % SOURCE_RESISTANCE,
+        "",
+        "* TRIM CODE",
+    ]
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
+                  "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
+    lines += [
+        "",
+        "xcore vdda 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 iin clk_vco talvik_core",
+        "",
+        "* COUNTER CLOCK PINS",
+    ]
+    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d sky130_fd_sc_hd__dfxtp_1" % (n, n)
+              for n in range(1, 8)]
+    lines += ["", ".ic v(%s)=0 v(%s)=%g" % (start_nodes[0], start_nodes[1], vdd), ""]
+    return "\n".join(lines) + "\n"
+
+
+def _clock(corner, folder, name, code, resistor, start_nodes, stop):
+    for path in (BIAS_NETLIST, LOAD_NETLIST):
+        if not path.is_file():
+            raise SimulationError("missing %s (run make)" % path)
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "save v(clk_vco) i(vmeter)",
+        "tran 0.1n %g" % stop,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata %s.txt v(clk_vco) i(vmeter)" % name,
+        ".endc",
+    ]) + "\n"
+    text = ("* Talvik core frequency\n" + corner.header_text()
+            + ".include %s\n.include %s\n.include %s\n" % (corner.netlist, BIAS_NETLIST, LOAD_NETLIST)
+            + testbench(corner.vdd, code, resistor, start_nodes) + control + ".end\n")
+    run(text, folder, name)
+    table = read_table(Path(folder) / (name + ".txt"))
+    return table["time"], table["v(clk_vco)"], table["i(vmeter)"]
+
+
+def frequency(corner, folder, code, resistor, start_nodes):
+    """Buffer output frequency at one trim code, and the bench current into iin.
+
+    A slow case with fewer than 30 periods in the window is run again, long enough for 34.
+    """
+    name = "core_code%02d" % code
+    time, clock, sense = _clock(corner, folder, name, code, resistor, start_nodes, FREQUENCY_STOP)
+    edges = measure.crossings(time, clock, corner.vdd / 2)
+    edges = edges[edges >= measure.SETTLE]
+    if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
+        estimate = (edges.size - 1) / (edges[-1] - edges[0])
+        stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
+        time, clock, sense = _clock(corner, folder, name + "_long", code, resistor, start_nodes, stop)
+    return measure.frequency(time, clock, corner.vdd / 2), MIRROR_RATIO * float(sense[-1])
+
+
+def trim(corner, folder):
+    """Trim code for 80 MHz with the bench current, the frequencies by code and that current."""
+    resistor = v2i_resistor()
+    start_nodes = ring_start_nodes(corner.netlist)
+    currents = []
+
+    def measure_codes(codes):
+        results = parallel(lambda code: frequency(corner, folder, code, resistor, start_nodes), codes)
+        currents.extend(current for _, current in results)
+        return [value for value, _ in results]
+
+    code, measured = trim_search(measure_codes)
+    return code, measured, currents[0]
