@@ -62,7 +62,7 @@ proc pin {net row x u} { lappend ::pins [list $net $row $x $u] }
 
 # MOS STACK
 # gates: {net L net L ...}, sds: the diffusion nets between and beside them, W per finger.
-proc stack {row type w gates sds} {
+proc stack {row type w gates sds {spread 0}} {
     set key $::lane($row)
     set start $::cursor($key)
     set pitch $::step($row)
@@ -87,7 +87,7 @@ proc stack {row type w gates sds} {
         set previous $net
     }
     set npins [expr {[llength $groups] + [llength $levels]}]
-    set width [expr {max($span, $pitch * $npins + 0.3)}]
+    set width [expr {max($span, $pitch * $npins + 0.3, $spread)}]
     set x0 [expr {$start + ($width - $span) / 2.0}]
     set free {}
     set first [expr {int(ceil(($start + 0.15 - $::offset($row)) / $pitch - 1e-6))}]
@@ -134,6 +134,7 @@ proc stack {row type w gates sds} {
         }
         if {$fits eq ""} { error "no pin for gate $net at x=$left" }
         set px [lindex [lsort -command [list nearer $centre] $fits] 0]
+        if {$spread} { set px [lindex $fits 0] }
         set free [lsearch -all -inline -not -exact $free $px]
         set left [expr {min($left, $px - 0.16)}]
         set right [expr {max($right, $px + 0.16)}]
@@ -169,9 +170,9 @@ proc stack {row type w gates sds} {
             ru mcon $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] [expr {$uc + 0.085}]
         }
     }
-    foreach net $levels {
-        set px [lindex $free 0]
-        set free [lrange $free 1 end]
+    foreach net [expr {$spread ? [lreverse $levels] : $levels}] {
+        set px [lindex $free [expr {$spread ? "end" : 0}]]
+        set free [lsearch -all -inline -not -exact $free $px]
         set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
         set left [expr {$px - 0.16}]; set right [expr {$px + 0.16}]
         foreach column $columns {
@@ -192,7 +193,7 @@ proc nearer {centre a b} {
     return [expr {abs($a - $centre) < abs($b - $centre) ? -1 : (abs($a - $centre) > abs($b - $centre) ? 1 : 0)}]
 }
 
-proc mos {row spec fingers gate drain source} {
+proc mos {row spec fingers gate drain source {spread 0}} {
     lassign $spec type w l
     set gates {}
     set sds [list $source]
@@ -200,7 +201,7 @@ proc mos {row spec fingers gate drain source} {
         lappend gates $gate $l
         lappend sds [expr {$i % 2 ? $source : $drain}]
     }
-    stack $row $type $w $gates $sds
+    stack $row $type $w $gates $sds $spread
 }
 
 # A rail brought up to its channel track
@@ -230,11 +231,11 @@ set tracks {
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
     trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
-    ns0 0 ns1 0 ns2 0 ns3 0 ns4 0 x1 0 n1 4 n2 6 n3 8 n4 10 ring_out 12
-    ps0 14 ps1 14 ps2 14 ps3 14 ps4 14 x2 14 vpb 15 out 15
+    ns0 0 ns1 0 ns2 0 ns3 0 ns4 0 x1 0 n1 1 n2 3.5 n3 5 n4 6.5 ring_out 8
+    ps0 9 ps1 9 ps2 9 ps3 9 ps4 9 x2 9 vpb 10 out 10
 }
 set dac_tracks 26
-set ring_tracks 16
+set ring_tracks 11
 set track_pitch 0.8
 set wmax 2.4
 set channel 1.3
@@ -281,6 +282,9 @@ mos rp $ring_pmos_unit $ring_pdiode_fingers vpb vpb vdda
 # Every stage is the same set of devices, so their geometry differs only by a shift. They
 # are placed in the order 2 1 3 0 4, so no node spans more than two stages, and every
 # node's track is then drawn to the length of the longest.
+# The switch puts its input and output m2 at the two ends of a wide slot to keep the
+# stage's Miller capacitance down.
+set switch_spread 3.0
 set nodes {ring_out n1 n2 n3 n4 ring_out}
 set mim_x {}
 foreach k {2 1 3 0 4} {
@@ -290,8 +294,8 @@ foreach k {2 1 3 0 4} {
     mos rp $ring_pmos_unit $ring_starver_fingers vpb ps$k vdda
     mos rn $ring_nmos_unit $ring_starver_fingers iin ns$k vssa
     column
-    mos rp $ring_pswitch 1 $input $output ps$k
-    mos rn $ring_nswitch 1 $input $output ns$k
+    mos rp $ring_pswitch 1 $input $output ps$k $switch_spread
+    mos rn $ring_nswitch 1 $input $output ns$k $switch_spread
     column
     if {$k < 4} {
         lassign [mos rp $ring_pdummy 1 $output vdda vdda] a b
