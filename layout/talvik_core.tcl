@@ -57,6 +57,8 @@ array set step {n 0.55 p 0.55 rn 0.55 rp 0.55}
 array set offset {n 0.15 p 0.15 rn 0.15 rp 0.15}
 array set lane {n dac p dac rn rn rp rp}
 array set cursor {dac 0.0}
+array set joins {}
+set local_nets {ps0 ps1 ps2 ps3 ps4 ns0 ns1 ns2 ns3 ns4}
 set pins {}
 proc pin {net row x u} { lappend ::pins [list $net $row $x $u] }
 
@@ -86,7 +88,13 @@ proc stack {row type w gates sds {spread 0}} {
         if {$net ne $previous} { lappend groups $net }
         set previous $net
     }
-    set npins [expr {[llength $groups] + [llength $levels]}]
+    set local {}
+    set others {}
+    foreach net $levels { if {$net in $::local_nets} { lappend local $net } else { lappend others $net } }
+    set levels [concat $others $local]
+    if {$local ne "" && [llength $others] > 1} { error "a local net needs its own bus level" }
+    set base [expr {[info exists ::busw($row)] ? $::busw($row) : $w}]
+    set npins [expr {[llength $groups] + [llength $others]}]
     set width [expr {max($span, $pitch * $npins + 0.3, $spread)}]
     set x0 [expr {$start + ($width - $span) / 2.0}]
     set free {}
@@ -165,16 +173,20 @@ proc stack {row type w gates sds {spread 0}} {
         if {$net eq $rnet} {
             ru li $row $cx $::rail($row) [expr {$cx + 0.17}] 0.02
         } else {
-            set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
+            set uc [expr {-$base - 0.45 - 0.5 * [bus_level $net $others $local]}]
             ru li $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] 0.02
             ru mcon $row $cx [expr {$uc - 0.085}] [expr {$cx + 0.17}] [expr {$uc + 0.085}]
         }
     }
     foreach net [expr {$spread ? [lreverse $levels] : $levels}] {
-        set px [lindex $free [expr {$spread ? "end" : 0}]]
-        set free [lsearch -all -inline -not -exact $free $px]
-        set uc [expr {-$w - 0.45 - 0.5 * [lsearch $levels $net]}]
-        set left [expr {$px - 0.16}]; set right [expr {$px + 0.16}]
+        set uc [expr {-$base - 0.45 - 0.5 * [bus_level $net $others $local]}]
+        if {$net in $local} {
+            set left 1e9; set right -1e9
+        } else {
+            set px [lindex $free [expr {$spread ? "end" : 0}]]
+            set free [lsearch -all -inline -not -exact $free $px]
+            set left [expr {$px - 0.16}]; set right [expr {$px + 0.16}]
+        }
         foreach column $columns {
             lassign $column cnet cx
             if {$cnet eq $net} {
@@ -183,10 +195,20 @@ proc stack {row type w gates sds {spread 0}} {
             }
         }
         ru m1 $row $left [expr {$uc - 0.145}] $right [expr {$uc + 0.145}]
-        pin $net $row $px [expr {$uc - 0.13}]
+        if {$net in $local} {
+            lappend ::joins($row,$net) [list $left $right $uc]
+        } else {
+            pin $net $row $px [expr {$uc - 0.13}]
+        }
     }
     set ::cursor($key) [expr {$start + $width + 0.8}]
     return [list $start [expr {$start + $width}]]
+}
+
+# Nets kept on one row join on their own bus level, so they need no track
+proc bus_level {net others local} {
+    if {$net in $local} { return [expr {1 + [lsearch $local $net]}] }
+    return [lsearch $others $net]
 }
 
 proc nearer {centre a b} {
@@ -231,11 +253,10 @@ set tracks {
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
     trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
-    ns0 0 ns1 0 ns2 0 ns3 0 ns4 0 x1 0 n1 1 n2 3.5 n3 5 n4 6.5 ring_out 8
-    ps0 9 ps1 9 ps2 9 ps3 9 ps4 9 x2 9 vpb 10 out 10
+    x1 0 out 1 n1 3 n2 4.25 n3 5.5 n4 6.75 ring_out 8 vpb 9.25 x2 9.25
 }
 set dac_tracks 26
-set ring_tracks 11
+set ring_tracks 10.25
 set track_pitch 0.8
 set wmax 2.4
 set channel 1.3
@@ -243,6 +264,11 @@ foreach row {n rn} { set edge($row) 0.0 }
 set edge(p) [expr {$channel + $track_pitch * ($dac_tracks - 1) + 1.4}]
 set edge(rp) [expr {$channel + $track_pitch * ($ring_tracks - 1) + 1.4}]
 foreach row {n p rn rp} { set rail($row) [expr {-($wmax + 1.5)}] }
+
+# The ring rows put every bus at the level of their widest device, so a starver and its
+# switch meet on one m1 line.
+set busw(rn) [expr {max([lindex $ring_nswitch 1], [lindex $ring_nmos_unit 1], [lindex $ring_ndummy 1], 0.84)}]
+set busw(rp) [expr {max([lindex $ring_pswitch 1], [lindex $ring_pmos_unit 1], [lindex $ring_pdummy 1], 1.68)}]
 proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tracks $net]}] }
 
 # TRIM DAC ARRAY
@@ -319,6 +345,17 @@ column
 mos rp {pfet 1.68 0.15} 1 x2 out vdda
 mos rn {nfet 0.84 0.15} 1 x2 out vssa
 set core_end [column]
+
+# LOCAL BUSES
+foreach key [array names joins] {
+    lassign [split $key ,] row net
+    set left 1e9; set right -1e9
+    foreach piece $joins($key) {
+        lassign $piece a b uc
+        set left [expr {min($left, $a)}]; set right [expr {max($right, $b)}]
+    }
+    ru m1 $row $left [expr {$uc - 0.145}] $right [expr {$uc + 0.145}]
+}
 
 # RAILS AND TAPS
 set left -1.0
