@@ -21,6 +21,7 @@ def main():
     print("trim_code = %d" % code)
     print("deviation_mhz = %.4f" % (measure.deviation(frequencies[0], frequencies[4], frequencies[-1]) / 1e6))
     print("nonlinearity_pct = %.4f" % measure.nonlinearity_pct(INPUTS, frequencies))
+    print("top_frequency_mhz = %.4f" % (frequencies.max() / 1e6))
 
 
 if __name__ == "__main__":

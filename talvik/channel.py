@@ -6,7 +6,7 @@ import numpy as np
 
 from . import measure
 from .ngspice import ROOT, TIME_REVERSAL, SimulationError, parallel, project_includes, read_table, run
-from .trim import trim_search
+from .trim import HIGH_CODE, LOW_CODE, trim_search
 
 # Ring nodes forced to opposite rails at the start, so the ring never waits at its midpoint
 RING_START = ("xchannel.xcore.ring_out", "xchannel.xcore.xring.n1")
@@ -16,13 +16,18 @@ COUNTER_HARNESS = ROOT / "benches" / "counter_cosim.spice"
 COUNTER_TOP = "talvik_counter_cosim"
 
 FREQUENCY_STOP = 0.8e-6
+CLOCK_LOAD = "sky130_fd_sc_hd__dfxtp_1_clock"
 RESET_RELEASE = 1.0e-6
 FIRST_SAMPLE = 1.1e-6
 SAMPLES = 36
 
 
-def testbench(vdd, vin, code, small_signal=False):
-    """Channel with its bench sources and its real counter load, ring started from a known state."""
+def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1"):
+    """Channel with its bench sources and its counter load, ring started from a known state.
+
+    The load is the counter's seven flops, or with load=CLOCK_LOAD only their clock-net
+    transistors, which frequency runs may use (they give the same frequency within 0.05 %).
+    """
     lines = [
         "* SUPPLY",
         "vsupply vdda 0 dc %g" % vdd,
@@ -47,8 +52,7 @@ def testbench(vdd, vin, code, small_signal=False):
         "",
         "* COUNTER CLOCK PINS",
     ]
-    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d sky130_fd_sc_hd__dfxtp_1" % (n, n)
-              for n in range(1, 8)]
+    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d %s" % (n, n, load) for n in range(1, 8)]
     lines += ["", ".ic v(%s)=0 v(%s)=%g" % (RING_START[0], RING_START[1], vdd), ""]
     return "\n".join(lines) + "\n"
 
@@ -58,27 +62,36 @@ def deck(corner, title, body, vdd=None, temp=None):
             + ".include %s\n" % corner.netlist + project_includes() + body + ".end\n")
 
 
-def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None):
+def window(expected=None):
+    """Transient length for one frequency run: 0.8 us, or 33 periods at 90 % of an expected frequency."""
+    if expected is None or not expected > 0:
+        return FREQUENCY_STOP
+    return min(FREQUENCY_STOP, measure.SETTLE + (measure.MIN_PERIODS + 3) / (0.9 * expected))
+
+
+def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None, expected=None, load=CLOCK_LOAD):
     """Buffer output frequency for one input and trim code, from a transient.
 
-    A slow case that shows fewer than 30 periods in the standard window is run once more, long
-    enough for 34 periods at the frequency the first run showed.
+    A slow case that shows fewer than 30 periods in its window is run once more, long enough
+    for 34 periods at the frequency the first run showed.
     """
     vdd = corner.vdd if vdd is None else vdd
     temp = corner.temp if temp is None else temp
-    name = "osc_vin%.3f_code%02d_t%g_v%g" % (vin, code, temp, vdd)
-    time, clock = _clock(corner, folder, name, vin, code, vdd, temp, FREQUENCY_STOP)
+    name = "osc_vin%.3f_code%02d_t%g_v%g%s" % (vin, code, temp, vdd, "" if load == CLOCK_LOAD else "_cells")
+    time, clock = _clock(corner, folder, name, vin, code, vdd, temp, window(expected), load)
     edges = measure.crossings(time, clock, vdd / 2)
     edges = edges[edges >= measure.SETTLE]
     if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
         estimate = (edges.size - 1) / (edges[-1] - edges[0])
         stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
-        time, clock = _clock(corner, folder, name + "_long", vin, code, vdd, temp, stop)
+        time, clock = _clock(corner, folder, name + "_long", vin, code, vdd, temp, stop, load)
     return measure.frequency(time, clock, vdd / 2)
 
 
-def _clock(corner, folder, name, vin, code, vdd, temp, stop):
+def _clock(corner, folder, name, vin, code, vdd, temp, stop, load):
+    # The 0.1 ns largest step is kept because a 1 ns one read 1.35 % low at 80 MHz
     control = "\n".join([
+        ".options klu",
         ".control",
         "set num_threads=1",
         "save v(clk_vco)",
@@ -88,7 +101,7 @@ def _clock(corner, folder, name, vin, code, vdd, temp, stop):
         "wrdata %s.txt v(clk_vco)" % name,
         ".endc",
     ]) + "\n"
-    text = deck(corner, "* Talvik oscillator frequency", testbench(vdd, vin, code) + control,
+    text = deck(corner, "* Talvik oscillator frequency", testbench(vdd, vin, code, load=load) + control,
                 vdd=vdd, temp=temp)
     run(text, folder, name)
     table = read_table(Path(folder) / (name + ".txt"))
@@ -169,8 +182,23 @@ def conversion(corner, folder, vin, code):
 
 
 def trim(corner, folder, vdd=None, temp=None):
-    """Trim code for 80 MHz at zero input (0.3 V), and the frequencies it measured."""
+    """Trim code for 80 MHz at zero input (0.3 V), and the frequencies it measured.
+
+    Once both ends of the range are known, each later code's window is sized from the straight
+    line between them.
+    """
+    seen = {}
+
+    def expected(code):
+        if LOW_CODE in seen and HIGH_CODE in seen:
+            return seen[LOW_CODE] + (seen[HIGH_CODE] - seen[LOW_CODE]) * (code - LOW_CODE) / (HIGH_CODE - LOW_CODE)
+        return None
+
     def measure_codes(codes):
-        return parallel(lambda code: oscillator_frequency(corner, folder, 0.3, code, vdd, temp), codes)
+        guesses = [expected(code) for code in codes]
+        values = parallel(lambda pair: oscillator_frequency(corner, folder, 0.3, pair[0], vdd, temp, pair[1]),
+                          list(zip(codes, guesses)))
+        seen.update(zip(codes, values))
+        return values
 
     return trim_search(measure_codes)

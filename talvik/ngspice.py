@@ -66,7 +66,8 @@ def work_folder():
 def project_includes():
     """SPICE levels above the leaves, and the kit cells that load the buffer."""
     files = [ROOT / "spice" / "talvik_core.spice", ROOT / "spice" / "talvik_channel.spice",
-             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice"]
+             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice",
+             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1_clock.spice"]
     for path in files:
         if not path.is_file():
             raise SimulationError("missing %s (run make)" % path)

@@ -1,0 +1,120 @@
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import date
+from pathlib import Path
+
+from .ngspice import ROOT
+
+# The corners that the specification's ranges allow beyond the three sign-off corners
+CROSSINGS = [
+    {"name": "ss_cold_high_supply", "process": "ss", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high",
+     "about": "slow devices at -40 C and the highest supply"},
+    {"name": "ff_hot_low_supply", "process": "ff", "vdd": 1.62, "temp": 105, "res": "low", "cap": "low",
+     "about": "fast devices at 105 C and the lowest supply"},
+    {"name": "ff_passives_high", "process": "ff", "vdd": 1.98, "temp": 105, "res": "high", "cap": "high",
+     "about": "fast devices against high resistors and capacitors, which sets the smallest deviation"},
+    {"name": "ss_passives_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low",
+     "about": "slow devices against low resistors and capacitors, which sets the highest frequency"},
+]
+
+# Each block's shortest bench: V2I and bias (loop, mirror, startup), core (tuning, which trims first)
+BENCHES = ["loop", "mirror", "startup", "tuning"]
+
+# The counter holds 64 counts a sample, so the oscillator must stay below 131 MHz with margin
+CEILING_ROW = {"name": "ceiling", "figure": "tuning.top_frequency_mhz", "max": 125.0, "unit": "MHz",
+               "about": "highest frequency of the tuning sweep after trim"}
+
+KEPT = ("name", "figure", "min", "max", "unit", "at", "about", "stretch")
+
+
+def value(item):
+    if isinstance(item, str):
+        return '"%s"' % item
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, list):
+        return "[%s]" % ", ".join(value(each) for each in item)
+    if isinstance(item, dict):
+        return "{%s}" % ", ".join("%s = %s" % (key, value(each)) for key, each in item.items())
+    return repr(item)
+
+
+def table(name, entries):
+    return "".join("[[%s]]\n%s\n" % (name, "".join("%s = %s\n" % (key, value(each))
+                                                  for key, each in entry.items())) for entry in entries)
+
+
+def configuration():
+    """The project's own benches and cells at the crossing corners, held to the locked rows."""
+    limits = tomllib.loads((ROOT / "signoff" / "talvik.limits.toml").read_text())
+    rows = [{key: row[key] for key in KEPT if key in row} for row in limits["spec"]
+            if row["figure"].split(".")[0] in BENCHES]
+    own = (ROOT / "signoff" / "talvik.toml").read_text()
+    own = re.sub(r'^include = .*\n', "", own, flags=re.M)
+    own = re.sub(r"^# PLANTED FAULTS.*", "", own, flags=re.M | re.S)
+    own = re.sub(r"^\[\[goal\]\]\n(\w+ = .*\n)*", "", own, flags=re.M)
+    corners = [{key: each for key, each in crossing.items() if key != "about"} for crossing in CROSSINGS]
+    return ('kind = "models"\nkit = "sky130"\n\n[models]\nno_liberty = "crossing runs of the channel\'s own benches"\n\n'
+            + table("corner", corners) + table("spec", rows + [CEILING_ROW]) + own)
+
+
+def markdown_rows(text):
+    rows = [line.strip().strip("|").split("|") for line in text.splitlines() if line.startswith("|")]
+    if len(rows) < 3:
+        raise RuntimeError("no result table")
+    return [[cell.strip() for cell in row] for row in rows[:1] + rows[2:]]
+
+
+def write(output, rows, folder, status):
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "We ran each block's shortest bench once at the corners that the specification's supply,",
+        "temperature and process ranges allow beyond the three sign-off corners. ``make crossings``",
+        "made this page on %s from ``signoff sim`` of the benches %s in ``%s``."
+        % (date.today().isoformat(), ", ".join(BENCHES), folder.relative_to(ROOT)),
+        "The figures come from the schematic. The runs are not part of CI.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - crossing",
+        "     - process",
+        "     - supply (V)",
+        "     - temperature (C)",
+        "     - resistors and capacitors",
+        "     - why",
+    ]
+    for crossing in CROSSINGS:
+        lines += ["   * - %s" % crossing["name"], "     - %s" % crossing["process"], "     - %g" % crossing["vdd"],
+                  "     - %g" % crossing["temp"], "     - %s" % crossing["res"], "     - %s" % crossing["about"]]
+    lines += ["", "Every figure, as signoff judged it against the specification's rows (the ceiling row is",
+              "the counter's range with margin):", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
+    lines += ["", "signoff sim exited %d." % status, ""]
+    Path(output).write_text("\n".join(lines))
+
+
+def main(output, jobs="4"):
+    folder = ROOT / "build" / "crossings"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "crossings.toml"
+    config.write_text(configuration())
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT))] + BENCHES
+                            + ["-j", str(jobs), "--samples", "0", "--out", str((folder / "run").relative_to(ROOT))],
+                            cwd=ROOT, stdin=subprocess.DEVNULL)
+    report = folder / "run" / "spec" / "table.md"
+    if not report.is_file():
+        print("error: signoff sim left no %s (exit %d)" % (report, result.returncode), file=sys.stderr)
+        return 1
+    write(output, markdown_rows(report.read_text()), folder / "run", result.returncode)
+    print("wrote %s; signoff sim exited %d" % (output, result.returncode))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))
