@@ -64,11 +64,11 @@ signoff: all
 clean:
 	rm -rf build
 
-# ERROR BUDGET, schematic at typical
-# signoff sim exits 1 while the nonlinearity row is missed; the budget script checks the run itself
+# ERROR BUDGET, schematic at every corner
+# signoff sim exits 1 while a tuning row is missed; the budget script checks each run itself
 budget: all
-	-signoff sim signoff/talvik.toml tuning --corner tt --out build/signoff/budget
-	$(PYTHON) -m talvik.budget build/signoff/budget/spec/tuning/tt doc/error_budget.rst
+	-signoff sim signoff/talvik.toml tuning --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/budget
+	$(PYTHON) -m talvik.budget build/signoff/budget/spec/tuning doc/error_budget.rst
 
 # CROSSINGS, once before the corners are closed and never in CI
 crossings: all

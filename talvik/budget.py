@@ -13,17 +13,28 @@ BAND = (31.0, 10e3)
 FULL_SCALE = 0.2
 TONE = 0.5
 OSR = measure.SAMPLE_RATE / (2 * BAND[1])
+LIMIT_DB = 48.0
+FLICKER_TARGET_DB = {"tt": 53.0, "ss_cold": 52.0, "ff_hot": 52.0}
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 POINT = re.compile(r"^vin (\d+\.\d+) V: (\d+\.\d+) MHz$")
 CODE = re.compile(r"^trim_code = (\d+)$")
 
 NMOS_GATE = "xchannel.isig"
 PMOS_GATE = "xchannel.xcore.xring.vpb"
+RING = "talvik_ring"
 
-# Sensor resistor, op-amp (xm1 to xm7), follower (xm8), zero resistor (xr1) and the 50 kohm (xr2)
-INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.xchannel\.xv2i\.x(m[1-8]|r[12])\b")
-SENSE_RESISTOR = "r.xchannel.xv2i.xr2.rbody"
-PARTS = re.compile(r"(_thermal|_1overf|\.1overf|\.id|\.rd|\.rs|\.ig\w*)$")
+# Stage 0's starvers, by the gate net they share with the diodes
+STARVER_GATES = {"n": "ictl", "p": "vpb"}
+
+# Sensor resistor, op-amp, follower and the 50 kohm sense resistor
+INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.xchannel\.xv2i\.")
+SENSE_RESISTOR = re.compile(r"^r\.xchannel\.xv2i\.x\w+\.rbody$")
+FLICKER = re.compile(r"[._]1overf$")
+PART = re.compile(r"(_thermal|[._]1overf|\.id|\.rd|\.rs|\.rg|\.rb(db|pb|pd|ps|sb)|\.ig[bds])$")
+
+# Each starver sets one edge in ten, independently of the others
+EDGES = 10
 
 
 def read_tuning(log):
@@ -41,6 +52,19 @@ def read_tuning(log):
         raise SimulationError("tuning log %s has %d points and %s trim code"
                               % (log, len(inputs), "no" if code is None else "a"))
     return code, np.array(inputs), np.array(frequencies)
+
+
+def read_corner(folder, name):
+    """The corner of a sign-off run folder, with its supply and temperature from the header."""
+    header = Path(folder) / "header.spice"
+    if not header.is_file():
+        raise SimulationError("no header in %s" % folder)
+    text = header.read_text()
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param vdd=(\S+)", text, re.M)
+    if not (temp and vdd):
+        raise SimulationError("header %s names no temperature or supply" % header)
+    return Corner(header, Path(folder) / "cells.spice", vdd.group(1), temp.group(1), name)
 
 
 def power_sum_db(values):
@@ -63,19 +87,26 @@ def distortion_db(inputs, frequencies):
     return 20 * math.log10(abs(fundamental) / harmonics)
 
 
-def noise_run(corner, folder, code, node):
-    """Input-referred noise over the band at one bias node of the ring, by device."""
-    name = "noise_" + node.split(".")[-1]
-    control = "\n".join([
-        ".control",
-        "set num_threads=1",
-        "noise v(%s) vsensor dec 40 %g %g 1" % (node, BAND[0], BAND[1]),
-        "setplot noise2",
-        "print all",
-        ".endc",
-    ]) + "\n"
-    body = testbench(corner.vdd, 0.3, code, small_signal=True) + control
-    log = run(deck(corner, "* Talvik control-current noise", body), folder, name)
+def split(totals, pattern=None):
+    """Flicker and thermal parts, input-referred in V rms, of the devices whose names match.
+
+    Only whole-device entries count, each split by its own 1/f entry, so no part is added twice.
+    """
+    flicker = thermal = 0.0
+    found = False
+    for key, value in totals.items():
+        if not key or PART.search(key) or (pattern is not None and not pattern.search(key)):
+            continue
+        found = True
+        own = totals.get(key + ".1overf", totals.get(key + "_1overf", 0.0))
+        flicker += own ** 2
+        thermal += max(value ** 2 - own ** 2, 0.0)
+    if not found:
+        raise SimulationError("no noise contributions match %s" % (pattern.pattern if pattern else "any device"))
+    return math.sqrt(flicker), math.sqrt(thermal)
+
+
+def parse_noise(log, name):
     totals = {}
     for line in log.splitlines():
         found = re.match(r"^inoise_total(\S*)\s*=\s*(\S+)$", line.strip())
@@ -86,78 +117,156 @@ def noise_run(corner, folder, code, node):
     return totals
 
 
-def group_noise(totals, pattern):
-    """Input-referred noise of the devices whose names match, summed in power."""
-    return math.sqrt(sum(value ** 2 for key, value in totals.items()
-                         if key and not PARTS.search(key) and pattern.search(key)))
+def noise_run(corner, folder, code, output, extra="", name=None):
+    """Input-referred noise over the band for one output, by device, at 0.3 V."""
+    name = name or "noise_" + output.split(".")[-1]
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "noise v(%s) vsensor dec 40 %g %g 1" % (output, BAND[0], BAND[1]),
+        "setplot noise2",
+        "print all",
+        ".endc",
+    ]) + "\n"
+    body = testbench(corner.vdd, 0.3, code, small_signal=True) + extra + control
+    return parse_noise(run(deck(corner, "* Talvik control-current noise", body), folder, name), name)
 
 
-def main(run_folder, output):
-    run_folder = Path(run_folder).resolve()
-    corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", 1.8, 27, "tt")
-    code, inputs, frequencies = read_tuning(run_folder / "command.log")
+def starver_line(cells, polarity):
+    """Stage 0's starver of one polarity, as the ring netlist gives it."""
+    lines, inside = [], False
+    for line in Path(cells).read_text().splitlines():
+        if line.lower().startswith(".subckt %s " % RING):
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            break
+        elif inside:
+            lines.append(line)
+    rail = "vssa" if polarity == "n" else "vdda"
+    for line in lines:
+        fields = line.split()
+        if (fields and fields[0].lower().endswith("s0") and len(fields) > 5
+                and fields[2] == STARVER_GATES[polarity] and fields[3] == rail):
+            return fields
+    raise SimulationError("no stage 0 starver on %s in the %s netlist" % (STARVER_GATES[polarity], RING))
+
+
+def replica(corner, folder, code, polarity):
+    """Own noise of one starver, from a DC copy that conducts into a fixed drain at half the supply.
+
+    A ring held at its operating point gives no meaningful noise for its starvers, so the copy
+    shares the starvers' gate and source and reads its drain current across a noiseless 1 ohm.
+    """
+    fields = starver_line(corner.netlist, polarity)
+    gate = NMOS_GATE if polarity == "n" else PMOS_GATE
+    source = "0" if polarity == "n" else "vdda"
+    device = "xreplica_%s" % polarity
+    extra = "\n".join([
+        "* STARVER REPLICA",
+        "%s replica_%s %s %s %s %s" % (device, polarity, gate, source, source, " ".join(fields[5:])),
+        "rreplica_%s replica_%s replica_fixed_%s 1 noisy=0" % (polarity, polarity, polarity),
+        "vreplica_%s replica_fixed_%s 0 dc %g" % (polarity, polarity, corner.vdd / 2),
+        "",
+    ]) + "\n"
+    totals = noise_run(corner, folder, code, "replica_%s" % polarity, extra, "noise_replica_%s" % polarity)
+    return split(totals, re.compile(r"^m\.%s\." % device))
+
+
+def corner_budget(run_folder, name):
+    corner = read_corner(run_folder, name)
+    code, inputs, frequencies = read_tuning(Path(run_folder) / "command.log")
     slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
-    folder = run_folder / "budget"
+    folder = Path(run_folder) / "budget"
 
     nmos = noise_run(corner, folder, code, NMOS_GATE)
     pmos = noise_run(corner, folder, code, PMOS_GATE)
-    if not nmos.get(SENSE_RESISTOR, 0) > 0:
-        raise SimulationError("the 50 kohm poly resistor (%s) shows no noise" % SENSE_RESISTOR)
+    if not any(SENSE_RESISTOR.match(key) and value > 0 for key, value in nmos.items()):
+        raise SimulationError("no poly resistor of the V-to-I converter shows noise at %s" % name)
 
-    # Both bias nodes move the frequency, each through half of every period
+    # The bias nodes each set half of every period, so their coherent noise is averaged
+    nmos_flicker, nmos_thermal = split(nmos)
+    pmos_flicker, pmos_thermal = split(pmos)
+    coherent = ((nmos_flicker + pmos_flicker) / 2, (nmos_thermal + pmos_thermal) / 2)
+    stages = [replica(corner, folder, code, polarity) for polarity in ("n", "p")]
+    own = [math.sqrt(sum(EDGES / 2 * (stage[part] / EDGES) ** 2 for stage in stages)) for part in (0, 1)]
+    flicker = math.hypot(coherent[0], own[0])
+    thermal = math.hypot(coherent[1], own[1])
+    network = math.hypot(*split(nmos, INPUT_NETWORK))
+
     signal = FULL_SCALE * TONE / math.sqrt(2)
-    noise = (nmos[""] + pmos[""]) / 2
-    network = group_noise(nmos, INPUT_NETWORK)
-    if not network > 0:
-        raise SimulationError("no input network devices among the noise contributions")
-    rows = [
-        ("quantization", quantization_db(slope), "79", "first-order shaping of a one-count step, tuning bench gain"),
-        ("tuning nonlinearity", distortion_db(inputs, frequencies), "53 to 60",
-         "cubic fitted to the nine tuning points"),
-        ("control-current noise and jitter", 20 * math.log10(signal / noise), "60 and 79",
-         "estimate from .noise at both ring bias nodes, 1/f included"),
-        ("input network", 20 * math.log10(signal / network), "80",
-         "estimate from .noise: sensor resistor and V-to-I devices"),
-    ]
-    total = power_sum_db([row[1] for row in rows[:3]])
-    print("noise runs: %s, %s" % (folder / "noise_isig.log", folder / "noise_vpb.log"))
-    write(output, rows, total, code, nmos, SENSE_RESISTOR, run_folder.relative_to(ROOT))
+    rows = {
+        "quantization": quantization_db(slope),
+        "tuning nonlinearity": distortion_db(inputs, frequencies),
+        "1/f noise of the control current": 20 * math.log10(signal / flicker),
+        "thermal noise and edge jitter": 20 * math.log10(signal / thermal),
+        "input network": 20 * math.log10(signal / network),
+        "starvers alone": 20 * math.log10(signal / math.hypot(*own)),
+    }
+    rows["total"] = power_sum_db([rows[key] for key in list(rows)[:4]])
+    return {"code": code, "rows": rows, "nonlinearity_pct": measure.nonlinearity_pct(inputs, frequencies),
+            "folder": folder}
 
 
-def write(output, rows, total, code, nmos, resistor, run_folder):
+BASIS = {
+    "quantization": "first-order shaping of a one-count step, tuning bench gain",
+    "tuning nonlinearity": "harmonics of a cubic fitted to the nine tuning points",
+    "1/f noise of the control current": "estimate from .noise, every device of the ictl path and the starvers",
+    "thermal noise and edge jitter": "estimate from .noise, the same devices",
+    "input network": "estimate from .noise, sensor resistor and V-to-I converter (inside the two rows above)",
+    "starvers alone": "estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)",
+    "total": "power sum of the first four rows",
+}
+
+
+def main(tuning_folder, output):
+    tuning_folder = Path(tuning_folder).resolve()
+    results = {name: corner_budget(tuning_folder / name, name) for name in CORNERS}
+    worst = min(CORNERS, key=lambda name: (results[name]["rows"]["total"], name))
+    write(output, results, worst, tuning_folder.relative_to(ROOT))
+    return 0
+
+
+def write(output, results, worst, folder):
     lines = [
         "Error budget",
         "============",
         "",
-        "We set each error term against the -6 dBFS, 1 kHz tone in the 10 kHz band (31 Hz to 10 kHz).",
-        "The figures come from the schematic at the typical corner, trim code %d. ``make budget`` made" % code,
-        "them from the tuning bench run in ``%s`` and two .noise runs at 0.3 V in its" % run_folder,
-        "``budget`` folder, one at each ring bias node. ngspice has no periodic noise analysis, so the",
-        "noise rows are estimates from .noise with the ring held at its operating point. The input",
-        "network is part of the control-current noise row as well, so the total sums the first three",
-        "rows. The planned column is the plan's estimate at +-25 MHz.",
+        "We set each error term against the -6 dBFS, 1 kHz tone in the 10 kHz band (31 Hz to 10 kHz), as",
+        "an SNR in dB. ``make budget`` made the figures from the schematic, from the tuning bench at each",
+        "corner in ``%s`` and from .noise runs at 0.3 V at the trimmed code in each corner's ``budget``" % folder,
+        "folder. ngspice has no periodic noise analysis, so every noise row is an estimate from .noise with",
+        "the ring held at its operating point. The two ring bias nodes each set half of every period, so",
+        "their coherent noise is averaged. The starvers are taken from a DC replica of one starver of each",
+        "polarity, each starver setting one edge in ten independently.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - term",
-        "     - SNR (dB)",
-        "     - planned (dB)",
-        "     - basis",
+        "   * - term (dB)",
+    ] + ["     - %s" % name for name in CORNERS] + ["     - basis"]
+    lines += ["   * - trim code"] + ["     - %d" % results[name]["code"] for name in CORNERS] + ["     - trim procedure"]
+    lines += ["   * - nonlinearity (% of span)"] + ["     - %.3f" % results[name]["nonlinearity_pct"] for name in CORNERS]
+    lines += ["     - tuning bench, best-fit line over nine points"]
+    for term in BASIS:
+        lines += ["   * - %s" % term] + ["     - %.1f" % results[name]["rows"][term] for name in CORNERS]
+        lines += ["     - %s" % BASIS[term]]
+    total = results[worst]["rows"]["total"]
+    flicker = results["ss_cold"]["rows"]["1/f noise of the control current"]
+    lines += [
+        "",
+        "The worst corner is %s, where the total is %.1f dB against the specification's 48 dB, so the" % (worst, total),
+        "budget %s there. The 1/f row at ss_cold is %.1f dB against the 52 dB target, %s."
+        % ("holds" if total >= LIMIT_DB else "does not hold", flicker,
+           "met" if flicker >= FLICKER_TARGET_DB["ss_cold"] else "short by %.1f dB" % (FLICKER_TARGET_DB["ss_cold"] - flicker)),
+        "",
     ]
-    for name, value, planned, basis in rows:
-        lines += ["   * - %s" % name, "     - %.1f" % value, "     - %s" % planned, "     - %s" % basis]
-    lines += ["   * - total", "     - %.1f" % total, "     - 52", "     - power sum of the first three rows", "",
-              "The 50 kohm poly resistor (``%s``) contributes %.3g V rms, input-referred, in the"
-              % (resistor, nmos[resistor]),
-              "same run, so it makes noise there.", ""]
     Path(output).write_text("\n".join(lines))
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1], sys.argv[2])
+        sys.exit(main(sys.argv[1], sys.argv[2]))
     except (SimulationError, measure.MeasurementError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -48,3 +48,50 @@ def test_tuning_log_needs_nine_points_and_a_code(tmp_path):
     log.write_text(points + "trim_code = 15\n")
     code, inputs, frequencies = budget.read_tuning(log)
     assert code == 15 and inputs[-1] == pytest.approx(0.5) and frequencies[0] == pytest.approx(56e6)
+
+
+def test_split_separates_flicker_from_thermal_by_device():
+    totals = {"": 5.0,
+              "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt": 5.0,
+              "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt.1overf": 4.0,
+              "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt.id": 3.0,
+              "r.xchannel.xv2i.xr2.rbody": 2.0,
+              "r.xchannel.xv2i.xr2.rbody_1overf": 0.0,
+              "r.xchannel.xv2i.xr2.rbody_thermal": 2.0}
+    flicker, thermal = budget.split(totals)
+    assert flicker == pytest.approx(4.0)
+    assert thermal == pytest.approx(math.hypot(3.0, 2.0))
+    network = budget.split(totals, budget.INPUT_NETWORK)
+    assert network == pytest.approx((0.0, 2.0))
+
+
+def test_split_with_no_matching_device_fails():
+    with pytest.raises(SimulationError, match="no noise contributions"):
+        budget.split({"": 1.0, "rref": 1.0}, budget.INPUT_NETWORK)
+
+
+def test_corner_is_read_from_the_header(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss_cold\n.option seed=1\n.temp -40\n.param vdd=1.62\n")
+    corner = budget.read_corner(tmp_path, "ss_cold")
+    assert (corner.vdd, corner.temp, corner.name) == (1.62, -40.0, "ss_cold")
+    (tmp_path / "header.spice").write_text("* nokit\n.temp 27\n")
+    with pytest.raises(SimulationError, match="no temperature or supply"):
+        budget.read_corner(tmp_path, "tt")
+    with pytest.raises(SimulationError, match="no header"):
+        budget.read_corner(tmp_path / "missing", "tt")
+
+
+def test_starver_line_is_stage_zero_of_each_polarity(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join([
+        ".subckt talvik_ring vdda vssa ictl out",
+        "XMND ictl ictl vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.6 W=2.4 nf=4",
+        "XMNS0 ns0 ictl vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.6 W=2.4 nf=4",
+        "XMNS1 ns1 ictl vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.6 W=2.4 nf=4",
+        "XMPS0 ps0 vpb vdda vdda sky130_fd_pr__pfet_01v8 L=0.42 W=3.36 nf=4",
+        ".ends"]) + "\n")
+    assert budget.starver_line(cells, "n")[0] == "XMNS0"
+    assert budget.starver_line(cells, "p")[5:] == ["sky130_fd_pr__pfet_01v8", "L=0.42", "W=3.36", "nf=4"]
+    cells.write_text(".subckt talvik_ring vdda vssa ictl out\n.ends\n")
+    with pytest.raises(SimulationError, match="no stage 0 starver"):
+        budget.starver_line(cells, "n")
