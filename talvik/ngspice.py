@@ -82,6 +82,11 @@ def run(deck, folder, name):
     log_path = folder / (name + ".log")
     deck_path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Outside signoff the kit's compatibility mode must be set here, or folded devices bin on their total width
+    if not env.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
     result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
                             cwd=folder, env=env, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
