@@ -1,4 +1,4 @@
-Talvik V2I loop stability, Tian probe between src and fb
+Talvik V2I loop stability, Tian probes in the op-amp loop and the mirror cascode loop
 .include $ROOT/spice/talvik_core.spice
 
 * SUPPLY AND REFERENCE
@@ -19,14 +19,19 @@ rtrim_low trim_low 0 1k
 rtrim_high trim_high vdda 1k
 XCORE vdda 0 vbp vbpc trim_low trim_low trim_low trim_low trim_high iout clk_vco talvik_core
 
-* LOOP BREAK
+* LOOP BREAKS
+* The op-amp loop opens between the ports src and fb, which the channel joins.
 VPROBE src fb DC 0 AC 1
 IPROBE 0 fb DC 0 AC 0
+* The cascode loop opens at the metal link R3 on the sense line. The probe source shorts the
+* link, so no current flows in it during the current injection that the formula reads.
+VSENSE xv2i.copy xv2i.sense DC 0 AC 0
+ISENSE 0 xv2i.sense DC 0 AC 0
 
 .control
 set num_threads=1
 
-* VOLTAGE THEN CURRENT INJECTION
+* OP-AMP LOOP, VOLTAGE THEN CURRENT INJECTION
 ac dec 20 10 1g
 let tv = -v(src)/v(fb)
 alter @vprobe[acmag] = 0
@@ -34,37 +39,60 @@ alter @iprobe[acmag] = 1
 ac dec 20 10 1g
 let ti = -i(vprobe)/(i(vprobe)+1)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let gain = abs(loop)
-let phase = 180/pi*cph(loop)
+alter @iprobe[acmag] = 0
 
-* The loop must start as negative feedback, or the margin below means nothing.
-if abs(phase[0]) > 45
-  echo "loop phase at low frequency is not near 0 degrees"
-  quit 1
-end
+* CASCODE LOOP, VOLTAGE THEN CURRENT INJECTION
+alter @vsense[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(xv2i.copy)/v(xv2i.sense)
+alter @vsense[acmag] = 0
+alter @isense[acmag] = 1
+ac dec 20 10 1g
+let ti = -i(vsense)/(i(vsense)+1)
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 
-* UNITY-GAIN CROSSING
-let count = length(gain)
-let index = 1
-let crossing = 0
-while index < count
-  if crossing = 0
-    if gain[index] < 1
-      if gain[index-1] >= 1
-        let crossing = index
+* MARGIN OF EACH LOOP
+let which = 0
+repeat 2
+  if which = 0
+    echo "op-amp loop through the follower and 50 kohm (src to fb):"
+    let gain = abs(ac2.loop)
+    let phase = 180/pi*cph(ac2.loop)
+  else
+    echo "mirror cascode amplifier loop (copy to sense):"
+    let gain = abs(ac4.loop)
+    let phase = 180/pi*cph(ac4.loop)
+  end
+
+  * A loop must start as negative feedback, or its margin means nothing.
+  if abs(phase[0]) > 45
+    echo "loop phase at low frequency is not near 0 degrees"
+    quit 1
+  end
+
+  let count = length(gain)
+  let index = 1
+  let crossing = 0
+  while index < count
+    if crossing = 0
+      if gain[index] < 1
+        if gain[index-1] >= 1
+          let crossing = index
+        end
       end
     end
+    let index = index + 1
   end
-  let index = index + 1
-end
-if crossing = 0
-  echo "loop gain never falls through unity"
-  quit 1
-end
+  if crossing = 0
+    echo "loop gain never falls through unity"
+    quit 1
+  end
 
-let fraction = ln(gain[crossing-1])/(ln(gain[crossing-1]) - ln(gain[crossing]))
-let phase_margin_deg = 180 + phase[crossing-1] + fraction*(phase[crossing] - phase[crossing-1])
-print phase_margin_deg
+  let fraction = ln(gain[crossing-1])/(ln(gain[crossing-1]) - ln(gain[crossing]))
+  let phase_margin_deg = 180 + phase[crossing-1] + fraction*(phase[crossing] - phase[crossing-1])
+  print phase_margin_deg
+  let which = which + 1
+end
 quit 0
 .endc
 

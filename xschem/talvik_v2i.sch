@@ -13,12 +13,12 @@ C {opin.sym} 0 -100 0 0 {name=p6 lab=iout}
 C {ipin.sym} 0 -80 0 0 {name=p7 lab=vbp}
 C {ipin.sym} 0 -60 0 0 {name=p8 lab=vbpc}
 T {INPUT STAGE} 300 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1[14:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=19.2 L=5 nf=8 mult=1 ad=5.568 as=5.568 pd=43.04 ps=43.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {tail, 15 bias units for 6 uA} 360 -60 0 0 0.2 0.2 {}
+T {tail, eight bias units for 3.2 uA} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=fb}
@@ -50,16 +50,16 @@ C {lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 320 430 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 400 0 1 {name=l24 sig_type=std_logic lab=vssa}
 T {four loads wide, no systematic offset} 360 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7[29:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7 W=38.4 L=5 nf=16 mult=1 ad=11.136 as=11.136 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 430 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 400 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {30 bias units for 12 uA} 760 340 0 0 0.2 0.2 {}
+T {sixteen bias units for 6.4 uA} 760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 370 0 1 {name=l29 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1100 430 0 1 {name=l30 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1080 400 0 0 {name=l31 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1080 400 0 0 {name=l29 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 370 0 1 {name=l30 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 1100 430 0 1 {name=l31 sig_type=std_logic lab=zero}
 T {zero moved into the left half plane} 1160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l32 sig_type=std_logic lab=gate}
@@ -73,81 +73,118 @@ C {lab_pin.sym} 320 630 0 1 {name=l36 sig_type=std_logic lab=src}
 C {lab_pin.sym} 320 600 0 1 {name=l37 sig_type=std_logic lab=vssa}
 T {low Vgs leaves gate drive at ss_cold} 360 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 600 0 0 {name=R2 W=1 L=152.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 570 0 1 {name=l38 sig_type=std_logic lab=src}
-C {lab_pin.sym} 700 630 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 680 600 0 0 {name=l40 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 680 600 0 0 {name=l38 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 700 570 0 1 {name=l39 sig_type=std_logic lab=src}
+C {lab_pin.sym} 700 630 0 1 {name=l40 sig_type=std_logic lab=vssa}
 T {50 kohm sense} 760 540 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 300 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M9[3:0] W=10 L=7.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M9 W=150 L=2 nf=10 mult=1 ad=43.5 as=43.5 pd=305.8 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 800 0 0 {name=l42 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 320 830 0 1 {name=l43 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 320 830 0 1 {name=l43 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 320 800 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {diode, 300 um2 gate for 1/f noise} 360 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M12[3:0] W=15 L=5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l45 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 680 800 0 0 {name=l46 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 720 830 0 1 {name=l47 sig_type=std_logic lab=drain}
+T {diode, 300 um2 for 1/f noise, wide for a low Vsg} 360 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=M10 W=210 L=2 nf=14 mult=1 ad=60.9 as=60.9 pd=428.12 ps=428.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l45 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 680 800 0 0 {name=l46 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 720 830 0 1 {name=l47 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 720 800 0 1 {name=l48 sig_type=std_logic lab=vdda}
-T {gives the diode the same Vsd as the copy} 760 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 800 0 0 {name=M10[4:0] W=10 L=7.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 770 0 1 {name=l49 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 800 0 0 {name=l50 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 1120 830 0 1 {name=l51 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 1120 800 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {five units for M = 1.25} 1160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=M11[4:0] W=15 L=5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 1 {name=l53 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 1480 800 0 0 {name=l54 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1520 830 0 1 {name=l55 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 1520 800 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {long cascode, low DIBL keeps copy on mid} 1560 740 0 0 0.2 0.2 {}
-T {MIRROR CASCODE BIAS} 300 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M13[3:0] W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l57 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 1000 0 0 {name=l58 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 1030 0 1 {name=l59 sig_type=std_logic lab=unit}
-C {lab_pin.sym} 320 1000 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {four bias units for 1.6 uA} 360 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=M14[3:0] W=2.4 L=0.5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 970 0 1 {name=l61 sig_type=std_logic lab=unit}
-C {lab_pin.sym} 680 1000 0 0 {name=l62 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 720 1030 0 1 {name=l63 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 720 1000 0 1 {name=l64 sig_type=std_logic lab=vdda}
-T {bias unit cascodes} 760 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1000 0 0 {name=M15 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 970 0 1 {name=l65 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1080 1000 0 0 {name=l66 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1120 1030 0 1 {name=l67 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1120 1000 0 1 {name=l68 sig_type=std_logic lab=vssa}
-T {long for matching with M16} 1160 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=M16[1:0] W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l69 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1480 1000 0 0 {name=l70 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1520 1030 0 1 {name=l71 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1520 1000 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {3.2 uA through R3} 1560 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=R3 W=1 L=210 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1170 0 1 {name=l73 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 300 1230 0 1 {name=l74 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 280 1200 0 0 {name=l75 sig_type=std_logic lab=vssa}
-T {3.2 uA sets the mirror Vsd near 0.2 V} 360 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=M17[1:0] W=15 L=5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l76 sig_type=std_logic lab=shift}
-C {lab_pin.sym} 680 1200 0 0 {name=l77 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 720 1230 0 1 {name=l78 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 720 1200 0 1 {name=l79 sig_type=std_logic lab=vdda}
-T {replica of two cascode units} 760 1140 0 0 0.2 0.2 {}
-T {WIRING} 300 1380 0 0 0.3 0.3 {}
-C {capa.sym} 300 1400 0 0 {name=C2 m=1 value=20f}
-C {lab_pin.sym} 300 1370 0 1 {name=l80 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 300 1430 0 1 {name=l81 sig_type=std_logic lab=vssa}
-T {wire estimate} 360 1340 0 0 0.2 0.2 {}
-C {capa.sym} 700 1400 0 0 {name=C3 m=1 value=5f}
-C {lab_pin.sym} 700 1370 0 1 {name=l82 sig_type=std_logic lab=src}
-C {lab_pin.sym} 700 1430 0 1 {name=l83 sig_type=std_logic lab=vssa}
-T {wire estimate} 760 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1400 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 1100 1370 0 1 {name=l84 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 1100 1430 0 1 {name=l85 sig_type=std_logic lab=vssa}
-T {wire estimate} 1160 1340 0 0 0.2 0.2 {}
+T {14 diode fingers, M = 1.4} 760 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 800 0 0 {name=M11 W=40 L=0.5 nf=4 mult=1 ad=11.6 as=11.6 pd=82.32 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 1 {name=l49 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 1080 800 0 0 {name=l50 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1120 830 0 1 {name=l51 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1120 800 0 1 {name=l52 sig_type=std_logic lab=copy}
+T {wide, well on source: low Vsg at ss_cold} 1160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1500 800 0 0 {name=R3 W=1 L=1 model=res_generic_m1 mult=1}
+C {lab_pin.sym} 1500 770 0 1 {name=l53 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 1500 830 0 1 {name=l54 sig_type=std_logic lab=sense}
+T {sense line, the loop bench breaks it} 1560 740 0 0 0.2 0.2 {}
+T {CASCODE AMPLIFIER} 300 980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M12 W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l55 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 1000 0 0 {name=l56 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 1030 0 1 {name=l57 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 1000 0 1 {name=l58 sig_type=std_logic lab=vdda}
+T {one bias unit, 0.4 uA} 360 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M13 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 970 0 1 {name=l59 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 680 1000 0 0 {name=l60 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 720 1030 0 1 {name=l61 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 1000 0 1 {name=l62 sig_type=std_logic lab=vssa}
+T {long, matches the sinks} 760 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1000 0 0 {name=M14 W=4 L=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 970 0 1 {name=l63 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1080 1000 0 0 {name=l64 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1120 1030 0 1 {name=l65 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1120 1000 0 1 {name=l66 sig_type=std_logic lab=vssa}
+T {two sinks, 0.8 uA tail} 1160 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=M15 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l67 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 1480 1000 0 0 {name=l68 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1520 1030 0 1 {name=l69 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1520 1000 0 1 {name=l70 sig_type=std_logic lab=vssa}
+T {near weak inversion for gain} 1560 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=M16 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l71 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 280 1200 0 0 {name=l72 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 320 1230 0 1 {name=l73 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 320 1200 0 1 {name=l74 sig_type=std_logic lab=vssa}
+T {matches M15} 360 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=M17 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 1 {name=l75 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 680 1200 0 0 {name=l76 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 720 1230 0 1 {name=l77 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 720 1200 0 1 {name=l78 sig_type=std_logic lab=vdda}
+T {small, mirror pole above 30 MHz} 760 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1200 0 0 {name=M18 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l79 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 1200 0 0 {name=l80 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 1120 1230 0 1 {name=l81 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 1120 1200 0 1 {name=l82 sig_type=std_logic lab=vdda}
+T {matches M17} 1160 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=M19 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l83 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 1200 0 0 {name=l84 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 1520 1230 0 1 {name=l85 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1520 1200 0 1 {name=l86 sig_type=std_logic lab=vdda}
+T {output pull-up, swings to 0.1 V from vdda} 1560 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M20 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l87 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 1400 0 0 {name=l88 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 320 1430 0 1 {name=l89 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 320 1400 0 1 {name=l90 sig_type=std_logic lab=vdda}
+T {matches M17} 360 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1400 0 0 {name=M21 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1370 0 1 {name=l91 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 680 1400 0 0 {name=l92 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 720 1430 0 1 {name=l93 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 1400 0 1 {name=l94 sig_type=std_logic lab=vssa}
+T {small, mirror pole above 30 MHz} 760 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1400 0 0 {name=M22 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 1370 0 1 {name=l95 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1080 1400 0 0 {name=l96 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 1120 1430 0 1 {name=l97 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1120 1400 0 1 {name=l98 sig_type=std_logic lab=vssa}
+T {output pull-down, swings to 0.1 V} 1160 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1370 0 1 {name=l99 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1500 1430 0 1 {name=l100 sig_type=std_logic lab=vdda}
+T {0.5 pF, dominant pole of the loop} 1560 1340 0 0 0.2 0.2 {}
+T {WIRING} 300 1580 0 0 0.3 0.3 {}
+C {capa.sym} 300 1600 0 0 {name=C3 m=1 value=20f}
+C {lab_pin.sym} 300 1570 0 1 {name=l101 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 300 1630 0 1 {name=l102 sig_type=std_logic lab=vssa}
+T {wire estimate} 360 1540 0 0 0.2 0.2 {}
+C {capa.sym} 700 1600 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 700 1570 0 1 {name=l103 sig_type=std_logic lab=src}
+C {lab_pin.sym} 700 1630 0 1 {name=l104 sig_type=std_logic lab=vssa}
+T {wire estimate} 760 1540 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1600 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 1100 1570 0 1 {name=l105 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1100 1630 0 1 {name=l106 sig_type=std_logic lab=vssa}
+T {wire estimate} 1160 1540 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1600 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1500 1570 0 1 {name=l107 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 1500 1630 0 1 {name=l108 sig_type=std_logic lab=vssa}
+T {wire estimate} 1560 1540 0 0 0.2 0.2 {}
