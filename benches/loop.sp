@@ -88,6 +88,9 @@ repeat 2
     quit 1
   end
 
+  let loop_gain_10hz_db = 20*log10(gain[0])
+  print loop_gain_10hz_db
+
   let fraction = ln(gain[crossing-1])/(ln(gain[crossing-1]) - ln(gain[crossing]))
   let phase_margin_deg = 180 + phase[crossing-1] + fraction*(phase[crossing] - phase[crossing-1])
   print phase_margin_deg

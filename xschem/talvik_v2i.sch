@@ -44,18 +44,18 @@ C {lab_pin.sym} 320 230 0 1 {name=l19 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 200 0 1 {name=l20 sig_type=std_logic lab=vssa}
 T {matches M4} 360 140 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 300 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M6 W=32 L=2 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M6 W=24 L=2 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l21 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 320 430 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 400 0 1 {name=l24 sig_type=std_logic lab=vssa}
-T {four loads wide, no systematic offset} 360 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7 W=38.4 L=5 nf=16 mult=1 ad=11.136 as=11.136 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {three loads wide, no systematic offset} 360 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7 W=28.8 L=5 nf=12 mult=1 ad=8.352 as=8.352 pd=64.56 ps=64.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 430 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 400 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {sixteen bias units for 6.4 uA} 760 340 0 0 0.2 0.2 {}
+T {twelve bias units for 4.8 uA} 760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 400 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 370 0 1 {name=l30 sig_type=std_logic lab=stage1}
@@ -100,91 +100,95 @@ C {sky130_fd_pr/res_generic_m1.sym} 1500 800 0 0 {name=R3 W=1 L=1 model=res_gene
 C {lab_pin.sym} 1500 770 0 1 {name=l53 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 1500 830 0 1 {name=l54 sig_type=std_logic lab=sense}
 T {sense line, the loop bench breaks it} 1560 740 0 0 0.2 0.2 {}
-T {CASCODE AMPLIFIER} 300 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M12 W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l55 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 1000 0 0 {name=l56 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 1030 0 1 {name=l57 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 320 1000 0 1 {name=l58 sig_type=std_logic lab=vdda}
-T {one bias unit, 0.4 uA} 360 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1000 0 0 {name=M13 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 970 0 1 {name=l59 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 680 1000 0 0 {name=l60 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 720 1030 0 1 {name=l61 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 1000 0 1 {name=l62 sig_type=std_logic lab=vssa}
-T {long, matches the sinks} 760 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1000 0 0 {name=M14 W=4 L=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 970 0 1 {name=l63 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 1080 1000 0 0 {name=l64 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1120 1030 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1120 1000 0 1 {name=l66 sig_type=std_logic lab=vssa}
-T {two sinks, 0.8 uA tail} 1160 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=M15 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l67 sig_type=std_logic lab=apush}
-C {lab_pin.sym} 1480 1000 0 0 {name=l68 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 1520 1030 0 1 {name=l69 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 1520 1000 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {near weak inversion for gain} 1560 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=M16 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 1 {name=l71 sig_type=std_logic lab=apull}
-C {lab_pin.sym} 280 1200 0 0 {name=l72 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 320 1230 0 1 {name=l73 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 320 1200 0 1 {name=l74 sig_type=std_logic lab=vssa}
-T {matches M15} 360 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=M17 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 1 {name=l75 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 680 1200 0 0 {name=l76 sig_type=std_logic lab=apush}
-C {lab_pin.sym} 720 1230 0 1 {name=l77 sig_type=std_logic lab=apush}
-C {lab_pin.sym} 720 1200 0 1 {name=l78 sig_type=std_logic lab=vdda}
-T {small, mirror pole above 30 MHz} 760 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1200 0 0 {name=M18 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1080 1200 0 0 {name=l80 sig_type=std_logic lab=apull}
-C {lab_pin.sym} 1120 1230 0 1 {name=l81 sig_type=std_logic lab=apull}
-C {lab_pin.sym} 1120 1200 0 1 {name=l82 sig_type=std_logic lab=vdda}
-T {matches M17} 1160 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=M19 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l83 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1480 1200 0 0 {name=l84 sig_type=std_logic lab=apush}
-C {lab_pin.sym} 1520 1230 0 1 {name=l85 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1520 1200 0 1 {name=l86 sig_type=std_logic lab=vdda}
-T {output pull-up, swings to 0.1 V from vdda} 1560 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=M20 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l87 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 1400 0 0 {name=l88 sig_type=std_logic lab=apull}
-C {lab_pin.sym} 320 1430 0 1 {name=l89 sig_type=std_logic lab=asink}
-C {lab_pin.sym} 320 1400 0 1 {name=l90 sig_type=std_logic lab=vdda}
-T {matches M17} 360 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1400 0 0 {name=M21 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 1 {name=l91 sig_type=std_logic lab=asink}
-C {lab_pin.sym} 680 1400 0 0 {name=l92 sig_type=std_logic lab=asink}
-C {lab_pin.sym} 720 1430 0 1 {name=l93 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 720 1400 0 1 {name=l94 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 970 0 1 {name=l55 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 300 1030 0 1 {name=l56 sig_type=std_logic lab=vssa}
+T {1 pF holds the diode gate low as vdda ramps} 360 940 0 0 0.2 0.2 {}
+T {CASCODE AMPLIFIER} 300 1180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M12 W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=l57 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 1200 0 0 {name=l58 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 1230 0 1 {name=l59 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 1200 0 1 {name=l60 sig_type=std_logic lab=vdda}
+T {one bias unit, 0.4 uA} 360 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=M13 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 1 {name=l61 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 680 1200 0 0 {name=l62 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 720 1230 0 1 {name=l63 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 1200 0 1 {name=l64 sig_type=std_logic lab=vssa}
+T {small gate, ready soon after vbp} 760 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1200 0 0 {name=M14 W=3 L=2 nf=3 mult=1 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l65 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1080 1200 0 0 {name=l66 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1120 1230 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1120 1200 0 1 {name=l68 sig_type=std_logic lab=vssa}
+T {three sinks, 1.2 uA tail for slew} 1160 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1200 0 0 {name=M15 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l69 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 1480 1200 0 0 {name=l70 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1520 1230 0 1 {name=l71 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 1520 1200 0 1 {name=l72 sig_type=std_logic lab=vssa}
+T {long and narrow, low gm/I for slew} 1560 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1400 0 0 {name=M16 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l73 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 280 1400 0 0 {name=l74 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 320 1430 0 1 {name=l75 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 320 1400 0 1 {name=l76 sig_type=std_logic lab=vssa}
+T {matches M15} 360 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1400 0 0 {name=M17 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1370 0 1 {name=l77 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 680 1400 0 0 {name=l78 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 720 1430 0 1 {name=l79 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 720 1400 0 1 {name=l80 sig_type=std_logic lab=vdda}
 T {small, mirror pole above 30 MHz} 760 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1400 0 0 {name=M22 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 1 {name=l95 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1080 1400 0 0 {name=l96 sig_type=std_logic lab=asink}
-C {lab_pin.sym} 1120 1430 0 1 {name=l97 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1120 1400 0 1 {name=l98 sig_type=std_logic lab=vssa}
-T {output pull-down, swings to 0.1 V} 1160 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1370 0 1 {name=l99 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1500 1430 0 1 {name=l100 sig_type=std_logic lab=vdda}
-T {0.5 pF, dominant pole of the loop} 1560 1340 0 0 0.2 0.2 {}
-T {WIRING} 300 1580 0 0 0.3 0.3 {}
-C {capa.sym} 300 1600 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 300 1570 0 1 {name=l101 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 300 1630 0 1 {name=l102 sig_type=std_logic lab=vssa}
-T {wire estimate} 360 1540 0 0 0.2 0.2 {}
-C {capa.sym} 700 1600 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 700 1570 0 1 {name=l103 sig_type=std_logic lab=src}
-C {lab_pin.sym} 700 1630 0 1 {name=l104 sig_type=std_logic lab=vssa}
-T {wire estimate} 760 1540 0 0 0.2 0.2 {}
-C {capa.sym} 1100 1600 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1100 1570 0 1 {name=l105 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 1100 1630 0 1 {name=l106 sig_type=std_logic lab=vssa}
-T {wire estimate} 1160 1540 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1600 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1500 1570 0 1 {name=l107 sig_type=std_logic lab=copy}
-C {lab_pin.sym} 1500 1630 0 1 {name=l108 sig_type=std_logic lab=vssa}
-T {wire estimate} 1560 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1400 0 0 {name=M18 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 1370 0 1 {name=l81 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1080 1400 0 0 {name=l82 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 1120 1430 0 1 {name=l83 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 1120 1400 0 1 {name=l84 sig_type=std_logic lab=vdda}
+T {matches M17} 1160 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M19 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=l85 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 1400 0 0 {name=l86 sig_type=std_logic lab=apush}
+C {lab_pin.sym} 1520 1430 0 1 {name=l87 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1520 1400 0 1 {name=l88 sig_type=std_logic lab=vdda}
+T {output pull-up, swings to 0.1 V from vdda} 1560 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1600 0 0 {name=M20 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 1 {name=l89 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 280 1600 0 0 {name=l90 sig_type=std_logic lab=apull}
+C {lab_pin.sym} 320 1630 0 1 {name=l91 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 320 1600 0 1 {name=l92 sig_type=std_logic lab=vdda}
+T {matches M17} 360 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1600 0 0 {name=M21 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 1570 0 1 {name=l93 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 680 1600 0 0 {name=l94 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 720 1630 0 1 {name=l95 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 720 1600 0 1 {name=l96 sig_type=std_logic lab=vssa}
+T {small, mirror pole above 30 MHz} 760 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1600 0 0 {name=M22 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 1 {name=l97 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1080 1600 0 0 {name=l98 sig_type=std_logic lab=asink}
+C {lab_pin.sym} 1120 1630 0 1 {name=l99 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1120 1600 0 1 {name=l100 sig_type=std_logic lab=vssa}
+T {output pull-down, swings to 0.1 V} 1160 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 1 {name=l101 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1500 1630 0 1 {name=l102 sig_type=std_logic lab=vdda}
+T {0.2 pF, dominant pole of the loop} 1560 1540 0 0 0.2 0.2 {}
+T {WIRING} 300 1780 0 0 0.3 0.3 {}
+C {capa.sym} 300 1800 0 0 {name=C3 m=1 value=20f}
+C {lab_pin.sym} 300 1770 0 1 {name=l103 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 300 1830 0 1 {name=l104 sig_type=std_logic lab=vssa}
+T {wire estimate} 360 1740 0 0 0.2 0.2 {}
+C {capa.sym} 700 1800 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 700 1770 0 1 {name=l105 sig_type=std_logic lab=src}
+C {lab_pin.sym} 700 1830 0 1 {name=l106 sig_type=std_logic lab=vssa}
+T {wire estimate} 760 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1100 1800 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 1100 1770 0 1 {name=l107 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1100 1830 0 1 {name=l108 sig_type=std_logic lab=vssa}
+T {wire estimate} 1160 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1800 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1500 1770 0 1 {name=l109 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 1500 1830 0 1 {name=l110 sig_type=std_logic lab=vssa}
+T {wire estimate} 1560 1740 0 0 0.2 0.2 {}
