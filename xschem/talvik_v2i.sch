@@ -158,7 +158,7 @@ C {lab_pin.sym} 320 1570 0 1 {name=l89 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 1600 0 0 {name=l90 sig_type=std_logic lab=apull}
 C {lab_pin.sym} 320 1630 0 1 {name=l91 sig_type=std_logic lab=asink}
 C {lab_pin.sym} 320 1600 0 1 {name=l92 sig_type=std_logic lab=vdda}
-T {matches M17} 360 1540 0 0 0.2 0.2 {}
+T {matches M18} 360 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1600 0 0 {name=M21 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l93 sig_type=std_logic lab=asink}
 C {lab_pin.sym} 680 1600 0 0 {name=l94 sig_type=std_logic lab=asink}
