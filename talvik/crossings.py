@@ -26,6 +26,10 @@ BENCHES = ["loop", "mirror", "startup", "tuning"]
 CEILING_ROW = {"name": "ceiling", "figure": "tuning.top_frequency_mhz", "max": 125.0, "unit": "MHz",
                "about": "highest frequency of the tuning sweep after trim"}
 
+# The mirror's own share of the nonlinearity row
+MIRROR_ROW = {"name": "mirror", "figure": "mirror.mirror_nonlinearity_pct", "max": 0.05, "unit": "%",
+              "about": "V-to-I mirror's copy current from its best-fit line, of the span (the share allotted to it)"}
+
 KEPT = ("name", "figure", "min", "max", "unit", "at", "about", "stretch")
 
 
@@ -57,7 +61,7 @@ def configuration():
     own = re.sub(r"^\[\[goal\]\]\n(\w+ = .*\n)*", "", own, flags=re.M)
     corners = [{key: each for key, each in crossing.items() if key != "about"} for crossing in CROSSINGS]
     return ('kind = "models"\nkit = "sky130"\n\n[models]\nno_liberty = "crossing runs of the channel\'s own benches"\n\n'
-            + table("corner", corners) + table("spec", rows + [CEILING_ROW]) + own)
+            + table("corner", corners) + table("spec", rows + [CEILING_ROW, MIRROR_ROW]) + own)
 
 
 def markdown_rows(text):
@@ -91,8 +95,9 @@ def write(output, rows, folder, status):
     for crossing in CROSSINGS:
         lines += ["   * - %s" % crossing["name"], "     - %s" % crossing["process"], "     - %g" % crossing["vdd"],
                   "     - %g" % crossing["temp"], "     - %s" % crossing["res"], "     - %s" % crossing["about"]]
-    lines += ["", "Every figure, as signoff judged it against the specification's rows (the ceiling row is",
-              "the counter's range with margin):", "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["", "Every figure, as signoff judged it against the specification's rows. The ceiling row is the",
+              "counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the",
+              "V-to-I mirror.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
     lines += ["", "signoff sim exited %d." % status, ""]
