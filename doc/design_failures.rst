@@ -30,6 +30,32 @@ Ring oscillator
   assumed, so about 11.6 fF of MIM per node already gives a charge per cycle near 200 fC (80 MHz at
   16 uA) against the planned 17 fF.
 
+V-to-I converter
+----------------
+
+- **The mirror's simple diode side was not linear enough on its own terms.** Equal drains at mid-scale
+  only change the gain, because the curved part of the error (the current times the diode's Vsg)
+  remains. The output cascode's gate is now driven by a current-mirror OTA that holds the output
+  drain at the diode drain at every current. The mirror then measured 0.0071 % (tt), 0.0003 %
+  (ss_cold) and 0.0063 % (ff_hot) of span on the mirror bench, against 0.05 % allotted.
+- **The first cascode amplifier could not swing high enough.** NMOS followers in front of a PMOS pair
+  put its ceiling about 0.3 V under vdda, so at ff_hot and low current the drains differed by 60 to
+  130 mV (0.065 % of span). An NMOS pair without followers failed at ss_cold instead, because its
+  tail sat above the needed cascode gate. It was replaced by the current-mirror OTA.
+- **A two-stage Miller cascode amplifier was unstable** (-70 degrees at 10 MHz). It was replaced by
+  the same single-stage OTA, which has 73 to 94 degrees in the loop bench.
+- **Start-up took 0.94 us at ss_cold** with the new mirror. The diode gate rode up with vdda and only
+  the follower current could discharge it, the amplifier's NMOS bias charged from 0.4 uA, and the
+  OTA then slewed its gate 1.1 V on 0.8 uA. A 1 pF MIM on the diode gate, small NMOS bias devices
+  and a 1.2 uA tail with 0.2 pF on the OTA output brought it to 0.37 us.
+- **A 150 um2 diode started faster but lost the cascode loop.** Its higher Vsg left the loop 22 dB
+  short of unity gain at ss_cold and 0.5 V with the first-cut ring's plain nfet_01v8 diode at ictl.
+  The diode stays at 300 um2.
+- **Folded units bin on their total width outside the kit's compatibility mode.** Without
+  ``ngbehavior=hsa`` a 25-finger device of 2.4/5 um fingers carried 0.400 uA a finger against
+  0.473 uA for a single unit at the same gate voltage. signoff sets the mode for its runs, and
+  ``talvik.ngspice.run`` now sets it for every run outside signoff (the error budget).
+
 Benches
 -------
 
@@ -50,6 +76,14 @@ Benches
   voids it.
 - **A 10 ps transient step also capped the largest step.** In the counter harness, `tran 10p` gave
   505,000 points and 20 s for 5 us. The benches give the output step and the largest step separately.
+- **Dropping the 0.1 ns largest step made the ring slow.** With a 1 ns largest step the trimmed
+  oscillator read 79.19 MHz against 80.28 MHz (tt, code 15, 0.8 us run), -1.35 %, which is about
+  0.5 count a sample. trtol=1, gear integration or reltol=1e-4 read 79.11 to 79.73 MHz. A 0.2 ns
+  step read -0.22 % and 0.05 ns +0.05 %. The frequency runs keep the 0.1 ns largest step, and so
+  does the channel, since -1.35 % moves the mean count at 0.3 V by about 0.5 against the 0.15 count
+  of the agreement row. No channel run was made with the larger step. KLU is used in the transients
+  (46.6 against 52.6 s of CPU for one frequency run, frequency within 0.002 %; an 8-sample channel
+  run gave the same counts with and without it).
 
 Counter and d_cosim
 -------------------

@@ -158,7 +158,7 @@ def conversion(corner, folder, vin, code):
         "talvik_counter_cosim vdd=%g" % vdd,
         "",
         counter_harness(),
-        ".options interp",
+        ".options interp klu",
         ".control",
         "set num_threads=1",
         "save v(clk_sample) %s v(valid)" % bits,
