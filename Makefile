@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget signoff clean
+.PHONY: all netlists rtl kitcells test sim budget ring signoff clean
 
 all: netlists rtl kitcells
 
@@ -63,3 +63,9 @@ clean:
 budget: all
 	-signoff sim signoff/talvik.toml tuning --corner tt --out build/signoff/budget
 	$(PYTHON) -m talvik.budget build/signoff/budget/spec/tuning/tt doc/error_budget.rst
+
+# RING ALONE, charge per cycle and tuning from a bench current, ff_hot first
+ring: all
+	for corner in ff_hot tt ss_cold; do \
+		signoff sim signoff/talvik.toml ring --corner $$corner --out build/signoff/ring_$$corner || exit 1; \
+	done
