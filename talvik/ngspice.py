@@ -66,7 +66,8 @@ def work_folder():
 def project_includes():
     """SPICE levels above the leaves, and the kit cells that load the buffer."""
     files = [ROOT / "spice" / "talvik_core.spice", ROOT / "spice" / "talvik_channel.spice",
-             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice"]
+             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice",
+             ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1_clock.spice"]
     for path in files:
         if not path.is_file():
             raise SimulationError("missing %s (run make)" % path)
@@ -81,6 +82,11 @@ def run(deck, folder, name):
     log_path = folder / (name + ".log")
     deck_path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Outside signoff the kit's compatibility mode must be set here, or folded devices bin on their total width
+    if not env.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
     result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
                             cwd=folder, env=env, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
