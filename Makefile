@@ -10,7 +10,7 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings signoff clean layout core core-extract core-picture
+.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout core core-extract core-picture
 
 all: netlists rtl kitcells layout
 
@@ -99,3 +99,9 @@ core: all
 
 core-picture: build/layout/talvik_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/talvik_core.png
+
+# RING ALONE, charge per cycle and tuning from a bench current, ff_hot first
+ring: all
+	for corner in ff_hot tt ss_cold; do \
+		signoff sim signoff/talvik.toml ring --corner $$corner --out build/signoff/ring_$$corner || exit 1; \
+	done
