@@ -1,16 +1,15 @@
-# RING SIZES, following xschem/talvik_ring.sch
-# Each entry is {device W-per-finger L fingers}. Starvers and the diodes share one unit.
-set ring_nmos_unit {nfet 0.42 0.42}
-set ring_pmos_unit {pfet 0.84 0.42}
-set ring_diode_fingers 4                  ;# MND
-set ring_copy_fingers 1                   ;# MNC
-set ring_pdiode_fingers 1                 ;# MPD
-set ring_starver_fingers 4                ;# MPS and MNS of every stage
-set ring_pswitch {pfet 2.0 0.15}
-set ring_nswitch {nfet 1.0 0.15}
-set ring_pdummy {pfet 0.84 0.5}           ;# copies of the buffer input on n1 to n4
-set ring_ndummy {nfet 0.42 0.5}
-set ring_mim {2.25 2.25}
+# RING SIZES, as in xschem/talvik_ring.sch
+# Each device is {type W L nf} with W the total, so a change here is one edit.
+set ring_diode {nfetlvt 1.68 0.42 4}      ;# MND
+set ring_copy {nfetlvt 1.68 0.42 4}       ;# MNC
+set ring_pdiode {pfet 3.36 0.42 4}        ;# MPD
+set ring_pstarver {pfet 3.36 0.42 4}      ;# MPSk
+set ring_nstarver {nfetlvt 1.68 0.42 4}   ;# MNSk
+set ring_pswitch {pfet 4 0.15 2}          ;# MPWk
+set ring_nswitch {nfetlvt 2 0.15 2}       ;# MNWk
+set ring_pdummy {pfet 0.84 0.5 1}         ;# MDPk, copies of the buffer input on n1 to n4
+set ring_ndummy {nfet 0.42 0.5 1}         ;# MDNk
+set ring_mim {1.0 1.0}                    ;# Ck, W and L
 
 # TOOL CHECKS
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -226,6 +225,13 @@ proc mos {row spec fingers gate drain source {spread 0}} {
     stack $row $type $w $gates $sds $spread
 }
 
+# A ring device as the schematic gives it, {type W L nf}
+proc device {row spec gate drain source {spread 0}} {
+    lassign $spec type w l fingers
+    mos $row [list $type [finger $spec] $l] $fingers $gate $drain $source $spread
+}
+proc finger {spec} { return [g [expr {[lindex $spec 1] / [lindex $spec 3]}]] }
+
 # A rail brought up to its channel track
 proc tie {row} {
     set key $::lane($row)
@@ -247,13 +253,15 @@ proc column {} {
 # Both NMOS rows end their diffusion at y = 0. The channel above holds one m3 track per
 # net, and nets whose spans lie apart share a track. The DAC's PMOS row sits above all
 # its tracks, and the ring's PMOS row lower, above the ring's fewer tracks.
+# Neighbouring ring tracks carry nodes two stages apart. Those swing nearly in phase, so
+# their coupling loads a node far less than that of adjacent stages, which swing nearly opposite.
 set tracks {
     vssa 0 vdda 1 iin 2
     vbp 3 vbpc 4 base 5 gate0 6 gate1 7 gate2 8 gate3 9 gate4 10
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
     trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
-    x1 0 out 1 n1 3 n2 4.25 n3 5.5 n4 6.75 ring_out 8 vpb 9.25 x2 9.25
+    x1 0 out 1 ring_out 3 n2 4.25 n4 5.5 n1 6.75 n3 8 vpb 9.25 x2 9.25
 }
 set dac_tracks 26
 set ring_tracks 10.25
@@ -267,8 +275,8 @@ foreach row {n p rn rp} { set rail($row) [expr {-($wmax + 1.5)}] }
 
 # The ring rows put every bus at the level of their widest device, so a starver and its
 # switch meet on one m1 line.
-set busw(rn) [expr {max([lindex $ring_nswitch 1], [lindex $ring_nmos_unit 1], [lindex $ring_ndummy 1], 0.84)}]
-set busw(rp) [expr {max([lindex $ring_pswitch 1], [lindex $ring_pmos_unit 1], [lindex $ring_pdummy 1], 1.68)}]
+set busw(rn) [expr {max([finger $ring_nswitch], [finger $ring_nstarver], [finger $ring_ndummy], 0.84)}]
+set busw(rp) [expr {max([finger $ring_pswitch], [finger $ring_pstarver], [finger $ring_pdummy], 1.68)}]
 proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tracks $net]}] }
 
 # TRIM DAC ARRAY
@@ -300,9 +308,9 @@ set cursor(rn) $ring_start
 set cursor(rp) $ring_start
 tie rp
 column
-mos rn $ring_nmos_unit $ring_diode_fingers iin iin vssa
-mos rn $ring_nmos_unit $ring_copy_fingers iin vpb vssa
-mos rp $ring_pmos_unit $ring_pdiode_fingers vpb vpb vdda
+device rn $ring_diode iin iin vssa
+device rn $ring_copy iin vpb vssa
+device rp $ring_pdiode vpb vpb vdda
 
 # RING STAGES
 # Every stage is the same set of devices, so their geometry differs only by a shift. They
@@ -317,16 +325,16 @@ foreach k {2 1 3 0 4} {
     set input [lindex $nodes $k]
     set output [lindex $nodes [expr {$k + 1}]]
     lappend mim_x [list [column] $output]
-    mos rp $ring_pmos_unit $ring_starver_fingers vpb ps$k vdda
-    mos rn $ring_nmos_unit $ring_starver_fingers iin ns$k vssa
+    device rp $ring_pstarver vpb ps$k vdda
+    device rn $ring_nstarver iin ns$k vssa
     column
-    mos rp $ring_pswitch 1 $input $output ps$k $switch_spread
-    mos rn $ring_nswitch 1 $input $output ns$k $switch_spread
+    device rp $ring_pswitch $input $output ps$k $switch_spread
+    device rn $ring_nswitch $input $output ns$k $switch_spread
     column
     if {$k < 4} {
-        lassign [mos rp $ring_pdummy 1 $output vdda vdda] a b
+        lassign [device rp $ring_pdummy $output vdda vdda] a b
         set pdummy_width [expr {$b - $a + 0.8}]
-        lassign [mos rn $ring_ndummy 1 $output vssa vssa] a b
+        lassign [device rn $ring_ndummy $output vssa vssa] a b
         set ndummy_width [expr {$b - $a + 0.8}]
     } else {
         set cursor(rp) [expr {$cursor(rp) + $pdummy_width}]
