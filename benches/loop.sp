@@ -1,5 +1,4 @@
 Talvik V2I loop stability, Tian probes in the op-amp loop and the mirror cascode loop
-.include $ROOT/spice/talvik_core.spice
 
 * SUPPLY AND REFERENCE
 VDDA vdda 0 {vdd}

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -18,12 +19,24 @@ STOP = 0.8e-6
 SENSE_RESISTOR = "xsense vssa sense vssa sky130_fd_pr__res_high_po W=1 L=152.8 mult=1 m=1"
 
 
+# The extracted core holds no ring subcircuit, so the ring and buffer schematics are
+# included unless the netlist already defines them (--schematic).
+CELLS = {"talvik_ring": ROOT / "build" / "xschem" / "talvik_ring.spice",
+         "talvik_buffer": ROOT / "build" / "xschem" / "talvik_buffer.spice",
+         "sky130_fd_sc_hd__dfxtp_1": ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice"}
+
+
 def deck(corner, title, body):
-    kit_cell = ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice"
-    if not kit_cell.is_file():
-        raise SimulationError("missing %s (run make)" % kit_cell)
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.I | re.M))
+    includes = ""
+    for name, path in CELLS.items():
+        if name in defined:
+            continue
+        if not path.is_file():
+            raise SimulationError("missing %s (run make)" % path)
+        includes += ".include %s\n" % path
     return ("%s\n" % title + corner.header_text() + ".include %s\n" % corner.netlist
-            + ".include %s\n" % kit_cell + body + ".end\n")
+            + includes + body + ".end\n")
 
 
 def ring_testbench(vdd, current):

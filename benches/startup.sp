@@ -1,5 +1,4 @@
 * Talvik start-up from a supply ramp, no initial condition
-.include $ROOT/spice/talvik_core.spice
 .include $ROOT/spice/talvik_channel.spice
 .include $ROOT/build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 

@@ -1,5 +1,4 @@
 * Talvik analog supply current at trim code 31
-.include $ROOT/spice/talvik_core.spice
 .include $ROOT/spice/talvik_channel.spice
 .include $ROOT/build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
@@ -33,7 +32,9 @@ xload5 clk_vco 0 0 0 vdda vdda unused5 sky130_fd_sc_hd__dfxtp_1
 xload6 clk_vco 0 0 0 vdda vdda unused6 sky130_fd_sc_hd__dfxtp_1
 xload7 clk_vco 0 0 0 vdda vdda unused7 sky130_fd_sc_hd__dfxtp_1
 
-.ic v(xchannel.xcore.ring_out)=0 v(xchannel.xcore.xring.n1)={vdd}
+* Holding ring_out low sets every other ring node, and ring_out is a net of the core in
+* its schematic and its extraction alike
+.ic v(xchannel.xcore.ring_out)=0
 
 * The load cells draw from vdda too, so their clock-pin current is counted with the channel's
 .control

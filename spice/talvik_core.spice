@@ -8,8 +8,4 @@ xdac vdda vssa vbp vbpc trim0 trim1 trim2 trim3 trim4 iin talvik_trim_dac
 xring vdda vssa iin ring_out talvik_ring
 xbuffer vdda vssa ring_out out talvik_buffer
 
-* WIRE ESTIMATES
-cwire_ictl iin vssa 20f
-cwire_out out vssa 10f
-
 .ends talvik_core

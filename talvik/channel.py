@@ -5,11 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .core import ring_start_nodes
 from .ngspice import ROOT, TIME_REVERSAL, SimulationError, parallel, project_includes, read_table, run
 from .trim import HIGH_CODE, LOW_CODE, trim_search
-
-# Ring nodes forced to opposite rails at the start, so the ring never waits at its midpoint
-RING_START = ("xchannel.xcore.ring_out", "xchannel.xcore.xring.n1")
 
 COUNTER_VVP = ROOT / "build" / "rtl" / "talvik_counter_cosim.vvp"
 COUNTER_HARNESS = ROOT / "benches" / "counter_cosim.spice"
@@ -22,8 +20,13 @@ FIRST_SAMPLE = 1.1e-6
 SAMPLES = 36
 
 
+def ring_start(netlist):
+    """Ring nodes forced to opposite rails at the start, so the ring never waits at its midpoint."""
+    return tuple("xchannel." + node for node in ring_start_nodes(netlist))
+
+
 def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1"):
-    """Channel with its bench sources and its counter load, ring started from a known state.
+    """Channel with its bench sources and its counter load.
 
     The load is the counter's seven flops, or with load=CLOCK_LOAD only their clock-net
     transistors, which frequency runs may use (they give the same frequency within 0.05 %).
@@ -53,13 +56,15 @@ def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1
         "* COUNTER CLOCK PINS",
     ]
     lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d %s" % (n, n, load) for n in range(1, 8)]
-    lines += ["", ".ic v(%s)=0 v(%s)=%g" % (RING_START[0], RING_START[1], vdd), ""]
     return "\n".join(lines) + "\n"
 
 
 def deck(corner, title, body, vdd=None, temp=None):
+    """Deck around a channel testbench, with the ring started from a known state."""
+    first, second = ring_start(corner.netlist)
+    start = ".ic v(%s)=0 v(%s)=%g\n" % (first, second, corner.vdd if vdd is None else vdd)
     return ("%s\n" % title + corner.header_text(vdd=vdd, temp=temp)
-            + ".include %s\n" % corner.netlist + project_includes() + body + ".end\n")
+            + ".include %s\n" % corner.netlist + project_includes() + body + start + ".end\n")
 
 
 def window(expected=None):

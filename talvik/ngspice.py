@@ -64,8 +64,12 @@ def work_folder():
 
 
 def project_includes():
-    """SPICE levels above the leaves, and the kit cells that load the buffer."""
-    files = [ROOT / "spice" / "talvik_core.spice", ROOT / "spice" / "talvik_channel.spice",
+    """The channel level above the leaves, and the kit cells that load the buffer.
+
+    talvik_core is a leaf that signoff hands over, extracted or as its LVS source, so
+    spice/talvik_core.spice is never included here.
+    """
+    files = [ROOT / "spice" / "talvik_channel.spice",
              ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1.spice",
              ROOT / "build" / "kit" / "sky130_fd_sc_hd__dfxtp_1_clock.spice"]
     for path in files:
