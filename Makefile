@@ -97,6 +97,7 @@ core-extract: all
 core: all
 	signoff run signoff/core.toml -j 2
 
+# doc/talvik_core.png is generated here and committed; the GDS never is
 core-picture: build/layout/talvik_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/talvik_core.png
 

@@ -26,6 +26,15 @@ Ring oscillator
   This needs a change of ring topology or noise plan, which goes back to design review.
 - **A switch at the rail with the starver at the output stopped oscillation** in one run. It was not
   pursued.
+- **The drawn ring nodes carried about 12 fF of wiring against the 1 fF estimate.** With the
+  1.8 x 1.8 um MIM the extracted core reached only 75.9 MHz at code 31 (core bench, tt, 8.40 uA
+  bench current), where the schematic reached 120.2 MHz and trimmed to code 11. Each node's m3
+  track, its m2 risers and the MIM's m4 riser add about 11 to 14 fF once the coupling between
+  ring nodes is weighted by their phase. The MIM is now the 1 x 1 um minimum, and the ring tracks
+  are ordered so that neighbours are two stages apart, which left about 11 to 13 fF of wiring and
+  about 27 fF per node in all. The core then trims to codes 22 (tt), 30 (ss_cold) and 30
+  (ff_hot), so code 31 is only 1.3 to 1.5 % above 80 MHz at the extremes. More DAC base current
+  or less wiring is still needed for headroom under mismatch.
 - **Less MIM than planned.** Device and charge-sharing capacitance is larger than the 5 fF the plan
   assumed, so about 11.6 fF of MIM per node already gives a charge per cycle near 200 fC (80 MHz at
   16 uA) against the planned 17 fF.
