@@ -34,7 +34,13 @@ Ring oscillator
   are ordered so that neighbours are two stages apart, which left about 11 to 13 fF of wiring and
   about 27 fF per node in all. The core then trims to codes 22 (tt), 30 (ss_cold) and 30
   (ff_hot), so code 31 is only 1.3 to 1.5 % above 80 MHz at the extremes. More DAC base current
-  or less wiring is still needed for headroom under mismatch.
+  or less wiring is still needed for headroom under mismatch. The ring schematic's wire loads
+  are now 12 fF, the extracted figure, so that the ring-alone bench sees the drawn node.
+- **Moving the MIMs into the channel saved little and broke DRC.** With each MIM on the vssa
+  track, the m4 riser shrank to a few um, but the wiring fell by only about 0.5 fF per node and
+  the MIM then sat closer to the iin track than capm.11 allows (1.34 um in Magic, 1.2 um in the
+  KLayout deck). Raising the ring tracks 0.6 um away from iin gained nothing either, because the
+  PMOS risers grew by as much. The MIMs stay below the NMOS row.
 - **Less MIM than planned.** Device and charge-sharing capacitance is larger than the 5 fF the plan
   assumed, so about 11.6 fF of MIM per node already gives a charge per cycle near 200 fC (80 MHz at
   16 uA) against the planned 17 fF.
