@@ -39,7 +39,7 @@ xload7 clk_vco 0 0 0 vdda vdda unused7 sky130_fd_sc_hd__dfxtp_1
 * The load cells draw from vdda too, so their clock-pin current is counted with the channel's
 .control
 save v(clk_vco) i(vsupply) v(vdda)
-tran 0.1n 0.6u
+tran 0.1n 1u
 let half = v(vdda)[0] / 2
 meas tran t_first when v(clk_vco)=half rise=10
 meas tran t_last when v(clk_vco)=half rise=40
