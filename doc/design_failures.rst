@@ -30,11 +30,11 @@ Ring oscillator
   1.8 x 1.8 um MIM the extracted core reached only 75.9 MHz at code 31 (core bench, tt, 8.40 uA
   bench current), where the schematic reached 120.2 MHz and trimmed to code 11. Each node's m3
   track, its m2 risers and the MIM's m4 riser add about 11 to 14 fF once the coupling between
-  ring nodes is weighted by their phase. The MIM is now the 1 x 1 um minimum, and the ring tracks
-  are ordered so that neighbours are two stages apart, which left about 11 to 13 fF of wiring and
-  about 27 fF per node in all. The core then trims to codes 22 (tt), 30 (ss_cold) and 30
-  (ff_hot), so code 31 is only 1.3 to 1.5 % above 80 MHz at the extremes. More DAC base current
-  or less wiring is still needed for headroom under mismatch. The ring schematic's wire loads
+  ring nodes is weighted by their phase. The MIM is now the 1 x 1 um minimum, the ring tracks
+  are packed at the bottom of the channel, and neighbouring tracks carry nodes two stages apart.
+  That left 10 to 12 fF of wiring and about 27 fF per node in all. The core then trims to codes
+  21 (tt), 29 (ss_cold) and 29 (ff_hot), and code 31 is only 3.5 % above 80 MHz at the two
+  extremes. More DAC base current or less wiring is still needed for headroom under mismatch. The ring schematic's wire loads
   are now 12 fF, the extracted figure, so that the ring-alone bench sees the drawn node.
 - **Moving the MIMs into the channel saved little and broke DRC.** With each MIM on the vssa
   track, the m4 riser shrank to a few um, but the wiring fell by only about 0.5 fF per node and

@@ -253,18 +253,20 @@ proc column {} {
 # Both NMOS rows end their diffusion at y = 0. The channel above holds one m3 track per
 # net, and nets whose spans lie apart share a track. The DAC's PMOS row sits above all
 # its tracks, and the ring's PMOS row lower, above the ring's fewer tracks.
-# Neighbouring ring tracks carry nodes two stages apart. Those swing nearly in phase, so
-# their coupling loads a node far less than that of adjacent stages, which swing nearly opposite.
+# The ring's tracks are packed at the bottom of the channel, because every ring node climbs
+# from both rows and its load grows with the channel's height. Neighbouring ring tracks carry
+# nodes two stages apart. Those swing nearly in phase, so their coupling loads a node far
+# less than that of adjacent stages, which swing nearly opposite.
 set tracks {
     vssa 0 vdda 1 iin 2
     vbp 3 vbpc 4 base 5 gate0 6 gate1 7 gate2 8 gate3 9 gate4 10
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
     trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
-    x1 0 out 1 ring_out 3 n2 4.25 n4 5.5 n1 6.75 n3 8 vpb 9.25 x2 9.25
+    x1 0 out 1 n1 0 n3 1 ring_out 3 n2 4 n4 5 vpb 6 x2 6
 }
 set dac_tracks 26
-set ring_tracks 10.25
+set ring_tracks 7
 set track_pitch 0.8
 set wmax 2.4
 set channel 1.3
