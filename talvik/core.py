@@ -5,7 +5,7 @@ from . import measure
 from .ngspice import ROOT, SimulationError, parallel, read_table, run
 from .trim import trim_search
 
-MIRROR_RATIO = 1.25  # V2I mirror, M
+MIRROR_RATIO = 1.4  # V2I mirror, M
 ZERO_INPUT = 0.3
 SOURCE_RESISTANCE = "10meg"
 
