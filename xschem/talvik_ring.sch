@@ -14,7 +14,7 @@ C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=ictl}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=ictl}
 C {lab_pin.sym} -280 30 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} -280 0 0 1 {name=l4 lab=vssa}
-T {LVT unit, 0.71 um2, the starvers' own unit so the ratio holds over ictl} -260 40 0 0 0.2 0.2 {}
+T {LVT unit of 0.71 um2, the starvers' own unit so the ratio holds over ictl. The 1.44 um2 unit bent the tuning more at every corner} -260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNC W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l5 lab=vpb}
 C {lab_pin.sym} -120 0 0 0 {name=l6 lab=ictl}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 -270 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 180 -240 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 220 -210 0 1 {name=l15 lab=ps0}
 C {lab_pin.sym} 220 -240 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MPW0 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 0 {name=MPW0 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l17 lab=ps0}
 C {lab_pin.sym} 180 -120 0 0 {name=l18 lab=out}
 C {lab_pin.sym} 220 -90 0 1 {name=l19 lab=n1}
@@ -55,10 +55,10 @@ C {capa.sym} 450 300 0 0 {name=CW0 m=1 value=1f footprint=1206 device="ceramic c
 C {lab_pin.sym} 450 270 0 1 {name=l31 lab=n1}
 C {lab_pin.sym} 450 330 0 1 {name=l32 lab=vssa}
 T {PMOS unit, about the NMOS unit's overdrive} 240 -290 0 0 0.2 0.2 {}
-T {wide, short: fast turn-on} 240 -170 0 0 0.2 0.2 {}
+T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 240 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 240 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 240 190 0 0 0.2 0.2 {}
-T {22 fF per node with the devices} 330 350 0 0 0.2 0.2 {}
+T {MIM and the devices give about 25 fF per node at tt} 330 350 0 0 0.2 0.2 {}
 T {wire estimate} 430 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MDN0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l33 lab=vssa}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 620 -270 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 580 -240 0 0 {name=l42 lab=vpb}
 C {lab_pin.sym} 620 -210 0 1 {name=l43 lab=ps1}
 C {lab_pin.sym} 620 -240 0 1 {name=l44 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MPW1 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -120 0 0 {name=MPW1 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 1 {name=l45 lab=ps1}
 C {lab_pin.sym} 580 -120 0 0 {name=l46 lab=n1}
 C {lab_pin.sym} 620 -90 0 1 {name=l47 lab=n2}
@@ -100,10 +100,10 @@ C {capa.sym} 850 300 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic c
 C {lab_pin.sym} 850 270 0 1 {name=l59 lab=n2}
 C {lab_pin.sym} 850 330 0 1 {name=l60 lab=vssa}
 T {PMOS unit, about the NMOS unit's overdrive} 640 -290 0 0 0.2 0.2 {}
-T {wide, short: fast turn-on} 640 -170 0 0 0.2 0.2 {}
+T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 640 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 640 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 640 190 0 0 0.2 0.2 {}
-T {22 fF per node with the devices} 730 350 0 0 0.2 0.2 {}
+T {MIM and the devices give about 25 fF per node at tt} 730 350 0 0 0.2 0.2 {}
 T {wire estimate} 830 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MDN1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 430 0 1 {name=l61 lab=vssa}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1020 -270 0 1 {name=l69 lab=vdda}
 C {lab_pin.sym} 980 -240 0 0 {name=l70 lab=vpb}
 C {lab_pin.sym} 1020 -210 0 1 {name=l71 lab=ps2}
 C {lab_pin.sym} 1020 -240 0 1 {name=l72 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -120 0 0 {name=MPW2 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -120 0 0 {name=MPW2 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 1 {name=l73 lab=ps2}
 C {lab_pin.sym} 980 -120 0 0 {name=l74 lab=n2}
 C {lab_pin.sym} 1020 -90 0 1 {name=l75 lab=n3}
@@ -145,10 +145,10 @@ C {capa.sym} 1250 300 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1250 270 0 1 {name=l87 lab=n3}
 C {lab_pin.sym} 1250 330 0 1 {name=l88 lab=vssa}
 T {PMOS unit, about the NMOS unit's overdrive} 1040 -290 0 0 0.2 0.2 {}
-T {wide, short: fast turn-on} 1040 -170 0 0 0.2 0.2 {}
+T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1040 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1040 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1040 190 0 0 0.2 0.2 {}
-T {22 fF per node with the devices} 1130 350 0 0 0.2 0.2 {}
+T {MIM and the devices give about 25 fF per node at tt} 1130 350 0 0 0.2 0.2 {}
 T {wire estimate} 1230 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 460 0 0 {name=MDN2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 430 0 1 {name=l89 lab=vssa}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1420 -270 0 1 {name=l97 lab=vdda}
 C {lab_pin.sym} 1380 -240 0 0 {name=l98 lab=vpb}
 C {lab_pin.sym} 1420 -210 0 1 {name=l99 lab=ps3}
 C {lab_pin.sym} 1420 -240 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -120 0 0 {name=MPW3 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -120 0 0 {name=MPW3 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -150 0 1 {name=l101 lab=ps3}
 C {lab_pin.sym} 1380 -120 0 0 {name=l102 lab=n3}
 C {lab_pin.sym} 1420 -90 0 1 {name=l103 lab=n4}
@@ -190,10 +190,10 @@ C {capa.sym} 1650 300 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1650 270 0 1 {name=l115 lab=n4}
 C {lab_pin.sym} 1650 330 0 1 {name=l116 lab=vssa}
 T {PMOS unit, about the NMOS unit's overdrive} 1440 -290 0 0 0.2 0.2 {}
-T {wide, short: fast turn-on} 1440 -170 0 0 0.2 0.2 {}
+T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1440 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1440 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1440 190 0 0 0.2 0.2 {}
-T {22 fF per node with the devices} 1530 350 0 0 0.2 0.2 {}
+T {MIM and the devices give about 25 fF per node at tt} 1530 350 0 0 0.2 0.2 {}
 T {wire estimate} 1630 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=MDN3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 1 {name=l117 lab=vssa}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1820 -270 0 1 {name=l125 lab=vdda}
 C {lab_pin.sym} 1780 -240 0 0 {name=l126 lab=vpb}
 C {lab_pin.sym} 1820 -210 0 1 {name=l127 lab=ps4}
 C {lab_pin.sym} 1820 -240 0 1 {name=l128 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -120 0 0 {name=MPW4 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -120 0 0 {name=MPW4 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -150 0 1 {name=l129 lab=ps4}
 C {lab_pin.sym} 1780 -120 0 0 {name=l130 lab=n4}
 C {lab_pin.sym} 1820 -90 0 1 {name=l131 lab=out}
@@ -235,8 +235,8 @@ C {capa.sym} 2050 300 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 2050 270 0 1 {name=l143 lab=out}
 C {lab_pin.sym} 2050 330 0 1 {name=l144 lab=vssa}
 T {PMOS unit, about the NMOS unit's overdrive} 1840 -290 0 0 0.2 0.2 {}
-T {wide, short: fast turn-on} 1840 -170 0 0 0.2 0.2 {}
+T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1840 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1840 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1840 190 0 0 0.2 0.2 {}
-T {22 fF per node with the devices} 1930 350 0 0 0.2 0.2 {}
+T {MIM and the devices give about 25 fF per node at tt} 1930 350 0 0 0.2 0.2 {}
 T {wire estimate} 2030 380 0 0 0.2 0.2 {}
