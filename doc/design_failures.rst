@@ -30,6 +30,104 @@ Ring oscillator
   assumed, so about 11.6 fF of MIM per node already gives a charge per cycle near 200 fC (80 MHz at
   16 uA) against the planned 17 fF.
 
+Rebuilt ring
+------------
+
+The rebuilt ring uses nfet_01v8_lvt units for the diode MND, its full-current copy MNC and the
+starvers MNSk, and pfet_01v8 units of 3.36/0.42 um (nf 4) for the PMOS diode MPD and the starvers
+MPSk. The figures below come from the ring bench (ring, buffer and seven flop loads from a bench
+current), schematic, one corner at a time. The charge per cycle is period x ictl at 11, 16 and 21 uA,
+and the nonlinearity is the 9-point measure over the current range that 0.1 to 0.5 V gives at that
+corner (M = 1.4). Every run folder is under ``build/signoff/``.
+
+- **The first switches left the ring switch-limited at ss_cold.** With MPWk pfet_01v8 4/0.15 um and
+  MNWk nfet_01v8_lvt 2/0.15 um the charge per cycle rose with ictl at ss_cold, so the period was not
+  set by the starvers alone. The PMOS switch only carried the stage current late in its gate's fall,
+  because its source sits a starver's Vsd below 1.62 V and its threshold is high at -40 C. At 11 uA
+  a node crossed 0.81 V only when the node before it had fallen to 0.02 V, so the next stage waited
+  for the slow tail of each falling edge.
+
+  ========  ==========================  ======  ============  ==================
+  corner    charge at 11/16/21 uA (fC)  spread  nonlinearity  run
+  ========  ==========================  ======  ============  ==================
+  ff_hot    251.5 / 245.6 / 241.2       2.10 %  0.345 %       ring071_ff_hot
+  tt        202.8 / 201.9 / 202.7       0.22 %  0.442 %       ring071_tt
+  ss_cold   211.5 / 219.7 / 226.9       3.52 %  0.819 %       ring071_ss_cold
+  ========  ==========================  ======  ============  ==================
+
+- **Wider switches and a wider PMOS unit did not fix it.** Doubling both switches (MPWk 8/0.15 nf 4,
+  MNWk 4/0.15) gave 2.99 % spread and 0.670 % at ss_cold (``try_sw2x_ss_cold``) while the charge per
+  cycle grew to 301 fC. MPWk 6/0.15 gave 3.40 % (``try_sp6_ss_cold``). A PMOS unit of 6.72/0.42 um
+  (nf 8) gave 3.17 % and 0.749 % at ss_cold but 0.463 % at ff_hot (``try_pw2_*``). LVT PMOS starvers
+  gave 3.58 % (``try_splvt_ss_cold``). Switches five times wider still spread the charge by 2.4 %
+  (``try_huge_ss_cold``).
+- **An LVT PMOS switch keeps the ring current-limited at ss_cold.** With MPWk pfet_01v8_lvt
+  4/0.35 um (nf 2) and the MIM cut to 1 x 1 um, the charge per cycle at ss_cold was 186 to 191 fC,
+  about 5 C vdda, and its spread fell to 1.2 % (``try_v1_*``). The same change raised the charge per
+  cycle at ff_hot to 328 fC, because the LVT switch leaks about 2 uA at 105 C (the tuning line meets
+  zero frequency at +2.1 uA) and its gate is a larger share of the node. The trim codes were then 12,
+  21 and 31 at ss_cold, tt and ff_hot with six base units (3.20 % at ff_hot, ``trim_ff_hot``). With
+  13 base units they were 5, 14 and 26 (``trim13_*``), but the ss_cold mismatch run put three of ten
+  seeds at code 0 and missed by 2.97 % (``trim_mc_ss_cold``).
+- **A plain NMOS switch trades ff_hot against ss_cold.** With MNWk nfet_01v8 2/0.15 um beside the
+  wider LVT PMOS switch, ff_hot improved from 0.366 to 0.257 % but ss_cold worsened from 0.741 to
+  0.944 % (``try_v2_*``), so MNWk stays LVT.
+- **A narrower LVT switch keeps the corners together.** MPWk is now pfet_01v8_lvt 2/0.35 um (nf 1)
+  with the 1.8 x 1.8 um MIM kept. The charge per cycle at 16 uA is 203, 223 and 274 fC at ss_cold,
+  tt and ff_hot against 188, 244 and 328 fC with the wider switch, and the spread at ss_cold is
+  2.25 % (``try_v3_*``).
+
+  ========  ==========================  ======  ============
+  corner    charge at 11/16/21 uA (fC)  spread  nonlinearity
+  ========  ==========================  ======  ============
+  ff_hot    283.1 / 274.3 / 267.6       2.83 %  0.401 %
+  tt        228.6 / 223.4 / 220.6       1.79 %  0.133 %
+  ss_cold   198.7 / 202.7 / 207.8       2.25 %  0.961 %
+  ========  ==========================  ======  ============
+
+- **The 0.71 um2 unit was kept.** Both units were measured with each LVT switch. The 1.44 um2 unit
+  (2.4/0.6 um nf 4, PMOS 4.8/0.6 um nf 4) spread the charge more at ff_hot and bent the tuning more
+  at ff_hot and ss_cold, as its larger switched channel charge predicts. It was better only at tt,
+  where both units meet the row. Without the LVT switch the 1.44 um2 unit gave 0.455 %, 0.368 % and
+  0.888 % at ff_hot, tt and ss_cold (``try_u144_*``).
+
+  =======  ======================  ===============================  ===============================
+  corner   switch MPWk (LVT)       0.71 um2                         1.44 um2
+  =======  ======================  ===============================  ===============================
+  ff_hot   2/0.35, nf 1 (final)    283.1 / 274.3 / 267.6, 0.401 %   286.0 / 275.0 / 266.6, 0.512 %
+  tt       2/0.35, nf 1 (final)    228.6 / 223.4 / 220.6, 0.133 %   223.8 / 217.1 / 213.3, 0.092 %
+  ss_cold  2/0.35, nf 1 (final)    198.7 / 202.7 / 207.8, 0.961 %   183.0 / 186.7 / 191.6, 1.039 %
+  ff_hot   4/0.35, nf 2            336.8 / 327.9 / 320.7, 0.366 %   341.2 / 329.8 / 320.7, 0.449 %
+  tt       4/0.35, nf 2            250.0 / 243.9 / 239.9, 0.126 %   245.6 / 238.0 / 232.9, 0.224 %
+  ss_cold  4/0.35, nf 2            186.1 / 187.6 / 190.5, 0.741 %   171.0 / 172.1 / 174.8, 0.755 %
+  =======  ======================  ===============================  ===============================
+
+  Charges are in fC at 11, 16 and 21 uA. The runs are ``try_v3_*`` and ``try_v3u144_*`` for the
+  final switch, and ``try_v1_*`` and ``try_v1u144_*`` for the wider one.
+
+  The 0.71 um2 unit leaves the diode's 1/f term near 48.4 dB at tt by the plan's weights, short of
+  the 52 dB that the error budget needs at ss_cold.
+- **The channel's tuning still misses the nonlinearity row at ss_cold and ff_hot.** The tuning bench
+  on the final ring and the 8-unit DAC gave 0.117 % at tt, 0.963 % at ss_cold and 0.436 % at
+  ff_hot (``tuning_*``), close to the ring bench's 0.133, 0.961 and 0.401 %. The deviation is 26.2,
+  22.5 and 24.9 MHz, so that row is met at every corner.
+- **The curvature still changes sign with the corner.** At ff_hot the charge per cycle falls as ictl
+  rises (starver channel charge and switch leakage), and at ss_cold it rises. Switches five times
+  wider still left 2.4 % of spread at ss_cold, so the switch delay is not the only cause there. No
+  sizing of these devices tried here nulls both corners. The nonlinearity row is not met at ff_hot
+  and ss_cold by the ring alone. A stage whose NMOS starver stays saturated while its switch is
+  open is the next step, and it is a change of topology.
+
+Trim DAC
+--------
+
+- **Six base units left the codes high.** The 80 MHz current moves from about 16 uA at ss_cold to
+  22 uA at ff_hot with the final ring, so the base grew from 6 to 8 units (M1 and M2, nf 8). The
+  codes are then 13, 15 and 21 at ss_cold, tt and ff_hot, with 0.87, 0.43 and 0.78 % (``trim8_*``).
+  With ten mismatch seeds the codes ran from 7 to 19 at ss_cold, 9 to 20 at tt and 15 to 26 at
+  ff_hot, a sigma of 3.4 to 3.8 codes, and the worst errors were 0.72, 1.12 and 0.87 %
+  (``trim8_mc_*``).
+
 V-to-I converter
 ----------------
 
