@@ -75,7 +75,7 @@ corner (M = 1.4). Every run folder is under ``build/signoff/``.
 - **A narrower LVT switch keeps the corners together.** MPWk is now pfet_01v8_lvt 2/0.35 um (nf 1)
   with the 1.8 x 1.8 um MIM kept. The charge per cycle at 16 uA is 203, 223 and 274 fC at ss_cold,
   tt and ff_hot against 188, 244 and 328 fC with the wider switch, and the spread at ss_cold is
-  2.25 % (``try_v3_*``).
+  2.25 % (``try_v3_*``, repeated on the committed schematic as ``ring_final_*``).
 
   ========  ==========================  ======  ============
   corner    charge at 11/16/21 uA (fC)  spread  nonlinearity
@@ -114,7 +114,9 @@ corner (M = 1.4). Every run folder is under ``build/signoff/``.
 - **The curvature still changes sign with the corner.** At ff_hot the charge per cycle falls as ictl
   rises (starver channel charge and switch leakage), and at ss_cold it rises. Switches five times
   wider still left 2.4 % of spread at ss_cold, so the switch delay is not the only cause there. No
-  sizing of these devices tried here nulls both corners. The nonlinearity row is not met at ff_hot
+  sizing of these devices tried here nulls both corners. LVT PMOS starvers and diode
+  (pfet_01v8_lvt 3.36/0.42 um, nf 4) with the final switch gave 0.068 % at ff_hot but 0.371 % at tt
+  and 0.878 % at ss_cold (``try_v3plvt_*``), so they move the miss to tt and were not kept. The nonlinearity row is not met at ff_hot
   and ss_cold by the ring alone. A stage whose NMOS starver stays saturated while its switch is
   open is the next step, and it is a change of topology.
 
