@@ -34,8 +34,9 @@ Ring oscillator
   are packed at the bottom of the channel, and neighbouring tracks carry nodes two stages apart.
   That left 10 to 12 fF of wiring and about 27 fF per node in all. The core then trims to codes
   21 (tt), 29 (ss_cold) and 29 (ff_hot), and code 31 is only 3.5 % above 80 MHz at the two
-  extremes. More DAC base current or less wiring is still needed for headroom under mismatch. The ring schematic's wire loads
-  are now 12 fF, the extracted figure, so that the ring-alone bench sees the drawn node.
+  extremes. More DAC base current or less wiring is still needed for headroom under mismatch.
+  The ring schematic's wire loads are now 12 fF, the extracted figure, so that the ring-alone
+  bench sees the drawn node.
 - **Moving the MIMs into the channel saved little and broke DRC.** With each MIM on the vssa
   track, the m4 riser shrank to a few um, but the wiring fell by only about 0.5 fF per node and
   the MIM then sat closer to the iin track than capm.11 allows (1.34 um in Magic, 1.2 um in the
@@ -135,6 +136,27 @@ corner (M = 1.4). Every run folder is under ``build/signoff/``.
   and ss_cold by the ring alone. A stage whose NMOS starver stays saturated while its switch is
   open is the next step, and it is a change of topology.
 
+Drawn core
+----------
+
+The figures below come from the channel benches on the extracted core (capacitance only) with the
+LVT PMOS switches and the 8-unit DAC base. The core is 14,438 um2, with zero DRC errors and an LVS
+match of 74 devices and 11 ports (``core_drawn_final``). Every run folder is under
+``build/signoff/``.
+
+- **The nonlinearity row is still missed at ss_cold and ff_hot.** Against the schematic with the
+  1.8 x 1.8 um MIM and 1 fF of wire, the drawn node moved tt from 0.117 % to 0.286 % and ff_hot
+  from 0.436 % to 0.326 %, while ss_cold stayed near 1 %. The deviation fell by about 4 MHz at
+  every corner, because the wiring adds about 10 fF per node.
+
+  ========  ====  =============  ============  ======================
+  corner    code  deviation      nonlinearity  run
+  ========  ====  =============  ============  ======================
+  tt        23    21.88 MHz      0.286 %       final_tuning_tt
+  ss_cold   21    18.65 MHz      1.014 %       final_tuning_ss_cold
+  ff_hot    31    20.81 MHz      0.326 %       final_tuning_ff_hot
+  ========  ====  =============  ============  ======================
+
 Trim DAC
 --------
 
@@ -144,6 +166,20 @@ Trim DAC
   With ten mismatch seeds the codes ran from 7 to 19 at ss_cold, 9 to 20 at tt and 15 to 26 at
   ff_hot, a sigma of 3.4 to 3.8 codes, and the worst errors were 0.72, 1.12 and 0.87 %
   (``trim8_mc_*``).
+- **Eight base units leave the drawn core at code 31 at ff_hot.** The extracted core carries 9.5
+  to 10.8 fF of wiring on each ring node, and with the LVT switch its 80 MHz current at ff_hot is
+  about 1.2 codes above the top of the DAC. The core bench trims to codes 23, 21 and 31 at tt,
+  ss_cold and ff_hot (``corefinal_*``), and code 31 gives only 78.4 MHz at ff_hot (1.98 %). Ten
+  mismatch seeds at ff_hot put codes from 23 to 31, and three seeds miss by up to 6.07 %
+  (``final_trim_mc_ff_hot``).
+- **Sixteen base units clear ff_hot but raise the supply current at code 31.** With M1 and M2 at
+  38.4 um (nf 16) and four more base units in each half of the array, the core trims to 15, 13 and
+  24 at tt, ss_cold and ff_hot (``try16_core_*``), and the ff_hot seeds run from code 20 to 28
+  with a worst error of 0.83 % (``try16_trim_mc_ff_hot``). The supply bench at tt, which holds
+  code 31, then gives 153.3 uA against 150 uA (``base16_supply_tt``), where eight units give
+  142.1 uA. Tuning and startup moved little (0.311 % against 0.326 % at ff_hot, startup
+  0.399 us against 0.393 us at ss_cold). Eight units were kept, because the trade between the
+  ff_hot trim range and the code-31 supply current is not settled.
 
 V-to-I converter
 ----------------
