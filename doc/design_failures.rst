@@ -178,8 +178,17 @@ Trim DAC
   with a worst error of 0.83 % (``try16_trim_mc_ff_hot``). The supply bench at tt, which holds
   code 31, then gives 153.3 uA against 150 uA (``base16_supply_tt``), where eight units give
   142.1 uA. Tuning and startup moved little (0.311 % against 0.326 % at ff_hot, startup
-  0.399 us against 0.393 us at ss_cold). Eight units were kept, because the trade between the
-  ff_hot trim range and the code-31 supply current is not settled.
+  0.399 us against 0.393 us at ss_cold).
+- **Twelve base units keep the supply row but not the ff_hot mismatch row.** With M1 and M2 at
+  28.8 um (nf 12) and six base units in each half of the array, the drawn core trims to code 28 at
+  ff_hot with 0.23 % (``core12_ff_hot``) and the supply bench gives 147.7 uA at code 31 at tt
+  (``supply12_tt``). Ten mismatch seeds at ff_hot put codes from 20 to 31 with a sigma of 3.65
+  codes, and one seed needs about code 35, so it misses by 7.37 % at code 31
+  (``trim12_mc_ff_hot``). Twelve units were kept. The 31 codes of 0.40 uA cannot hold the corner
+  spread of the drawn core (about 11 codes from ss_cold to ff_hot) and two sigma of the ring's
+  mismatch (about 7 codes each way) while the supply row caps the base at about 13 units. The
+  mismatch comes from the ring's 0.71 um2 units, so the lever is the larger unit that a changed
+  stage would allow, or a cheaper bias that frees supply current for a larger base.
 
 V-to-I converter
 ----------------

@@ -283,7 +283,7 @@ proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tr
 
 # TRIM DAC ARRAY
 # Units in one row, symmetric about the bit-0 unit, with a dummy at each end.
-set half {4 3 4 B 4 2 4 3 B 4 1 4 B 3 2 4 B 3 4}
+set half {4 B 3 4 4 2 B 4 3 B 4 1 B 4 3 B 2 4 3 B 4}
 set order [concat D $half 0 [lreverse $half] D]
 foreach unit $order {
     switch -- $unit {

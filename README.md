@@ -14,7 +14,7 @@ and 3.4).
  (0.3±0.2 V) (op-amp, LVT      ├─ ictl ─► 5-stage starved ring ─► buffer ─► clk_vco ─► Gray counter ─► 2-flop sampler ─► modulo-64 difference ─► count[5:0], valid
              follower, 50k,    │                                                         (6 bit)        (clk_sample 2.048 MHz)
              cascoded mirror)  │
- ibias ─► bias (vbp, vbpc) ─► trim DAC (8 base units + 5 bits of 0.40 uA) ─┘
+ ibias ─► bias (vbp, vbpc) ─► trim DAC (12 base units + 5 bits of 0.40 uA) ─┘
 ```
 
 ## Blocks
@@ -23,7 +23,7 @@ and 3.4).
 |---|---|---|---|
 | talvik_bias | xschem | vdda vssa ibias vbp vbpc | cascode PMOS bias from a 10 uA reference sunk at ibias |
 | talvik_v2i | xschem | vdda vssa vin fb src iout vbp vbpc | two-stage Miller op-amp, LVT follower onto 50 kohm res_high_po, cascoded PMOS mirror (ratio 1.4) |
-| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 8 always on, 1/2/4/8/16 switched |
+| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 12 always on, 1/2/4/8/16 switched |
 | talvik_ring | xschem | vdda vssa ictl out | five current-starved inverters, MIM on every node |
 | talvik_buffer | xschem | vdda vssa in out | three-inverter level restorer driving the counter clock |
 | talvik_core | SPICE | vdda vssa vbp vbpc trim0..trim4 iin out | trim DAC, ring and buffer; DAC output and iin join at ictl |
