@@ -136,6 +136,85 @@ corner (M = 1.4). Every run folder is under ``build/signoff/``.
   and ss_cold by the ring alone. A stage whose NMOS starver stays saturated while its switch is
   open is the next step, and it is a change of topology.
 
+Ring stage at ss_cold
+---------------------
+
+These runs look for the cause of the rising charge per cycle at ss_cold. Runs under
+``build/work/expA/`` use benches/ring_charge.py outside signoff on an edited copy of the ring netlist
+(ideal sources where named), and they reproduce ``ring_final_ss_cold`` exactly on the unedited copy
+(``base_ss_cold``, 0.961 %). The DC and .noise decks are in ``build/work/dc/``.
+
+- **The copy MNC's drain voltage is not the cause.** At ss_cold the copy delivers 0.923, 0.914 and
+  0.906 of ictl at 11, 16 and 21 uA with its drain at vpb (0.419, 0.380 and 0.347 V), while the diode
+  sits at 0.712, 0.744 and 0.772 V (``copy_ss_cold.sp``). With its drain forced to the diode's drain
+  it delivers exactly ictl. A ring with that ideal copy gave 190.2 / 193.7 / 198.2 fC and 0.924 %
+  (``ideal_ss_cold``). Holding MPD's drain at the PMOS starvers' mean level as well (Vsd 0.43 V) gave
+  0.969 % (``B_ss_cold``), and holding MND, MNC and MPD at the starvers' levels gave 0.967 %
+  (``C_ss_cold``). The bias chain is therefore worth at most 0.04 % of the 0.96 %. Note also that
+  vpb lies below the diode's drain at ss_cold, so a cascode on MNC could only lower its drain.
+- **The stage itself bends the tuning.** Between 11 and 21 uA the rising edge of a node (from the
+  input's crossing of vdda/2 to the output's) grew from 21.35 to 22.87 fC in units of ictl x time,
+  and the falling edge from 18.06 to 18.49 fC (probe of stage 1, ``base_ss_cold/probe2_*``). During
+  the rise the PMOS starver carried 0.881 and 0.847 of ictl and the NMOS starver 0.934 and 0.926 on
+  its edge. We read this as the NMOS switch's trip level. Because the NMOS path is the stronger
+  one, a node starts to rise only once the previous node has fallen to the level at which the NMOS
+  switch carries less than the PMOS starver (its threshold, its overdrive and the starver's drain
+  voltage), and that level rises with ictl. A PMOS starver widened to 3.64 um, which evens the two
+  currents, gave 0.976 % (``pbal_ss_cold``), and the wider NMOS unit below gave 0.858 %, which fits
+  this reading.
+- **Other stage changes did not help.** Each run is at ss_cold and ff_hot.
+
+  ==========================================================  ========  ========  ==============
+  change (all else as the final ring)                         ss_cold   ff_hot    run
+  ==========================================================  ========  ========  ==============
+  switches at the rails, starvers at the ring node            1.192 %   0.706 %   ``swap_*``
+  MPWk body on psk, no well capacitance                       0.943 %   0.371 %   ``body_*``
+  MPWk body on psk, 2 fF of n-well on psk                     1.014 %   0.435 %   ``bodyc_*``
+  MPWk and MNWk in two fingers, source in the middle          0.961 %   0.371 %   ``ssrc_*``
+  ==========================================================  ========  ========  ==============
+
+  With the switches at the rails the node between switch and starver is charged from the ring node
+  to about the starver's overdrive each cycle, so the charge per cycle rose by 7.2 % at ss_cold and
+  3.1 % at ff_hot. The body tie only helps while the separate n-well's capacitance is left out.
+- **A starver that stays saturated is too costly.** Such a starver carries its full current all the
+  time, either into the ring node or into the dump node, so five PMOS starvers draw 5 ictl from
+  vdda against about ictl for the starved ring, whose five nodes take 5 C vdda per cycle. At tt the
+  80 MHz current is 17.9 uA, so the stage would add about 72 uA against the 6 uA left in the supply
+  row. It was not built.
+- **An NMOS unit of twice the width helps ss_cold and tt but not ff_hot.** MND, MNC and MNSk are
+  nfet_01v8_lvt 3.36/0.42 um (nf 8, 1.41 um2) in a trial schematic, and every other device is as
+  in the final ring. The charge per cycle and the nonlinearity on the ring bench are:
+
+  ========  ==========================  ======  ============  ===================
+  corner    charge at 11/16/21 uA (fC)  spread  nonlinearity  run
+  ========  ==========================  ======  ============  ===================
+  ff_hot    279.2 / 271.4 / 265.0       2.61 %  0.457 %       stage_nw2_ff_hot
+  tt        225.6 / 220.4 / 217.4       1.84 %  0.064 %       stage_nw2_tt
+  ss_cold   196.6 / 200.1 / 204.6       1.99 %  0.858 %       stage_nw2_ss_cold
+  ========  ==========================  ======  ============  ===================
+
+  Against 0.401, 0.133 and 0.961 % for the 0.71 um2 unit, ss_cold and tt improve and ff_hot moves
+  further from the 0.3 % row. The analog supply at tt (vin 0.5 V, code 31) is 144.5 uA against
+  143.0 uA for the final ring (``stage_nw2_supply_tt``, ``supply_tt``), 1.6 uA more.
+
+  The unit's drain-current noise in 31 Hz to 10 kHz at 16 uA and tt gives 52.9 dB against the
+  11 % rms signal, where the 0.71 um2 unit gives 49.8 dB and the 1.44 um2 unit (2.4/0.6 um, nf 4)
+  52.0 dB (``noise_u141.sp``, ``noise_u071.sp``, ``noise_u144.sp``). With the plan's weights (copy
+  one half, each starver one tenth, the rest at 65 dB) the sum is about 51.5 dB at tt, against
+  53 dB needed there. The ss_cold figure was not run.
+
+  Doubling W at the same L halves the current density. Every NMOS device that carries ictl is the
+  same unit, so the mirror ratio of one between the diode and the starvers is kept, and the diode's
+  gate falls from 0.687 to 0.625 V at 16 uA and tt, which leaves the ictl node more headroom. The
+  starver's saturation voltage scales with the overdrive, about 1/sqrt(2) of the old one in strong
+  inversion, so the NMOS trip level above rises less between 11 and 21 uA and the ss_cold
+  curvature falls. The switched channel charge, about Cox W L Vov / 3, grows by 2/sqrt(2) = 1.41,
+  and it is the term that bends ff_hot the other way, so ff_hot gets worse. The copy's error is the
+  same as before (0.921 to 0.902 of ictl over 11 to 21 uA at ss_cold, ``copy141_ss_cold.sp``),
+  because it comes from MNC's drain voltage, not from the unit. The nonlinearity row is therefore
+  still missed at ss_cold and ff_hot, and the unit trades the two corners as every sizing before it
+  did.
+
 Drawn core
 ----------
 
