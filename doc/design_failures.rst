@@ -194,8 +194,10 @@ These runs look for the cause of the rising charge per cycle at ss_cold. Runs un
   ========  ==========================  ======  ============  ===================
 
   Against 0.401, 0.133 and 0.961 % for the 0.71 um2 unit, ss_cold and tt improve and ff_hot moves
-  further from the 0.3 % row. The analog supply at tt (vin 0.5 V, code 31) is 144.5 uA against
-  143.0 uA for the final ring (``stage_nw2_supply_tt``, ``supply_tt``), 1.6 uA more.
+  further from the 0.3 % row. With the two-finger switches of the table above as well, ss_cold
+  gave 0.860 % and ff_hot 0.426 % (``nw2ssrc_*``). The analog supply at tt (vin 0.5 V, code 31)
+  is 144.5 uA against 143.0 uA for the final ring (``stage_nw2_supply_tt``, ``supply_tt``), 1.6 uA
+  more.
 
   The unit's drain-current noise in 31 Hz to 10 kHz at 16 uA and tt gives 52.9 dB against the
   11 % rms signal, where the 0.71 um2 unit gives 49.8 dB and the 1.44 um2 unit (2.4/0.6 um, nf 4)
