@@ -79,7 +79,13 @@ crossings: all
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_LEAVES := talvik_trim_dac talvik_ring talvik_buffer
 
-layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice
+layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice build/pex/talvik_core.spice
+
+# Magic's extraction with each drawn device's fingers merged into one instance, which the channel
+# benches simulate. It is generated, never committed.
+build/pex/talvik_core.spice: build/layout/talvik_core.gds build/lvs/talvik_core.spice layout/merge_parallel.py
+	signoff extract signoff/core.toml talvik_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/talvik_core.spice $@
 
 build/layout/talvik_core.gds: layout/talvik_core.tcl
 	@test -r $(MAGICRC) || { echo "no Magic setup at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }

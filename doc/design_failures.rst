@@ -325,6 +325,27 @@ Benches
   of the agreement row. No channel run was made with the larger step. KLU is used in the transients
   (46.6 against 52.6 s of CPU for one frequency run, frequency within 0.002 %; an 8-sample channel
   run gave the same counts with and without it).
+- **The channel counts move without the 0.1 ns largest step.** We ran the channel transient at tt,
+  0.3 V and code 15 on the rebuilt ring's first schematic (pfet_01v8 switches, 6-unit DAC) for ten
+  sample clock edges, six of them valid,
+  in three forms. The 0.1 ns cap gave 40 41 41 41 41 41 (245 counts in all, 153 s), no cap gave
+  41 40 41 40 41 40 (243, 118 s) and a 0.2 ns cap gave 41 41 41 40 41 41 (245, 114 s). Two counts
+  fewer in six samples is about -0.8 % of frequency, or 0.3 count a sample, so the cap stays. The
+  same ring's frequency run (code 15, 0.3 V) read 83.645 MHz at 0.1 ns against 83.683 MHz at
+  0.05 ns (+0.045 %) and 83.216 to 83.653 MHz with trtol=1, reltol of 2e-3 to 1e-4 or gear
+  integration at larger steps, none of which saved CPU at equal accuracy.
+- **The clock-net transistors load the buffer as the whole flops do.** The loads bench on the same
+  schematic (code 15, 0.3 V) read 83.6494 against 83.6453 MHz at tt (0.0049 %), 72.5570
+  against 72.5544 MHz at ss_cold (0.0036 %) and 74.1251 against 74.1238 MHz at ff_hot (0.0017 %),
+  within the 0.05 % that lets trim, tuning and drift use them. The channel bench keeps the whole
+  flops.
+- **Magic's extraction slowed every run on the drawn core.** Magic writes each finger as its own
+  transistor, so the extracted core held 196 transistors against 77 instances in its schematic, and
+  the channel bench at tt took 33.2 CPU minutes (1992 s, ``channel_tt``) against about 25 estimated
+  from the schematic. ``layout/merge_parallel.py`` now merges the fingers that share all four nets,
+  model, W and L into one instance with ``m`` and ``mult`` (71 transistors), and signoff simulates
+  that netlist after matching it to the schematic. The trim at tt gave the same five frequencies to
+  1 kHz (49.187 to 98.808 MHz) in 44 s of CPU.
 
 Counter and d_cosim
 -------------------

@@ -72,16 +72,183 @@ README; it does not mean the row is met (see ``signoff/pending`` for unmet rows)
      - Faster trim, rows locked longest first so the channel runs start first.
      - CI wall time of the whole run, recorded in the README: run.
 
+Second review
+-------------
+
+The first cut measured 0.905 % of span at tt, 14.23 MHz of deviation at ss_cold and 38.5 dB for
+the control current's 1/f noise, so the plan's ring, mirror and CPU sections were revised and
+reviewed again, by reading and calculation against the specification, the first cut's netlists and
+notes, and the kit's model files. No requirement was eased. The status in the last column is that of
+the runs recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR9
+     - The 51 dB 1/f estimate needs the 1.44 um2 LVT unit. At 0.71 um2 the same weights give
+       48.4 dB and an SNDR near 47.5 dB at tt, while the larger unit doubles the channel charge
+       switched per edge, and fast switches remove the term that offset it at ff_hot.
+     - serious
+     - Fast switches first, then the charge per cycle and the nonlinearity at ff_hot for both units.
+       The 1/f row is closed on the unit that holds. If the diode term is still short, the next lever
+       is a stage whose NMOS starver stays saturated while idle, reviewed as a topology change.
+     - ring bench at ff_hot, tt and ss_cold for the 0.71 and 1.44 um2 units, recorded in the
+       design failures: run. The 0.71 um2 unit was chosen, and the 1/f row is short (error
+       budget). The saturated-starver stage was not built (DR18).
+   * - DR10
+     - At ss_cold the deviation is 22 to 23 MHz and every noise row loses 0.6 to 1 dB, so with 0.2 %
+       of span on the 9-point measure the total falls to 48.1 to 48.5 dB, and below 48 dB above
+       about 0.22 %.
+     - serious
+     - The error budget is held at ss_cold with the .noise method and the 9-point measure. The 1/f
+       target is 52 dB at ss_cold and 53 dB at tt.
+     - ``make budget`` at all three corners on the extracted core: run. Model bench (sndr
+       row): not yet built.
+   * - DR11
+     - Matching the mirror's drains at mid-scale changes only the gain. The curved part of the error,
+       the current times the diode's Vsg, stays, and 0.05 % at ff_hot would need a diode of about
+       0.14 mm2 in deep weak inversion.
+     - serious
+     - The output cascode's gate is driven by a small amplifier that holds the output drain at the
+       diode drain at every current. Its phase margin is shown beside the op-amp's.
+     - mirror bench at every corner, ff_hot first: run. Loop bench with both loops' margins
+       at 0.1 and 0.5 V: run.
+   * - DR12
+     - Collapsing the unit instances speeds a channel transient by about 1.8, not 3, because the
+       seven dfxtp_1 loads stay. With the fault reruns and the trims, CI nears 250 CPU minutes
+       against the 150 minute cap.
+     - serious for the CI aim
+     - No largest step that a measurement does not need. The clock-net transistors of the load cells
+       stand in for the whole cells in trim, tuning and drift once shown equal within 0.05 %. One
+       collapsed channel transient is timed.
+     - loads bench at every corner (within 0.005 %): run. Channel counts without the 0.1 ns
+       cap: run, they differ, so the cap stays. One channel transient timed and the CI's CPU
+       minutes: run (README).
+   * - DR13
+     - A mirror ratio of 1.5 puts the top frequency at 127 MHz at the crossing with passives low, ss
+       devices, -40 C and 1.62 V, above the 125 MHz ceiling.
+     - moderate
+     - M is at most 1.4 unless that crossing is run and passes.
+     - M = 1.4. ``make crossings`` with the ceiling row at every crossing: run, 106.9 MHz at
+       most.
+
+Claims checked and found sound in the same review: the 1/f weights reproduce the first cut's 38.5 dB
+within 0.4 dB, the supply limit holds at about 144 uA with the full-current copy, LVT ring units keep
+the V2I output stack about 0.1 V of headroom at ss_cold, the smaller op-amp shortens start-up, and the
+core's own f0 row agrees with the channel's when its bench current follows the corner's resistor.
+
+Review of the ring stage trial
+------------------------------
+
+The rebuilt ring still misses the nonlinearity row at ss_cold and ff_hot, so one more attempt was
+spent on the stage: the NMOS diode, its copy and the starvers widened from 1.68/0.42 um (nf 4) to
+3.36/0.42 um (nf 8), recorded in the design failures with its figures. It was checked by a reviewer
+who had no part in it, by reading and calculation against the specification, the plan, the design
+failures and the kit's model files. No simulation was run for the review. The trial was not taken
+into the product. The "sagitta" below is the three-point curvature of the charge per cycle at 11,
+16 and 21 uA, which tracks the 9-point nonlinearity within about 20 % in every recorded run (0.61
+times the sagitta at ss_cold, 0.47 times at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR14
+     - The trial keeps the 1.8 x 1.8 um MIM and 1 fF of wire, while the product node has the
+       1 x 1 um MIM and 12 fF of wire, about 6.5 fF heavier. The drawn node alone moved tt from
+       0.117 to 0.286 % and ff_hot from 0.436 to 0.326 %, more than the trial's own effect, so its
+       0.858 and 0.457 % do not carry over. Its supply cost (1.6 uA) was measured with the 8-unit
+       DAC, which leaves about 0.7 uA with 12 base units.
+     - serious
+     - Rerun the trial on the product node and on the drawn core, with the supply bench at tt.
+     - not yet run
+   * - DR15
+     - No sizing of the NMOS unit closes both corners. The sagittas are +1.587 % at ss_cold and
+       -0.846 % at ff_hot for the product ring and +1.424 and -0.924 % for the trial, whose shift
+       is of one sign at every corner, so the ss_cold minus ff_hot difference falls only from 2.433
+       to 2.348 %. Holding 0.3 % at both needs at most about 1.13 %.
+     - serious
+     - None by unit sizing. The gap needs a term of opposite sign at the two corners, which is a
+       change of topology. The row stays unmet with its best figure.
+     - ring bench runs in the design failures: run
+   * - DR16
+     - The recorded explanation does not hold as written. A trip level that rises with ictl starts
+       the rising edge earlier, which is the ff_hot sign. The PMOS starver's share fell from 0.881 to
+       0.847 of ictl, which alone gives about 4.0 of the 7.1 % growth of the rising edge. The NMOS
+       starvers' switched charge (about 0.62 fC a cycle) is about -0.06 % of the ff_hot sagitta.
+     - moderate
+     - Kept as a reading, not a cause. A probe at ss_cold of the input level at which the output
+       starts to rise, at 11 and 21 uA, against the switches' turn-off and turn-on levels, separates
+       the two readings. The ring is judged by the sagitta, not by the charge spread.
+     - not yet run
+   * - DR17
+     - "At most 0.04 %" for the copy's drain voltage is a measurement, not a bound. By hand the
+       copy's drift (0.923 to 0.906 of ictl) gives about 0.15 % on the 9-point measure.
+     - minor
+     - The conclusion stands, because about 0.8 % is left unexplained either way. The ideal-copy
+       run's 0.037 % is quoted as a measurement.
+     - ideal-copy ring run: run
+   * - DR18
+     - The supply row is judged at 0.5 V and code 31, where ictl is 29 to 31 uA, so a starver that
+       stays saturated adds about 4 ictl, 116 to 125 uA, against 2.3 uA of margin with 12 base
+       units. A dump current only for one stage delay before the switch closes costs about 0.5 ictl,
+       about 15 uA, still six times the margin.
+     - serious
+     - The lever is dropped unless a matching supply cut is found elsewhere and reviewed.
+     - supply bench at tt: run
+   * - DR19
+     - The trim range is limited by its top, not its span: 11 codes of corner spread and two sigma of
+       mismatch (2 x 2 x 3.65 codes) fit in 31 codes, but the ff_hot seed that needs code 35 with
+       12 units needs 47 units (18.8 uA) at the top, which draws about 153.3 uA at code 31 at tt for
+       any split of base and LSB. A larger NMOS unit barely moves the current mismatch, because gm/I
+       rises as sigma Vt falls.
+     - serious
+     - Three levers keep every limit, none simulated: about 3.3 uA freed at tt and code 31 from the
+       bias, op-amp or buffer; less 80 MHz current at ff_hot (the LVT switch leaks about 2 uA, about
+       5 codes); a DAC current at least 5.3 % higher at ff_hot than at tt.
+     - not yet run
+   * - DR20
+     - The trial unit is still short on 1/f. With amplitude weights its terms sum to 51.4 to 51.6 dB
+       at 11 % rms, about 52.1 dB at M = 1.4 and 17.6 uA at tt against 53 dB, and 51.1 to 51.5 dB
+       at ss_cold against 52 dB.
+     - serious
+     - The diode unit needs about 54 dB at 16 uA. The ss_cold .noise is run before a unit is chosen.
+     - error budget (``make budget``) on the product unit: run
+
+Claims checked and found sound: the bias chain is not the cause of the ss_cold figure (hand bound
+0.15 %, runs 0.037 %, 0.969 % and 0.967 %), and a cascode on MNC could only lower its drain, because
+vpb lies below the diode's drain at ss_cold. The supply per base unit is 1.40 uA
+((153.3 - 142.1) / 8 = (147.7 - 142.1) / 4), which caps the base near 13.6 units. The trial keeps the
+diode, copy and starvers as one unit, so the NMOS ratio is held, and one instance per device, so its
+CPU cost is unchanged. Not checked by the review: any figure by simulation, the DAC and V-to-I terms
+inside the lumped 65 dB, the PMOS side's share of the trim mismatch, kickback from the starvers' drains
+onto ictl, and the drawn wiring of an nf 8 row.
+
 Departures from the plan
 ------------------------
 
-These came out of the first cut and have not been through a review of their own yet.
+These came out of the design work and have not been through a review of their own.
 
-- The V-to-I mirror's diode side carries a cascode, with its gate from a bias local to the V-to-I,
-  because a simple diode side gave 0.19% (tt) to 0.31% (ff_hot) of span from the mirror alone.
-- The current sources and the mirror are pfet_01v8_lvt, because the plain device at long channel
-  needs 1.18 to 1.28 V of source-gate voltage and leaves no headroom at ss_cold.
+- The current sources and the V-to-I mirror are pfet_01v8_lvt, because the plain device at long
+  channel needs 1.18 to 1.28 V of source-gate voltage and leaves no headroom at ss_cold.
 - The bias makes vbpc as a resistor drop below vbp rather than from a separate 5 uA branch.
-- The ring's bias devices and starvers are repeats of one 0.42/0.42 um unit, and the ring nodes carry
-  about 11.6 fF of MIM rather than 17 fF (see design failures).
-- Every frequency run lasts 0.8 us rather than 0.4 us, to hold 30 periods after settling.
+- The ring's PMOS switches are pfet_01v8_lvt 2/0.35 um. A plain pfet_01v8 switch of any width tried
+  left the ring switch-limited at ss_cold, and a wider LVT switch leaked about 2 uA at ff_hot.
+- The ring's MIM is the 1 x 1 um minimum, because the drawn wiring adds 9.5 to 10.8 fF to each ring
+  node, and each node carries about 27 fF in all rather than 22 fF. The deviation is still above
+  16 MHz at every corner on the extracted core.
+- The trim DAC has 12 base units rather than 6, because the drawn core needs about 11 codes more
+  current at ff_hot than the schematic. The supply bench's code-31 condition caps the base near
+  13 units.
+- Every frequency run lasts up to 0.8 us rather than 0.4 us, to hold 30 periods after settling.

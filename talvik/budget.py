@@ -21,8 +21,11 @@ POINT = re.compile(r"^vin (\d+\.\d+) V: (\d+\.\d+) MHz$")
 CODE = re.compile(r"^trim_code = (\d+)$")
 
 NMOS_GATE = "xchannel.isig"
-PMOS_GATE = "xchannel.xcore.xring.vpb"
 RING = "talvik_ring"
+RING_SCHEMATIC = ROOT / "build" / "xschem" / "talvik_ring.spice"
+
+# The ring's PMOS bias node, in the schematic and as Magic names it in the extracted core
+PMOS_GATE = {"schematic": "xchannel.xcore.xring.vpb", "extracted": "xchannel.xcore.xring_vpb"}
 
 # Stage 0's starvers, by the gate net they share with the diodes
 STARVER_GATES = {"n": "ictl", "p": "vpb"}
@@ -132,6 +135,17 @@ def noise_run(corner, folder, code, output, extra="", name=None):
     return parse_noise(run(deck(corner, "* Talvik control-current noise", body), folder, name), name)
 
 
+def core_view(cells):
+    """Schematic when the cells hold the ring's own subcircuit, extracted when they hold a flat
+    core with the ring's bias net, and an error otherwise."""
+    text = Path(cells).read_text()
+    if re.search(r"^\.subckt %s\s" % RING, text, re.M | re.I):
+        return "schematic"
+    if re.search(r"^\.subckt talvik_core\s", text, re.M | re.I) and re.search(r"\sxring_vpb\s", text):
+        return "extracted"
+    raise SimulationError("%s holds neither the %s subcircuit nor an extracted core with xring_vpb" % (cells, RING))
+
+
 def starver_line(cells, polarity):
     """Stage 0's starver of one polarity, as the ring netlist gives it."""
     lines, inside = [], False
@@ -157,8 +171,11 @@ def replica(corner, folder, code, polarity):
     A ring held at its operating point gives no meaningful noise for its starvers, so the copy
     shares the starvers' gate and source and reads its drain current across a noiseless 1 ohm.
     """
-    fields = starver_line(corner.netlist, polarity)
-    gate = NMOS_GATE if polarity == "n" else PMOS_GATE
+    # The extracted core splits each starver into fingers, so the replica takes the schematic's
+    # device, which LVS matched to the drawing
+    view = core_view(corner.netlist)
+    fields = starver_line(corner.netlist if view == "schematic" else RING_SCHEMATIC, polarity)
+    gate = NMOS_GATE if polarity == "n" else PMOS_GATE[view]
     source = "0" if polarity == "n" else "vdda"
     device = "xreplica_%s" % polarity
     extra = "\n".join([
@@ -179,7 +196,7 @@ def corner_budget(run_folder, name):
     folder = Path(run_folder) / "budget"
 
     nmos = noise_run(corner, folder, code, NMOS_GATE)
-    pmos = noise_run(corner, folder, code, PMOS_GATE)
+    pmos = noise_run(corner, folder, code, PMOS_GATE[core_view(corner.netlist)])
     if not any(SENSE_RESISTOR.match(key) and value > 0 for key, value in nmos.items()):
         raise SimulationError("no poly resistor of the V-to-I converter shows noise at %s" % name)
 
@@ -204,7 +221,7 @@ def corner_budget(run_folder, name):
     }
     rows["total"] = power_sum_db([rows[key] for key in list(rows)[:4]])
     return {"code": code, "rows": rows, "nonlinearity_pct": measure.nonlinearity_pct(inputs, frequencies),
-            "folder": folder}
+            "folder": folder, "view": core_view(corner.netlist)}
 
 
 BASIS = {
@@ -226,15 +243,26 @@ def main(tuning_folder, output):
     return 0
 
 
+VIEWS = {
+    "schematic": "Every block is simulated from its schematic.",
+    "extracted": "The oscillator core is simulated from its extraction, and the bias and the V-to-I converter from their schematics.",
+}
+
+
 def write(output, results, worst, folder):
+    views = {result["view"] for result in results.values()}
+    if len(views) != 1:
+        raise SimulationError("the corners mix views: %s" % ", ".join(sorted(views)))
+    views = views.pop()
     lines = [
         "Error budget",
         "============",
         "",
         "We set each error term against the -6 dBFS, 1 kHz tone in the 10 kHz band (31 Hz to 10 kHz), as",
-        "an SNR in dB. ``make budget`` made the figures from the schematic, from the tuning bench at each",
-        "corner in ``%s`` and from .noise runs at 0.3 V at the trimmed code in each corner's ``budget``" % folder,
-        "folder. ngspice has no periodic noise analysis, so every noise row is an estimate from .noise with",
+        "an SNR in dB. ``make budget`` made the figures from the tuning bench at each corner in",
+        "``%s`` and from .noise runs at 0.3 V at the trimmed code in each corner's ``budget`` folder." % folder,
+        VIEWS[views],
+        "ngspice has no periodic noise analysis, so every noise row is an estimate from .noise with",
         "the ring held at its operating point. The two ring bias nodes each set half of every period, so",
         "their coherent noise is averaged. The starvers are taken from a DC replica of one starver of each",
         "polarity, each starver setting one edge in ten independently.",

@@ -71,6 +71,53 @@ def markdown_rows(text):
     return [[cell.strip() for cell in row] for row in rows[:1] + rows[2:]]
 
 
+def figures(folder):
+    """Every value that signoff recorded, by row and crossing, in the order of its table."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise RuntimeError("no %s" % path)
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:4] != ["row", "where", "value", "unit"]:
+        raise RuntimeError("unreadable header in %s" % path)
+    values = []
+    for line in lines[1:]:
+        cells = line.split(",")
+        if len(cells) < 4:
+            raise RuntimeError("unreadable line in %s: %s" % (path, line))
+        float(cells[2])
+        values.append(cells[:4])
+    if not values:
+        raise RuntimeError("no values in %s" % path)
+    return values
+
+
+TRIM = re.compile(r"^trim_code = (\d+)$", re.M)
+CENTRE = re.compile(r"^vin 0\.30 V: (\S+) MHz$", re.M)
+
+
+def trims(folder):
+    """Trim code and the zero-input frequency at it, from each crossing's tuning log."""
+    found = {}
+    for crossing in CROSSINGS:
+        log = Path(folder) / "spec" / "tuning" / crossing["name"] / "command.log"
+        text = log.read_text() if log.is_file() else ""
+        code, centre = TRIM.search(text), CENTRE.search(text)
+        if not (code and centre):
+            raise RuntimeError("no trim code or 0.3 V frequency in %s" % log)
+        found[crossing["name"]] = (int(code.group(1)), float(centre.group(1)))
+    return found
+
+
+def view(folder):
+    cells = Path(folder) / "spec" / "tuning" / CROSSINGS[0]["name"] / "cells.spice"
+    if not cells.is_file():
+        raise RuntimeError("no %s" % cells)
+    if "talvik_core, extracted by" in cells.read_text():
+        return ("The oscillator core is simulated from its extraction, and the bias and the V-to-I "
+                "converter from their schematics.")
+    return "The figures come from the schematics."
+
+
 def write(output, rows, folder, status):
     lines = [
         "Crossings",
@@ -80,7 +127,7 @@ def write(output, rows, folder, status):
         "temperature and process ranges allow beyond the three sign-off corners. ``make crossings``",
         "made this page on %s from ``signoff sim`` of the benches %s in ``%s``."
         % (date.today().isoformat(), ", ".join(BENCHES), folder.relative_to(ROOT)),
-        "The figures come from the schematic. The runs are not part of CI.",
+        view(folder) + " The runs are not part of CI.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -97,8 +144,17 @@ def write(output, rows, folder, status):
                   "     - %g" % crossing["temp"], "     - %s" % crossing["res"], "     - %s" % crossing["about"]]
     lines += ["", "Every figure, as signoff judged it against the specification's rows. The ceiling row is the",
               "counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the",
-              "V-to-I mirror.", "", ".. list-table::", "   :header-rows: 1", ""]
+              "V-to-I mirror. signoff's status column says \"on the schematic\" for every row, also where the",
+              "bench simulated the extracted core.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
+        lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
+    lines += ["", "Every value that the benches printed for those rows, by crossing. The trim code and the",
+              "zero-input frequency come from the tuning bench's own trim.", "", ".. list-table::",
+              "   :header-rows: 1", "", "   * - row", "     - where", "     - value", "     - unit"]
+    for name, code_frequency in trims(folder).items():
+        lines += ["   * - trim code, 0.3 V frequency", "     - %s" % name,
+                  "     - %d, %.3f" % code_frequency, "     - code, MHz"]
+    for row in figures(folder):
         lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
     lines += ["", "signoff sim exited %d." % status, ""]
     Path(output).write_text("\n".join(lines))

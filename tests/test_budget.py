@@ -95,3 +95,15 @@ def test_starver_line_is_stage_zero_of_each_polarity(tmp_path):
     cells.write_text(".subckt talvik_ring vdda vssa ictl out\n.ends\n")
     with pytest.raises(SimulationError, match="no stage 0 starver"):
         budget.starver_line(cells, "n")
+
+
+def test_core_view_follows_the_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt talvik_ring vdda vssa ictl out\n.ends\n")
+    assert budget.core_view(cells) == "schematic"
+    cells.write_text(".subckt talvik_core vdda vssa vbp vbpc trim0 trim1 trim2 trim3 trim4 iin out\n"
+                     "X3 vssa iin xring_vpb vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42\n.ends\n")
+    assert budget.core_view(cells) == "extracted"
+    cells.write_text(".subckt talvik_core vdda vssa iin out\nX3 vssa iin vpb vssa nfet w=1 l=1\n.ends\n")
+    with pytest.raises(SimulationError, match="neither"):
+        budget.core_view(cells)
