@@ -10,9 +10,9 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout core core-extract core-picture
+.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture
 
-all: netlists rtl kitcells layout
+all: netlists rtl kitcells layout pex
 
 # XSCHEM LEAVES
 # xschem can exit 1 with no netlist when several start at once, so leaves are netlisted one at a time
@@ -79,7 +79,9 @@ crossings: all
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_LEAVES := talvik_trim_dac talvik_ring talvik_buffer
 
-layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice build/pex/talvik_core.spice
+layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice
+
+pex: build/pex/talvik_core.spice
 
 # Magic's extraction with each drawn device's fingers merged into one instance, which the channel
 # benches simulate. It is generated, never committed.
