@@ -265,11 +265,13 @@ Trim DAC
   ff_hot with 0.23 % (``core12_ff_hot``) and the supply bench gives 147.7 uA at code 31 at tt
   (``supply12_tt``). Ten mismatch seeds at ff_hot put codes from 20 to 31 with a sigma of 3.65
   codes, and one seed needs about code 35, so it misses by 7.37 % at code 31
-  (``trim12_mc_ff_hot``). Twelve units were kept. The 31 codes of 0.40 uA cannot hold the corner
-  spread of the drawn core (about 11 codes from ss_cold to ff_hot) and two sigma of the ring's
-  mismatch (about 7 codes each way) while the supply row caps the base at about 13 units. The
-  mismatch comes from the ring's 0.71 um2 units, so the lever is the larger unit that a changed
-  stage would allow, or a cheaper bias that frees supply current for a larger base.
+  (``trim12_mc_ff_hot``, fingers not yet merged). Twelve units were kept. In the final CI run, on
+  the netlist with merged fingers, two ff_hot seeds miss by 2.72 and 2.73 % at code 31 while tt and
+  ss_cold meet the row (0.834 and 0.819 %). The span is not the limit, since 11 codes of corner
+  spread and two sigma of mismatch each way (2 x 2 x 3.65 codes) fit in 31 codes. The top of the
+  range is, because the supply bench holds code 31 and every base unit costs 1.4 uA there (DR19).
+  The levers are supply current freed in the bias, op-amp or buffer, less 80 MHz current at ff_hot
+  (the LVT switches leak about 2 uA at 105 C), or a DAC current that rises toward ff_hot.
 
 V-to-I converter
 ----------------
