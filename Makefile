@@ -65,7 +65,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# ERROR BUDGET, schematic at every corner
+# ERROR BUDGET, every corner, on the core that the channel benches simulate
 # signoff sim exits 1 while a tuning row is missed; the budget script checks each run itself
 budget: all
 	-signoff sim signoff/talvik.toml tuning --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/budget

@@ -33,7 +33,6 @@ STARVER_GATES = {"n": "ictl", "p": "vpb"}
 # Sensor resistor, op-amp, follower and the 50 kohm sense resistor
 INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.xchannel\.xv2i\.")
 SENSE_RESISTOR = re.compile(r"^r\.xchannel\.xv2i\.x\w+\.rbody$")
-FLICKER = re.compile(r"[._]1overf$")
 PART = re.compile(r"(_thermal|[._]1overf|\.id|\.rd|\.rs|\.rg|\.rb(db|pb|pd|ps|sb)|\.ig[bds])$")
 
 # Each starver sets one edge in ten, independently of the others
@@ -165,7 +164,7 @@ def starver_line(cells, polarity):
     raise SimulationError("no stage 0 starver on %s in the %s netlist" % (STARVER_GATES[polarity], RING))
 
 
-def replica(corner, folder, code, polarity):
+def replica(corner, folder, code, polarity, view):
     """Own noise of one starver, from a DC copy that conducts into a fixed drain at half the supply.
 
     A ring held at its operating point gives no meaningful noise for its starvers, so the copy
@@ -173,7 +172,6 @@ def replica(corner, folder, code, polarity):
     """
     # The extracted core splits each starver into fingers, so the replica takes the schematic's
     # device, which LVS matched to the drawing
-    view = core_view(corner.netlist)
     fields = starver_line(corner.netlist if view == "schematic" else RING_SCHEMATIC, polarity)
     gate = NMOS_GATE if polarity == "n" else PMOS_GATE[view]
     source = "0" if polarity == "n" else "vdda"
@@ -194,9 +192,10 @@ def corner_budget(run_folder, name):
     code, inputs, frequencies = read_tuning(Path(run_folder) / "command.log")
     slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
     folder = Path(run_folder) / "budget"
+    view = core_view(corner.netlist)
 
     nmos = noise_run(corner, folder, code, NMOS_GATE)
-    pmos = noise_run(corner, folder, code, PMOS_GATE[core_view(corner.netlist)])
+    pmos = noise_run(corner, folder, code, PMOS_GATE[view])
     if not any(SENSE_RESISTOR.match(key) and value > 0 for key, value in nmos.items()):
         raise SimulationError("no poly resistor of the V-to-I converter shows noise at %s" % name)
 
@@ -204,7 +203,7 @@ def corner_budget(run_folder, name):
     nmos_flicker, nmos_thermal = split(nmos)
     pmos_flicker, pmos_thermal = split(pmos)
     coherent = ((nmos_flicker + pmos_flicker) / 2, (nmos_thermal + pmos_thermal) / 2)
-    stages = [replica(corner, folder, code, polarity) for polarity in ("n", "p")]
+    stages = [replica(corner, folder, code, polarity, view) for polarity in ("n", "p")]
     own = [math.sqrt(sum(EDGES / 2 * (stage[part] / EDGES) ** 2 for stage in stages)) for part in (0, 1)]
     flicker = math.hypot(coherent[0], own[0])
     thermal = math.hypot(coherent[1], own[1])
@@ -221,7 +220,7 @@ def corner_budget(run_folder, name):
     }
     rows["total"] = power_sum_db([rows[key] for key in list(rows)[:4]])
     return {"code": code, "rows": rows, "nonlinearity_pct": measure.nonlinearity_pct(inputs, frequencies),
-            "folder": folder, "view": core_view(corner.netlist)}
+            "folder": folder, "view": view}
 
 
 BASIS = {
