@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from talvik import measure
+from talvik.core import clock_loads
 from talvik.ngspice import ROOT, Corner, SimulationError, bench_main, parallel, read_table, run, work_folder
 
 TARGET = 80e6
@@ -55,8 +56,7 @@ def ring_testbench(vdd, current):
         "",
         "* COUNTER CLOCK PINS",
     ]
-    lines += ["xload%d clk vssa vssa vssa vdda vdda unused%d sky130_fd_sc_hd__dfxtp_1" % (n, n)
-              for n in range(1, 8)]
+    lines += clock_loads("clk", ground="vssa")
     lines += ["", ".ic v(ring_out)=0 v(xring.n1)=%g" % vdd, ""]
     return "\n".join(lines) + "\n"
 
@@ -69,11 +69,8 @@ def ring_point(corner, folder, current):
     """
     name = "ring_%.3fua" % (current * 1e6)
     time, clock, gate = _ring_run(corner, folder, name, current, STOP)
-    edges = measure.crossings(time, clock, corner.vdd / 2)
-    edges = edges[edges >= measure.SETTLE]
-    if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
-        estimate = (edges.size - 1) / (edges[-1] - edges[0])
-        stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
+    stop = measure.longer_stop(time, clock, corner.vdd / 2)
+    if stop is not None:
         time, clock, gate = _ring_run(corner, folder, name + "_long", current, stop)
     frequency = measure.frequency(time, clock, corner.vdd / 2)
     settled = time >= measure.SETTLE

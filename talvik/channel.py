@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .core import ring_start_nodes
+from .core import clock_loads, ring_start_nodes, trim_drives
 from .ngspice import ROOT, TIME_REVERSAL, SimulationError, parallel, project_includes, read_table, run
 from .trim import HIGH_CODE, LOW_CODE, trim_search
 
@@ -45,17 +45,14 @@ def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1
         "",
         "* TRIM CODE",
     ]
-    for bit in range(5):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
-                  "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
+    lines += trim_drives(vdd, code)
     lines += [
         "",
         "xchannel vdda 0 vin ibias trim0 trim1 trim2 trim3 trim4 clk_vco talvik_channel",
         "",
         "* COUNTER CLOCK PINS",
     ]
-    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d %s" % (n, n, load) for n in range(1, 8)]
+    lines += clock_loads("clk_vco", load=load)
     return "\n".join(lines) + "\n"
 
 
@@ -84,11 +81,8 @@ def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None, expecte
     temp = corner.temp if temp is None else temp
     name = "osc_vin%.3f_code%02d_t%g_v%g%s" % (vin, code, temp, vdd, "" if load == CLOCK_LOAD else "_cells")
     time, clock = _clock(corner, folder, name, vin, code, vdd, temp, window(expected), load)
-    edges = measure.crossings(time, clock, vdd / 2)
-    edges = edges[edges >= measure.SETTLE]
-    if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
-        estimate = (edges.size - 1) / (edges[-1] - edges[0])
-        stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
+    stop = measure.longer_stop(time, clock, vdd / 2)
+    if stop is not None:
         time, clock = _clock(corner, folder, name + "_long", vin, code, vdd, temp, stop, load)
     return measure.frequency(time, clock, vdd / 2)
 

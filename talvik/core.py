@@ -45,6 +45,22 @@ def ring_start_nodes(netlist):
     return "xcore.ring_out", "xcore.xring.n1"
 
 
+def trim_drives(vdd, code):
+    """Trim pins driven to the code's levels through 1 kohm."""
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
+                  "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
+    return lines
+
+
+def clock_loads(clock, ground="0", load="sky130_fd_sc_hd__dfxtp_1"):
+    """The counter's seven flops (or their clock-net transistors) on the buffer output."""
+    return ["xload%d %s %s %s %s vdda vdda unused%d %s" % (n, clock, ground, ground, ground, n, load)
+            for n in range(1, 8)]
+
+
 def testbench(vdd, code, resistor, start_nodes):
     model, width, length = resistor
     lines = [
@@ -65,18 +81,14 @@ def testbench(vdd, code, resistor, start_nodes):
         "",
         "* TRIM CODE",
     ]
-    for bit in range(5):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
-                  "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
+    lines += trim_drives(vdd, code)
     lines += [
         "",
         "xcore vdda 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 iin clk_vco talvik_core",
         "",
         "* COUNTER CLOCK PINS",
     ]
-    lines += ["xload%d clk_vco 0 0 0 vdda vdda unused%d sky130_fd_sc_hd__dfxtp_1" % (n, n)
-              for n in range(1, 8)]
+    lines += clock_loads("clk_vco")
     lines += ["", ".ic v(%s)=0 v(%s)=%g" % (start_nodes[0], start_nodes[1], vdd), ""]
     return "\n".join(lines) + "\n"
 
@@ -110,11 +122,8 @@ def frequency(corner, folder, code, resistor, start_nodes):
     """
     name = "core_code%02d" % code
     time, clock, sense = _clock(corner, folder, name, code, resistor, start_nodes, FREQUENCY_STOP)
-    edges = measure.crossings(time, clock, corner.vdd / 2)
-    edges = edges[edges >= measure.SETTLE]
-    if edges.size - 1 < measure.MIN_PERIODS and edges.size >= 3:
-        estimate = (edges.size - 1) / (edges[-1] - edges[0])
-        stop = measure.SETTLE + (measure.MIN_PERIODS + 4) / estimate
+    stop = measure.longer_stop(time, clock, corner.vdd / 2)
+    if stop is not None:
         time, clock, sense = _clock(corner, folder, name + "_long", code, resistor, start_nodes, stop)
     return measure.frequency(time, clock, corner.vdd / 2), MIRROR_RATIO * float(sense[-1])
 

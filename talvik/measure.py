@@ -47,6 +47,20 @@ def frequency(time, value, level, settle=SETTLE, min_periods=MIN_PERIODS):
     return periods / (edges[-1] - edges[0])
 
 
+def longer_stop(time, value, level, settle=SETTLE, min_periods=MIN_PERIODS):
+    """End time for a rerun that holds min_periods + 4 periods, or None when no rerun is needed.
+
+    A run with too few whole periods but at least two is rerun at the frequency it showed; one with
+    fewer edges than that is left for frequency() to refuse.
+    """
+    edges = crossings(time, value, level)
+    edges = edges[edges >= settle]
+    if edges.size - 1 >= min_periods or edges.size < 3:
+        return None
+    estimate = (edges.size - 1) / (edges[-1] - edges[0])
+    return settle + (min_periods + 4) / estimate
+
+
 def mean_supply_current(time, current, clock, level, settle=SETTLE, min_periods=MIN_PERIODS):
     """Current averaged over whole oscillation periods of a running transient."""
     time, current = _checked(time, current)

@@ -168,3 +168,15 @@ def test_startup_without_oscillation_fails():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(MeasurementError, match="no steady oscillation"):
         measure.startup_time(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_longer_stop_reruns_a_slow_case_for_thirty_four_periods():
+    time, value = square(40e6, 0.8e-6)
+    assert measure.longer_stop(time, value, 0.9) == pytest.approx(0.1e-6 + 34 / 40e6, rel=1e-3)
+
+
+def test_longer_stop_leaves_a_case_with_enough_periods_or_too_few_edges():
+    time, value = square(80e6, 0.8e-6)
+    assert measure.longer_stop(time, value, 0.9) is None
+    time, value = square(2.5e6, 0.8e-6)
+    assert measure.longer_stop(time, value, 0.9) is None
