@@ -163,7 +163,8 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim fo
 Verilog 13 (the same one ngspice loads), xschem and Magic with the SKY130 PDK under `$PDK_ROOT`,
 Python 3 with numpy and pytest, KLayout's Python module in `$PYTHON_EXE` for the picture, and
 `signoff`, the sign-off tool, which the project needs and does not contain. `.ci/run` installs the
-Debian and PyPI packages and checks that the rest is present.
+Debian and PyPI packages and checks that the rest is present. Debian serves no Magic package
+here, so Magic must come with the PDK tools.
 
 ## Sign-off
 
