@@ -238,6 +238,20 @@ match of 74 devices and 11 ports (``core_drawn_final``). Every run folder is und
   ff_hot    31    20.81 MHz      0.326 %       final_tuning_ff_hot
   ========  ====  =============  ============  ======================
 
+- **The extracted ring nodes broke the channel's initial condition and the supply window.** Magic
+  names the ring's nodes ``xring_n1`` and so on in the flat netlist, so ``.ic`` on
+  ``xcore.xring.n1`` stopped ngspice with a syntax error. The benches now read the name from the
+  netlist they simulate, and the supply deck holds ``ring_out`` alone, which both views have. At
+  0.1 V the heavier drawn node also left fewer than 40 edges in the supply bench's 0.6 us at
+  ss_cold and ff_hot, so its transient is now 1 us.
+- **The drawn node misses two crossings.** ``make crossings`` on the extracted core (12 base
+  units, merged fingers not yet in use) gave 14.83 MHz of deviation with ff devices and passives
+  high at 105 C and 1.98 V, where code 31 reaches only 72.69 MHz, and 1.38 % of nonlinearity with
+  ss devices and passives low at -40 C and 1.62 V (``doc/crossings.rst``). The plan sized 22 fF a
+  node for 17 MHz at the first crossing, and the drawn node carries about 27 fF, because the
+  wiring adds 9.5 to 10.8 fF and the MIM is already the minimum. The second is the stage
+  curvature of the nonlinearity row. Neither is mended, and both stand in the pending list.
+
 Trim DAC
 --------
 

@@ -53,8 +53,9 @@ The drawn wiring adds 9.5 to 10.8 fF to each ring node, so the ring's MIM is the
 and its schematic carries 12 fF of wire on each node. Magic writes each finger of a device as its own
 transistor. `make pex` merges the fingers that share all four nets, model, W and L into one instance
 (71 transistors from 191), and the channel benches simulate that netlist, which signoff matches to the
-schematic before each run. The trim at tt gave the same frequencies to 1 kHz with it, in 44 s of CPU
-against the channel bench's 33.2 minutes at tt before the merge and 21.3 after it.
+schematic before each run. With it the trim at tt gave the same five frequencies to 1 kHz in 44 s
+of CPU, and the channel bench at tt gave the same counts in 21.3 CPU minutes against 33.2 before the
+merge (`signoff sim signoff/talvik.toml trim` and `channel --corner tt`, extracted core).
 
 ## Results
 
