@@ -10,7 +10,7 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture
+.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture flow
 
 all: netlists rtl kitcells layout pex
 
@@ -114,3 +114,7 @@ ring: all
 	for corner in ff_hot tt ss_cold; do \
 		signoff sim signoff/talvik.toml ring --corner $$corner --out build/signoff/ring_$$corner || exit 1; \
 	done
+
+# COUNTER THROUGH THE STOCK FLOW, routed and timed at the slow and fast corners
+flow:
+	NUM_CORES=2 $(PYTHON) benches/flow.py

@@ -378,3 +378,12 @@ Counter and d_cosim
   testbench now starts clk_vco after the first release, which catches it.
 - **A one-flop sampler passes the d_cosim test**, because constant clocks give constant counts. Only
   the Icarus bench catches it, and the d_cosim test is left as it is.
+
+Counter flow
+------------
+
+- **The bound on rst_n timed nothing.** The first SDC put ``set_max_delay`` on rst_n but gave it no
+  input delay, so the timer had no arrival at the port and left its paths to the synchronisers'
+  clears unconstrained, which only a warning from ``check_setup`` showed. rst_n now has an input
+  delay of 0 on clk_vco, the bound times those paths, and the flow bench fails whenever
+  ``check_setup`` reports anything.
