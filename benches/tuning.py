@@ -13,9 +13,11 @@ def main():
     corner = Corner.from_environment()
     folder = work_folder()
     code, measured = trim(corner, folder)
+    # Above zero input the trimmed frequency is a floor that sizes each window
     frequencies = np.array(parallel(
         lambda vin: measured[code] if abs(vin - 0.3) < 1e-9 else
-        oscillator_frequency(corner, folder, vin, code), INPUTS))
+        oscillator_frequency(corner, folder, vin, code, expected=measured[code] if vin > 0.3 else None),
+        INPUTS))
     for vin, value in zip(INPUTS, frequencies):
         print("vin %.2f V: %.3f MHz" % (vin, value / 1e6))
     print("trim_code = %d" % code)

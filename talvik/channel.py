@@ -7,7 +7,7 @@ import numpy as np
 from . import measure
 from .core import clock_loads, ring_start_nodes, trim_drives
 from .ngspice import ROOT, TIME_REVERSAL, SimulationError, parallel, project_includes, read_table, run
-from .trim import HIGH_CODE, LOW_CODE, trim_search
+from .trim import HIGH_CODE, LOW_CODE, TARGET, trim_search
 
 COUNTER_VVP = ROOT / "build" / "rtl" / "talvik_counter_cosim.vvp"
 COUNTER_HARNESS = ROOT / "benches" / "counter_cosim.spice"
@@ -183,15 +183,16 @@ def conversion(corner, folder, vin, code):
 def trim(corner, folder, vdd=None, temp=None):
     """Trim code for 80 MHz at zero input (0.3 V), and the frequencies it measured.
 
-    Once both ends of the range are known, each later code's window is sized from the straight
-    line between them.
+    Code 31 runs at least near the target wherever a trim can succeed, so its window is sized for
+    80 MHz, and a slower case is rerun longer. Once both ends of the range are known, each later
+    code's window is sized from the straight line between them.
     """
     seen = {}
 
     def expected(code):
         if LOW_CODE in seen and HIGH_CODE in seen:
             return seen[LOW_CODE] + (seen[HIGH_CODE] - seen[LOW_CODE]) * (code - LOW_CODE) / (HIGH_CODE - LOW_CODE)
-        return None
+        return TARGET if code == HIGH_CODE else None
 
     def measure_codes(codes):
         guesses = [expected(code) for code in codes]

@@ -28,11 +28,21 @@ def test_linear_dac_lands_on_nearest_code():
     assert measured[15] == pytest.approx(80e6)
 
 
-def test_runs_codes_0_and_31_first_then_the_window():
+def test_runs_codes_0_and_31_first_then_the_predicted_pair():
     measure_codes, calls = recording(linear(50e6, 2e6))
     trim_search(measure_codes)
     assert calls[0] == [0, 31]
-    assert calls[1] == [14, 15, 16]
+    assert calls[1] == [15, 16]
+    assert len(calls) == 2
+
+
+def test_neighbour_is_on_the_side_of_the_prediction_in_either_order():
+    # predictions of 15.3 and 14.7 both round to 15, and each takes the neighbour on its own side
+    for offset, pair in ((-0.6e6, [15, 16]), (0.6e6, [14, 15])):
+        measure_codes, calls = recording(linear(50e6 + offset, 2e6))
+        code, _ = trim_search(measure_codes)
+        assert calls[1] == pair
+        assert code == 15
 
 
 def test_window_widens_past_a_bend():
@@ -58,10 +68,22 @@ def test_falling_dac_still_trims():
     assert code == 15
 
 
+def test_window_grows_down_and_up_on_a_falling_dac():
+    # a bow that a straight line between the ends misses by several codes, either way
+    for sign in (1, -1):
+        def bowed(codes):
+            return [110e6 - 2e6 * code + sign * 1.8e6 * code * (31 - code) / 31 for code in codes]
+        code, _ = trim_search(bowed)
+        assert code == min(range(32), key=lambda c: abs(bowed([c])[0] - 80e6))
+
+
 def test_target_outside_range_stops_at_the_end():
     code, measured = trim_search(linear(90e6, 2e6))
     assert code == 0
     assert error_pct(measured[0]) == pytest.approx(12.5)
+    code, measured = trim_search(linear(40e6, 1e6))
+    assert code == 31
+    assert sorted(measured) == [0, 30, 31]
 
 
 def test_error_is_unsigned_percent():
