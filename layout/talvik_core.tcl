@@ -1,10 +1,10 @@
 # RING SIZES, as in xschem/talvik_ring.sch
 # Each device is {type W L nf} with W the total, so a change here is one edit.
-set ring_diode {nfetlvt 1.68 0.42 4}      ;# MND
-set ring_copy {nfetlvt 1.68 0.42 4}       ;# MNC
-set ring_pdiode {pfet 3.36 0.42 4}        ;# MPD
+set ring_diode {nfetlvt 6.72 0.42 16}      ;# MND
+set ring_copy {nfetlvt 3.36 0.42 8}       ;# MNC
+set ring_pdiode {pfet 1.68 0.42 2}        ;# MPD
 set ring_pstarver {pfet 3.36 0.42 4}      ;# MPSk
-set ring_nstarver {nfetlvt 1.68 0.42 4}   ;# MNSk
+set ring_nstarver {nfetlvt 6.72 0.42 16}   ;# MNSk
 set ring_pswitch {pfetlvt 2 0.35 1}       ;# MPWk
 set ring_nswitch {nfetlvt 2 0.15 2}       ;# MNWk
 set ring_pdummy {pfet 0.84 0.5 1}         ;# MDPk, copies of the buffer input on n1 to n4
@@ -283,7 +283,7 @@ proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tr
 
 # TRIM DAC ARRAY
 # Units in one row, symmetric about the bit-0 unit, with a dummy at each end.
-set half {4 B 3 4 4 2 B 4 3 B 4 1 B 4 3 B 2 4 3 B 4}
+set half {4 B 3 4 B 4 2 B 4 3 B 4 1 B 4 3 B B 2 4 B 3 B 4 B}
 set order [concat D $half 0 [lreverse $half] D]
 foreach unit $order {
     switch -- $unit {

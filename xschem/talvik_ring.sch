@@ -9,24 +9,24 @@ C {iopin.sym} -400 -280 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=ictl}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=out}
 T {BIAS} -400 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=MND W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=MND W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=ictl}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=ictl}
 C {lab_pin.sym} -280 30 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} -280 0 0 1 {name=l4 lab=vssa}
-T {LVT unit of 0.71 um2, the starvers' own unit so the ratio holds over ictl. The 1.44 um2 unit bent the tuning more at every corner} -260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNC W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT unit of 2.82 um2, the starvers' own unit so the ratio holds over ictl. Four times the first unit's area for the 1/f of the bias} -260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MNC W=3.36 L=0.42 nf=8 mult=1 ad=0.4872 as=0.609 pd=5.68 ps=7.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l5 lab=vpb}
 C {lab_pin.sym} -120 0 0 0 {name=l6 lab=ictl}
 C {lab_pin.sym} -80 30 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} -80 0 0 1 {name=l8 lab=vssa}
-T {same unit, full ictl into the PMOS diode} -60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MPD W=3.36 L=0.42 nf=4 mult=1 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half the diode, half of ictl into the PMOS diode} -60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MPD W=1.68 L=0.42 nf=2 mult=1 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} -120 -200 0 0 {name=l10 lab=vpb}
 C {lab_pin.sym} -80 -170 0 1 {name=l11 lab=vpb}
 C {lab_pin.sym} -80 -200 0 1 {name=l12 lab=vdda}
-T {PMOS unit, same as every PMOS starver} -60 -160 0 0 0.2 0.2 {}
+T {half a PMOS starver, so the starvers carry ictl} -60 -160 0 0 0.2 0.2 {}
 T {STAGE 0} 160 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MPS0 W=3.36 L=0.42 nf=4 mult=1 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 1 {name=l13 lab=vdda}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 220 10 0 1 {name=l21 lab=n1}
 C {lab_pin.sym} 180 40 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 220 70 0 1 {name=l23 lab=ns0}
 C {lab_pin.sym} 220 40 0 1 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=MNS0 W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=MNS0 W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 130 0 1 {name=l25 lab=ns0}
 C {lab_pin.sym} 180 160 0 0 {name=l26 lab=ictl}
 C {lab_pin.sym} 220 190 0 1 {name=l27 lab=vssa}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 620 10 0 1 {name=l49 lab=n2}
 C {lab_pin.sym} 580 40 0 0 {name=l50 lab=n1}
 C {lab_pin.sym} 620 70 0 1 {name=l51 lab=ns1}
 C {lab_pin.sym} 620 40 0 1 {name=l52 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 160 0 0 {name=MNS1 W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 160 0 0 {name=MNS1 W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 130 0 1 {name=l53 lab=ns1}
 C {lab_pin.sym} 580 160 0 0 {name=l54 lab=ictl}
 C {lab_pin.sym} 620 190 0 1 {name=l55 lab=vssa}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1020 10 0 1 {name=l77 lab=n3}
 C {lab_pin.sym} 980 40 0 0 {name=l78 lab=n2}
 C {lab_pin.sym} 1020 70 0 1 {name=l79 lab=ns2}
 C {lab_pin.sym} 1020 40 0 1 {name=l80 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=MNS2 W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=MNS2 W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 130 0 1 {name=l81 lab=ns2}
 C {lab_pin.sym} 980 160 0 0 {name=l82 lab=ictl}
 C {lab_pin.sym} 1020 190 0 1 {name=l83 lab=vssa}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1420 10 0 1 {name=l105 lab=n4}
 C {lab_pin.sym} 1380 40 0 0 {name=l106 lab=n3}
 C {lab_pin.sym} 1420 70 0 1 {name=l107 lab=ns3}
 C {lab_pin.sym} 1420 40 0 1 {name=l108 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 160 0 0 {name=MNS3 W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 160 0 0 {name=MNS3 W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 1 {name=l109 lab=ns3}
 C {lab_pin.sym} 1380 160 0 0 {name=l110 lab=ictl}
 C {lab_pin.sym} 1420 190 0 1 {name=l111 lab=vssa}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 1820 10 0 1 {name=l133 lab=out}
 C {lab_pin.sym} 1780 40 0 0 {name=l134 lab=n4}
 C {lab_pin.sym} 1820 70 0 1 {name=l135 lab=ns4}
 C {lab_pin.sym} 1820 40 0 1 {name=l136 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 160 0 0 {name=MNS4 W=1.68 L=0.42 nf=4 mult=1 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 160 0 0 {name=MNS4 W=6.72 L=0.42 nf=16 mult=1 ad=0.9744 as=1.0962 pd=11.36 ps=12.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l137 lab=ns4}
 C {lab_pin.sym} 1780 160 0 0 {name=l138 lab=ictl}
 C {lab_pin.sym} 1820 190 0 1 {name=l139 lab=vssa}

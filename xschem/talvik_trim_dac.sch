@@ -15,13 +15,13 @@ C {ipin.sym} 0 -60 0 0 {name=p8 lab=trim3}
 C {ipin.sym} 0 -40 0 0 {name=p9 lab=trim4}
 C {opin.sym} 0 -20 0 0 {name=p10 lab=iout}
 T {BASE UNITS} 300 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=28.8 L=5 nf=12 mult=1 ad=4.176 as=4.176 pd=32.28 ps=32.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=48 L=5 nf=20 mult=1 ad=6.96 as=6.96 pd=53.8 ps=53.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=base}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {12 base units of 0.40 uA, 12 um2 each. The drawn ring nodes need more current at ff_hot, and 16 units would pass the supply limit at code 31} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=28.8 L=0.5 nf=12 mult=1 ad=4.176 as=4.176 pd=32.28 ps=32.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 base units of 0.40 uA, 12 um2 each, so the slowest ff_hot seeds still reach 80 MHz. The half copy in the ring pays for them in supply} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=48 L=0.5 nf=20 mult=1 ad=6.96 as=6.96 pd=53.8 ps=53.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=base}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=iout}
