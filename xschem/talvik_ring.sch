@@ -51,14 +51,14 @@ C {lab_pin.sym} 220 160 0 1 {name=l28 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 300 0 0 {name=C0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 270 0 1 {name=l29 lab=n1}
 C {lab_pin.sym} 350 330 0 1 {name=l30 lab=vssa}
-C {capa.sym} 450 300 0 0 {name=CW0 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 450 300 0 0 {name=CW0 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 450 270 0 1 {name=l31 lab=n1}
 C {lab_pin.sym} 450 330 0 1 {name=l32 lab=vssa}
-T {PMOS unit, about the NMOS unit's overdrive} 240 -290 0 0 0.2 0.2 {}
+T {PMOS unit of 1.41 um2} 240 -290 0 0 0.2 0.2 {}
 T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 240 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 240 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 240 190 0 0 0.2 0.2 {}
-T {minimum MIM, since the drawn wiring adds about 12 fF per node} 330 350 0 0 0.2 0.2 {}
+T {minimum MIM, since the drawn wiring adds about 13 to 15 fF per node} 330 350 0 0 0.2 0.2 {}
 T {wire load of the drawn node, from its extraction} 430 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MDN0 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l33 lab=vssa}
@@ -96,14 +96,14 @@ C {lab_pin.sym} 620 160 0 1 {name=l56 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 300 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 270 0 1 {name=l57 lab=n2}
 C {lab_pin.sym} 750 330 0 1 {name=l58 lab=vssa}
-C {capa.sym} 850 300 0 0 {name=CW1 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 850 300 0 0 {name=CW1 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 850 270 0 1 {name=l59 lab=n2}
 C {lab_pin.sym} 850 330 0 1 {name=l60 lab=vssa}
-T {PMOS unit, about the NMOS unit's overdrive} 640 -290 0 0 0.2 0.2 {}
+T {PMOS unit of 1.41 um2} 640 -290 0 0 0.2 0.2 {}
 T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 640 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 640 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 640 190 0 0 0.2 0.2 {}
-T {minimum MIM, since the drawn wiring adds about 12 fF per node} 730 350 0 0 0.2 0.2 {}
+T {minimum MIM, since the drawn wiring adds about 13 to 15 fF per node} 730 350 0 0 0.2 0.2 {}
 T {wire load of the drawn node, from its extraction} 830 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MDN1 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 430 0 1 {name=l61 lab=vssa}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 1020 160 0 1 {name=l84 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 300 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1150 270 0 1 {name=l85 lab=n3}
 C {lab_pin.sym} 1150 330 0 1 {name=l86 lab=vssa}
-C {capa.sym} 1250 300 0 0 {name=CW2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1250 300 0 0 {name=CW2 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1250 270 0 1 {name=l87 lab=n3}
 C {lab_pin.sym} 1250 330 0 1 {name=l88 lab=vssa}
-T {PMOS unit, about the NMOS unit's overdrive} 1040 -290 0 0 0.2 0.2 {}
+T {PMOS unit of 1.41 um2} 1040 -290 0 0 0.2 0.2 {}
 T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1040 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1040 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1040 190 0 0 0.2 0.2 {}
-T {minimum MIM, since the drawn wiring adds about 12 fF per node} 1130 350 0 0 0.2 0.2 {}
+T {minimum MIM, since the drawn wiring adds about 13 to 15 fF per node} 1130 350 0 0 0.2 0.2 {}
 T {wire load of the drawn node, from its extraction} 1230 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 460 0 0 {name=MDN2 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 430 0 1 {name=l89 lab=vssa}
@@ -186,14 +186,14 @@ C {lab_pin.sym} 1420 160 0 1 {name=l112 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1550 270 0 1 {name=l113 lab=n4}
 C {lab_pin.sym} 1550 330 0 1 {name=l114 lab=vssa}
-C {capa.sym} 1650 300 0 0 {name=CW3 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1650 300 0 0 {name=CW3 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1650 270 0 1 {name=l115 lab=n4}
 C {lab_pin.sym} 1650 330 0 1 {name=l116 lab=vssa}
-T {PMOS unit, about the NMOS unit's overdrive} 1440 -290 0 0 0.2 0.2 {}
+T {PMOS unit of 1.41 um2} 1440 -290 0 0 0.2 0.2 {}
 T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1440 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1440 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1440 190 0 0 0.2 0.2 {}
-T {minimum MIM, since the drawn wiring adds about 12 fF per node} 1530 350 0 0 0.2 0.2 {}
+T {minimum MIM, since the drawn wiring adds about 13 to 15 fF per node} 1530 350 0 0 0.2 0.2 {}
 T {wire load of the drawn node, from its extraction} 1630 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=MDN3 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 1 {name=l117 lab=vssa}
@@ -231,12 +231,12 @@ C {lab_pin.sym} 1820 160 0 1 {name=l140 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 300 0 0 {name=C4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1950 270 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 1950 330 0 1 {name=l142 lab=vssa}
-C {capa.sym} 2050 300 0 0 {name=CW4 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2050 300 0 0 {name=CW4 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2050 270 0 1 {name=l143 lab=out}
 C {lab_pin.sym} 2050 330 0 1 {name=l144 lab=vssa}
-T {PMOS unit, about the NMOS unit's overdrive} 1840 -290 0 0 0.2 0.2 {}
+T {PMOS unit of 1.41 um2} 1840 -290 0 0 0.2 0.2 {}
 T {LVT so it conducts well above vssa at ss_cold. Only 2 um wide, because its leakage and gate raise the charge per cycle at ff_hot} 1840 -170 0 0 0.2 0.2 {}
 T {LVT, wide, short: fast turn-on} 1840 70 0 0 0.2 0.2 {}
 T {NMOS unit of the diode} 1840 190 0 0 0.2 0.2 {}
-T {minimum MIM, since the drawn wiring adds about 12 fF per node} 1930 350 0 0 0.2 0.2 {}
+T {minimum MIM, since the drawn wiring adds about 13 to 15 fF per node} 1930 350 0 0 0.2 0.2 {}
 T {wire load of the drawn node, from its extraction} 2030 380 0 0 0.2 0.2 {}
