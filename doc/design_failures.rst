@@ -217,6 +217,45 @@ These runs look for the cause of the rising charge per cycle at ss_cold. Runs un
   still missed at ss_cold and ff_hot, and the unit trades the two corners as every sizing before it
   did.
 
+Control-current 1/f
+-------------------
+
+The model bench read 46.65, 40.31 and 46.11 dB of SNDR at tt, ss_cold and ff_hot with the 0.71 um2
+NMOS unit, below the 48 dB row at every corner, and the 1/f noise of the ring's bias units set it.
+The NMOS diode MND, its copy MNC and the PMOS diode MPD gave 2.64, 2.68 and 1.21 x 10^-4 V rms at
+the input at tt, and every other device less than 10^-5 V (``make budget``). Each lever below was
+first checked on a DC copy of the ring's bias (diode, copy, PMOS diode and one starver of each
+polarity into a fixed drain, .noise at 16 uA), and then on the ring bench with the schematic ring,
+both run outside signoff on an edited copy of the ring netlist. The ring bench gave 0.323, 0.920 and
+0.163 % of nonlinearity at tt, ss_cold and ff_hot for the unedited ring (``base_*``).
+
+- **Source degeneration takes the stage's headroom at ss_cold.** A res_high_po of 5 kohm in the
+  source of the diodes, the copy and every starver lowered the mirror's 1/f by 5.4 dB, but the ring
+  bench gave 5.19 % at ss_cold (11.72 MHz of deviation), 1.05 % at tt and 0.11 % at ff_hot
+  (``r5_*``). With 2 kohm (2.6 dB less 1/f) ss_cold was still 1.61 % (``r2_ss_cold``). The
+  resistor's drop lifts the NMOS starver's source by up to 0.15 V, which the stage cannot spare at
+  -40 C and 1.62 V.
+- **Longer bias devices do not track the starvers.** With MND, MNC and MPD twice as long as the
+  starvers (same W/L), the PMOS side's ratio moved from 1.63 to 1.26 of ictl over 10 to 28 uA.
+- **nfet_01v8 is noisier than the LVT device.** At the same size its relative 1/f was 2.2 times the
+  LVT unit's.
+- **Area pays slowly.** Twice the NMOS width lowered the mirror's 1/f by 2.7 dB, and four times by
+  5.1 dB, the PMOS side unchanged. On the ring bench the four-fold unit (6.72/0.42 um, nf 16, for
+  MND, MNC and every MNSk) gave 0.167, 0.774 and 0.295 % (``w4n_*``), better at tt and ss_cold and
+  worse at ff_hot. On the drawn core it needed more current, so ff_hot trimmed to code 31 at
+  3.03 % (core bench, ``core``), and the supply bench read 150.46 uA at code 31 and tt
+  (``supply_tt``).
+- **A half copy pays for a larger DAC base.** MNC is now half the diode (3.36/0.42 um, nf 8) and
+  drives a PMOS diode of half a starver (1.68/0.42 um, nf 2), so the PMOS starvers still carry
+  ictl and the copy draws half of it. The ring bench gave 0.166, 0.768 and 0.292 % (``w4h_*``).
+  The saved current carries a DAC base of 20 units. On the extracted core the channel's tuning
+  bench gave 0.223, 0.853 and 0.395 % and 20.62, 17.09 and 19.38 MHz at tt, ss_cold and ff_hot
+  (codes 15, 14 and 25, ``tuning_*``), f0 with mismatch at ff_hot was 0.717 % at worst (codes 19
+  to 28, ``mismatch_ff_hot``), the supply 144.68 uA (``supply_tt``), and the 1/f row of the error
+  budget 49.8, 49.1 and 49.5 dB against 46.4, 46.1 and 45.8 dB before. The half copy and half
+  PMOS diode now give most of the 1/f at the PMOS bias (2.03 and 1.79 x 10^-4 V), and the budget's
+  totals are 48.8, 41.9 and 46.7 dB. The drawn core is 19,728 um2 against 15,418 um2.
+
 Drawn core
 ----------
 
