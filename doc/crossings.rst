@@ -58,43 +58,43 @@ bench simulated the extracted core.
      - Status
    * - frequency deviation for 0.2 V either side of 0.3 V, the smaller side
      - at least 16
-     - 14.825
+     - 13.903
      - MHz
      - ff_passives_high
-     - 14.825
-     - 26.607
+     - 13.903
+     - 24.812
      - missed on the schematic
    * - tuning curve from its best-fit line over 0.1 to 0.5 V, of the span
      - at most 0.3
-     - 1.38
+     - 1.162
      - %
      - ss_passives_low
-     - 0.1693
-     - 1.38
+     - 0.1558
+     - 1.162
      - missed on the schematic
    * - op-amp loop through the follower and 50 kohm, at both ends of the input range
      - at least 55
-     - 74.476
+     - 74.192
      - deg
      - ss_passives_low vin=0.1
-     - 74.476
-     - 90.15
+     - 74.192
+     - 90.153
      - met on the schematic
    * - supply rise to steady oscillation at the buffer output
      - at most 1
-     - 0.3726
+     - 0.3989
      - us
      - ss_passives_low
-     - 0.2168
-     - 0.3726
+     - 0.2003
+     - 0.3989
      - met on the schematic
    * - highest frequency of the tuning sweep after trim
      - at most 125
-     - 106.9
+     - 104.71
      - MHz
      - ff_hot_low_supply
-     - 87.761
-     - 106.9
+     - 91.359
+     - 104.71
      - met on the schematic
    * - V-to-I mirror's copy current from its best-fit line, of the span (the share allotted to it)
      - at most 0.05
@@ -117,147 +117,147 @@ zero-input frequency come from the tuning bench's own trim.
      - unit
    * - trim code, 0.3 V frequency
      - ss_cold_high_supply
-     - 25, 79.724
+     - 21, 79.970
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_hot_low_supply
-     - 15, 80.729
+     - 10, 79.766
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_passives_high
-     - 31, 72.692
+     - 31, 77.198
      - code, MHz
    * - trim code, 0.3 V frequency
      - ss_passives_low
-     - 7, 79.815
+     - 4, 80.254
      - code, MHz
    * - deviation
      - ss_cold_high_supply
-     - 18.0408
+     - 16.7318
      - MHz
    * - deviation
      - ff_hot_low_supply
-     - 26.1675
+     - 24.8123
      - MHz
    * - deviation
      - ff_passives_high
-     - 14.825
+     - 13.903
      - MHz
    * - deviation
      - ss_passives_low
-     - 26.6072
+     - 24.2345
      - MHz
    * - nonlinearity
      - ss_cold_high_supply
-     - 0.3327
+     - 0.313
      - %
    * - nonlinearity
      - ff_hot_low_supply
-     - 0.1693
+     - 0.1558
      - %
    * - nonlinearity
      - ff_passives_high
-     - 0.2641
+     - 0.2929
      - %
    * - nonlinearity
      - ss_passives_low
-     - 1.38
+     - 1.162
      - %
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 90.149794279
+     - 90.152590619
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 75.434170124
+     - 75.409905588
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 90.110945367
+     - 90.116544113
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 79.778873735
+     - 79.740954009
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 85.431790384
+     - 85.43551103
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 75.613828095
+     - 75.891333604
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 83.811293907
+     - 83.818161272
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 75.316673462
+     - 75.301480824
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 88.201435911
+     - 88.204047496
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 82.837351106
+     - 83.205568769
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 87.66592526
+     - 87.671236017
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 78.304121847
+     - 78.324159021
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 86.134522286
+     - 86.139520372
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 74.475756289
+     - 74.192211025
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 85.326432009
+     - 85.334807935
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 82.957164428
+     - 78.918199396
      - deg
    * - startup
      - ss_cold_high_supply
-     - 0.3504
+     - 0.3895
      - us
    * - startup
      - ff_hot_low_supply
-     - 0.2168
+     - 0.2318
      - us
    * - startup
      - ff_passives_high
-     - 0.3146
+     - 0.2003
      - us
    * - startup
      - ss_passives_low
-     - 0.3726
+     - 0.3989
      - us
    * - ceiling
      - ss_cold_high_supply
-     - 97.7652
+     - 96.7022
      - MHz
    * - ceiling
      - ff_hot_low_supply
-     - 106.8967
+     - 104.7127
      - MHz
    * - ceiling
      - ff_passives_high
-     - 87.7611
+     - 91.3591
      - MHz
    * - ceiling
      - ss_passives_low
-     - 106.422
+     - 104.4881
      - MHz
    * - mirror
      - ss_cold_high_supply
