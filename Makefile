@@ -10,9 +10,9 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture
+.PHONY: all netlists rtl model kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture
 
-all: netlists rtl kitcells layout pex
+all: netlists rtl model kitcells layout pex
 
 # XSCHEM LEAVES
 # xschem can exit 1 with no netlist when several start at once, so leaves are netlisted one at a time
@@ -34,6 +34,15 @@ build/rtl/talvik_counter.vvp: rtl/talvik_counter.sv
 build/rtl/talvik_counter_cosim.vvp: rtl/talvik_counter.sv benches/talvik_counter_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s talvik_counter_cosim -o $@ $^
+
+# CHANNEL MODEL with its default parameters; the model and channel benches build fitted copies
+MODEL_SOURCES := rtl/talvik_counter.sv model/talvik_oscillator.sv model/talvik_channel_model.sv
+
+model: build/model/talvik_channel_model.vvp
+
+build/model/talvik_channel_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s talvik_channel_model -o $@ $^
 
 # KIT CELLS LOADING THE BUFFER
 kitcells: build/kit/sky130_fd_sc_hd__dfxtp_1.spice build/kit/sky130_fd_sc_hd__dfxtp_1_clock.spice

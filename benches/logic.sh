@@ -1,7 +1,7 @@
 set -eu
 folder=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$folder"
-iverilog -g2012 -o "$folder/talvik_counter_tb.vvp" rtl/talvik_counter.sv benches/logic/talvik_counter_tb.sv
+iverilog -g2012 -o "$folder/talvik_counter_tb.vvp" rtl/talvik_counter.sv model/talvik_oscillator.sv benches/logic/talvik_counter_tb.sv
 vvp -n "$folder/talvik_counter_tb.vvp" > "$folder/bench.log"
 tail -n 5 "$folder/bench.log"
 

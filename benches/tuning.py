@@ -3,10 +3,8 @@ import sys
 import numpy as np
 
 from talvik import measure
-from talvik.channel import oscillator_frequency, trim
+from talvik.channel import TUNING_INPUTS as INPUTS, oscillator_frequency, trim
 from talvik.ngspice import Corner, parallel, work_folder, bench_main
-
-INPUTS = np.linspace(0.1, 0.5, 9)
 
 
 def main():

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .channel import deck, testbench
-from .ngspice import ROOT, Corner, SimulationError, run
+from .ngspice import ROOT, Corner, SimulationError, parallel, run
 
 BAND = (31.0, 10e3)
 FULL_SCALE = 0.2
@@ -187,15 +187,17 @@ def replica(corner, folder, code, polarity, view):
     return split(totals, re.compile(r"^m\.%s\." % device))
 
 
-def corner_budget(run_folder, name):
-    corner = read_corner(run_folder, name)
-    code, inputs, frequencies = read_tuning(Path(run_folder) / "command.log")
-    slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
-    folder = Path(run_folder) / "budget"
-    view = core_view(corner.netlist)
+def noise_jobs(corner, folder, code, view):
+    """The four .noise runs of the estimate at the trimmed code, as calls for one parallel pool."""
+    return [lambda: noise_run(corner, folder, code, NMOS_GATE),
+            lambda: noise_run(corner, folder, code, PMOS_GATE[view]),
+            lambda: replica(corner, folder, code, "n", view),
+            lambda: replica(corner, folder, code, "p", view)]
 
-    nmos = noise_run(corner, folder, code, NMOS_GATE)
-    pmos = noise_run(corner, folder, code, PMOS_GATE[view])
+
+def noise_estimate(results, name):
+    """Flicker, thermal, input-network and starver parts in V rms at the input, from the runs of noise_jobs."""
+    nmos, pmos, *stages = results
     if not any(SENSE_RESISTOR.match(key) and value > 0 for key, value in nmos.items()):
         raise SimulationError("no poly resistor of the V-to-I converter shows noise at %s" % name)
 
@@ -203,11 +205,21 @@ def corner_budget(run_folder, name):
     nmos_flicker, nmos_thermal = split(nmos)
     pmos_flicker, pmos_thermal = split(pmos)
     coherent = ((nmos_flicker + pmos_flicker) / 2, (nmos_thermal + pmos_thermal) / 2)
-    stages = [replica(corner, folder, code, polarity, view) for polarity in ("n", "p")]
     own = [math.sqrt(sum(EDGES / 2 * (stage[part] / EDGES) ** 2 for stage in stages)) for part in (0, 1)]
-    flicker = math.hypot(coherent[0], own[0])
-    thermal = math.hypot(coherent[1], own[1])
-    network = math.hypot(*split(nmos, INPUT_NETWORK))
+    return {"flicker": math.hypot(coherent[0], own[0]),
+            "thermal": math.hypot(coherent[1], own[1]),
+            "network": math.hypot(*split(nmos, INPUT_NETWORK)),
+            "starvers": math.hypot(*own)}
+
+
+def corner_budget(run_folder, name):
+    corner = read_corner(run_folder, name)
+    code, inputs, frequencies = read_tuning(Path(run_folder) / "command.log")
+    slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
+    folder = Path(run_folder) / "budget"
+    view = core_view(corner.netlist)
+    noise = noise_estimate(parallel(lambda job: job(), noise_jobs(corner, folder, code, view)), name)
+    flicker, thermal, network = noise["flicker"], noise["thermal"], noise["network"]
 
     signal = FULL_SCALE * TONE / math.sqrt(2)
     rows = {
@@ -216,7 +228,7 @@ def corner_budget(run_folder, name):
         "1/f noise of the control current": 20 * math.log10(signal / flicker),
         "thermal noise and edge jitter": 20 * math.log10(signal / thermal),
         "input network": 20 * math.log10(signal / network),
-        "starvers alone": 20 * math.log10(signal / math.hypot(*own)),
+        "starvers alone": 20 * math.log10(signal / noise["starvers"]),
     }
     rows["total"] = power_sum_db([rows[key] for key in list(rows)[:4]])
     return {"code": code, "rows": rows, "nonlinearity_pct": measure.nonlinearity_pct(inputs, frequencies),

@@ -18,6 +18,7 @@ CLOCK_LOAD = "sky130_fd_sc_hd__dfxtp_1_clock"
 RESET_RELEASE = 1.0e-6
 FIRST_SAMPLE = 1.1e-6
 SAMPLES = 36
+TUNING_INPUTS = np.linspace(0.1, 0.5, 9)
 
 
 def ring_start(netlist):

@@ -5,20 +5,40 @@ module talvik_counter_tb;
 
   localparam real SAMPLE_PERIOD = 1.0e3 / 2.048;  // ns
   localparam real FIRST_SAMPLE  = 100.0;
-  localparam real VCO_FASTEST   = 8.0;             // 125 MHz
-  localparam real VCO_SLOWEST   = 25.0;            // 40 MHz
-  localparam real GUARD         = 0.1;             // ns between any clk_vco and clk_sample rising edges
+  localparam real GUARD         = 0.1;             // ns between a reset release and a clk_sample rising edge
+  localparam real INPUT_LOW     = 0.1;             // V, about 17 counts
+  localparam real INPUT_HIGH    = 0.5;             // V, about 60 counts
   localparam int  SAMPLES       = 4000;
   localparam int  RESETS        = 6;
   localparam int  LATENCY       = 5;
   localparam int  MIN_CHECKS    = SAMPLES - (RESETS + 1) * (LATENCY + 7);
   localparam int  REPORTED      = 20;
 
-  logic       clk_vco = 1'b0;
+  real        vin = INPUT_HIGH;
+  logic       oscillator_clock;
+  logic       vco_running = 1'b0;
+  logic       clk_vco;
   logic       clk_sample = 1'b0;
   logic       rst_n;
   logic [5:0] count;
   logic       valid;
+
+  // The model's tuning is steeper than the channel's, so that the sensor range sweeps the counts
+  // over most of the counter's range. Its white part gives about 2% of frequency noise per step.
+  talvik_oscillator #(
+      .CENTRE       (80.0e6),
+      .LINEAR       (220.0e6),
+      .QUADRATIC    (-20.0e6),
+      .CUBIC        (-40.0e6),
+      .WHITE_DENSITY(1.25e6),
+      .FLICKER      (1.0e9)
+  ) oscillator (
+      .vin         (vin),
+      .white_enable(1'b1),
+      .clk_vco     (oscillator_clock)
+  );
+
+  assign clk_vco = vco_running & oscillator_clock;
 
   talvik_counter dut (
       .clk_vco   (clk_vco),
@@ -41,7 +61,9 @@ module talvik_counter_tb;
   int  sample_index = 0;
   int  release_index = 0;
   int  vco_at_sample[0:SAMPLES + 1];
-  real vco_period = VCO_FASTEST;
+  int  coincident = 0;
+  real last_vco_edge = -1.0;
+  real last_sample_edge = -1.0;
 
   // HELPERS
   function automatic real uniform(real low, real high);
@@ -73,18 +95,23 @@ module talvik_counter_tb;
   endtask
 
   // SAMPLE CLOCK
-  // The reference count is snapshotted at each rising edge. No clk_vco edge lies within
-  // GUARD of it, so the order of the two clocks within a time step never matters.
+  // The reference count is snapshotted at each rising edge. The model places clk_vco edges to
+  // the femtosecond, so an edge at the very instant of a sample edge, whose order the reference
+  // cannot know, is counted and fails the run.
   initial begin
     #(FIRST_SAMPLE);
     repeat (SAMPLES + 1) begin
       sample_index++;
       vco_at_sample[sample_index] = vco_edges;
+      last_sample_edge = $realtime;
+      if (last_vco_edge == $realtime) coincident++;
       clk_sample = 1'b1;
       #(SAMPLE_PERIOD / 2) clk_sample = 1'b0;
       #(SAMPLE_PERIOD / 2);
     end
-    if (valid_checks < MIN_CHECKS)
+    if (coincident > 0)
+      finish_test($sformatf("%0d clk_vco edges fell on a clk_sample rising edge", coincident));
+    else if (valid_checks < MIN_CHECKS)
       finish_test($sformatf("only %0d valid samples checked, %0d expected", valid_checks, MIN_CHECKS));
     else if (lowest > 20 || highest < 60)
       finish_test($sformatf("counts %0d to %0d do not reach both ends of the range", lowest, highest));
@@ -94,28 +121,38 @@ module talvik_counter_tb;
 
   // OSCILLATOR CLOCK
   // It starts only after the first release, as a slow ring would, so its reset synchroniser
-  // must already be cleared asynchronously. Each stretch runs at one period with 2% cycle-to-cycle
-  // jitter and starts with a pause of up to one period, which moves the phase. The first two
-  // stretches sit at the range ends.
+  // must already be cleared asynchronously. The gate opens on a falling edge of the model's clock.
   initial begin
-    real low_time;
-    int  stretch;
-    int  cycles;
     #(uniform(700.0, 900.0));
-    for (stretch = 0; !finished; stretch++) begin
+    @(negedge oscillator_clock) vco_running = 1'b1;
+  end
+
+  always @(posedge clk_vco) begin
+    vco_edges++;
+    last_vco_edge = $realtime;
+    if (last_sample_edge == $realtime) coincident++;
+  end
+
+  // OSCILLATOR INPUT
+  // Each stretch holds a level or ramps to it, one step a sample period. The first two
+  // stretches hold the range ends.
+  initial begin
+    real start;
+    real level;
+    int  periods;
+    bit  ramp;
+    for (int stretch = 0; !finished; stretch++) begin
+      start = vin;
       case (stretch)
-        0:       vco_period = VCO_FASTEST;
-        1:       vco_period = VCO_SLOWEST;
-        default: vco_period = uniform(VCO_FASTEST, VCO_SLOWEST);
+        0:       level = INPUT_HIGH;
+        1:       level = INPUT_LOW;
+        default: level = uniform(INPUT_LOW, INPUT_HIGH);
       endcase
-      #(uniform(0.0, vco_period));
-      cycles = stretch < 2 ? 3000 : $rtoi(uniform(50.0, 4000.0));
-      repeat (cycles) begin
-        low_time = 0.5 * vco_period * uniform(0.98, 1.02);
-        if (near_sample_edge($realtime + low_time)) low_time += 3 * GUARD;
-        #(low_time) clk_vco = 1'b1;
-        vco_edges++;
-        #(0.5 * vco_period * uniform(0.98, 1.02)) clk_vco = 1'b0;
+      periods = stretch < 2 ? 60 : $rtoi(uniform(1.0, 300.0));
+      ramp    = stretch >= 2 && uniform(0.0, 1.0) < 0.5;
+      for (int period = 1; period <= periods; period++) begin
+        vin = ramp ? start + (level - start) * period / periods : level;
+        #(SAMPLE_PERIOD);
       end
     end
   end
