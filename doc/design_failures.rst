@@ -378,3 +378,23 @@ Counter and d_cosim
   testbench now starts clk_vco after the first release, which catches it.
 - **A one-flop sampler passes the d_cosim test**, because constant clocks give constant counts. Only
   the Icarus bench catches it, and the d_cosim test is left as it is.
+
+Channel model
+-------------
+
+- **The model misses the SNDR row at every corner.** The model bench read 46.65 dB at tt, 40.31 dB
+  at ss_cold and 46.11 dB at ff_hot against 48 dB (``build/signoff/model_tt``, ``model_ss_cold``,
+  ``model_ff_hot``). The 1/f noise of the control current sets it, as the error budget predicted,
+  and at ss_cold the tuning nonlinearity adds to it. The fix lies in the ring (the flicker budget
+  and nonlinearity rows), not in the model. The jitter figure (69.57, 61.73 and 69.53 dB) also
+  misses the 70 dB stretch row, most of all at ss_cold, where the thermal estimate is three times
+  that at tt.
+- **The first model build ran on its default parameters.** numpy 2 prints a float64 as
+  ``np.float64(...)``, and iverilog took each such ``-P`` value as zero without a message. The
+  records with and without the white part came out equal, and the run stopped only because their
+  difference held no power. The values are now written as plain numbers, and each build is run
+  once to compare the parameters that the model prints with those asked for.
+- **The plain mean left a constant in bins 1 to 3.** On the shaped-tone test case the first SNDR
+  measurement read 41.3 dB against 66.6 dB, because the mean of a record that ends part way
+  through a tone cycle is not the DC that the window sees. The measurement now removes the
+  weighted mean.

@@ -1,0 +1,189 @@
+Channel model
+=============
+
+The real-number model stands in for the V-to-I converter and the trimmed oscillator core, and it
+clocks the unchanged counter RTL. It serves the records that are too long for a transistor run, a
+65,536-sample tone for the SNDR rows in particular. Every figure it gives is a model figure, and its
+noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+Oscillator
+----------
+
+``model/talvik_oscillator.sv`` advances the oscillator phase once every step of 244.14 ns (half a
+sample period) by f x dt, with
+
+    f = f0 + a1 u + a2 u^2 + a3 u^3 + n_flicker + n_white,   u = vin - 0.3 V.
+
+The frequency is held over the step, so each clk_vco edge is placed where the straight phase line
+crosses its half cycle, never on the step grid. clk_vco has a 50 % duty cycle, and a negative
+frequency stops it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - taken from
+   * - CENTRE (f0)
+     - Hz
+     - the trim's frequency at 0.3 V and the chosen code
+   * - LINEAR, QUADRATIC, CUBIC (a1, a2, a3)
+     - Hz/V, Hz/V^2, Hz/V^3
+     - least squares of the tuning points less f0, so the curve passes through f0
+   * - WHITE_DENSITY
+     - Hz^2/Hz
+     - (a1 v_thermal)^2 spread evenly over 31 Hz to 10 kHz
+   * - FLICKER
+     - Hz^2
+     - K of the density K/f, set so that the model's sources hold (a1 v_flicker)^2 in band
+   * - WHITE_SEED, FLICKER_SEED
+     - 
+     - 1 and 2
+
+v_flicker and v_thermal are the 1/f and thermal parts of the error budget's .noise estimate
+(``talvik/budget.py``), input-referred in V rms over the band at 0.3 V and the trimmed code. The
+1/f part is the sum of six first-order low-passed white sources with corners at 1 Hz to 100 kHz,
+one a decade. Each source holds K ln 10 of variance, which sums to K/f within 0.3 dB across the
+band, and starts from a stationary draw because the slowest one outlasts a record. The white part
+draws from its own seed, so a record taken with it switched off (``+white=0``) keeps every 1/f draw.
+
+Channel top
+-----------
+
+``model/talvik_channel_model.sv`` drives the sensor input (a DC level, or a sine about it), the
+2.048 MHz sample clock and the reset as the channel bench does (rst_n released at 1000.5 ns, first
+sample edge at 1100 ns), and writes every valid count to a text file. The fitted values reach it as
+``-P`` parameters of its top, and the run settings as plusargs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plusarg
+     - default
+     - meaning
+   * - offset
+     - 0.3
+     - input level (V)
+   * - amplitude, tone
+     - 0, 1000
+     - sine about the offset (V, Hz)
+   * - samples
+     - 32
+     - valid counts to write before the run ends
+   * - white
+     - 1
+     - white part of the frequency noise on or off
+   * - counts
+     - counts.txt
+     - output file, one count a line after a ``#`` line naming the run
+
+iverilog reads a ``-P`` value that it cannot parse as zero and says nothing, so ``talvik/model.py``
+runs every build once with ``+samples=0``, reads the parameters that the model prints and fails on
+any difference. It checks the settings of each run the same way.
+
+SNDR measurement
+----------------
+
+``talvik/spectrum.py`` takes the record with the weighted mean removed, applies a 4-term
+Blackman-Harris window and forms the one-sided power per bin, scaled so that a sine's main lobe
+sums to its mean square. The tone is the largest bin between 31 Hz and 10 kHz, its signal is the
+nine bins of its main lobe, and the noise and distortion are every other bin in that band. The
+jitter figure sets the same tone against the in-band power of the difference between the record
+and the same run with the white part off.
+
+We remove the weighted mean rather than the plain one. The plain mean of a record that holds a
+partial cycle of a tone leaves a constant that the main lobe spreads over bins 1 to 3, below 100 Hz.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - model run
+     - figures
+   * - model
+     - trim, nine tuning points and four .noise runs at the corner, then 65,536 valid samples of a
+       0.1 V, 1 kHz tone (-6 dBFS) with and without the white part
+     - sndr_db, jitter_snr_db, and the record in ``model_counts.txt``
+   * - channel
+     - the noiseless model fitted to 0.1, 0.2, 0.4 and 0.5 V at the trimmed code, at 0.1, 0.3 and
+       0.5 V for the same 32 valid samples as the transistor runs
+     - count_error
+   * - logic
+     - the oscillator alone, with a steeper tuning, swept from 0.1 to 0.5 V so that the counts span
+       about 17 to 60
+     - failures
+
+The channel bench runs the model without noise because its transistor transient is noiseless.
+
+Results at tt
+-------------
+
+Every figure below comes from ``signoff sim signoff/talvik.toml BENCH --corner CORNER --samples 0``
+on the extracted core, with the bias and the V-to-I converter from their schematics. The model
+bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` and
+``model_ff_hot``), the channel bench at tt only (``build/signoff/model_channel_tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - sndr_db (dB)
+     - 46.65
+     - 40.31
+     - 46.11
+     - at least 48
+   * - jitter_snr_db (dB)
+     - 69.57
+     - 61.73
+     - 69.53
+     - at least 70, stretch
+   * - count_error (count)
+     - 0.031
+     - not run
+     - not run
+     - at most 0.15
+   * - trim code
+     - 19
+     - 17
+     - 28
+     -
+   * - f0 (MHz)
+     - 79.780
+     - 80.303
+     - 80.171
+     -
+   * - a1, a2, a3 (MHz/V, MHz/V^2, MHz/V^3)
+     - 110.66, -4.73, -7.99
+     - 96.47, -16.61, 2.25
+     - 105.52, 4.94, -7.22
+     -
+   * - v_flicker, v_thermal (uV rms)
+     - 336.7, 17.7
+     - 348.4, 56.3
+     - 360.6, 18.1
+     -
+   * - model bench CPU (s)
+     - 161
+     - 162
+     - 174
+     - about 210
+
+The SNDR figures follow the error budget's totals (45.6, 40.0 and 45.0 dB), which the 1/f noise
+of the control current sets at every corner and the tuning nonlinearity at ss_cold. One record of
+the model takes about 20 s of CPU in Icarus, and the trim and tuning transients take most of the
+rest.
+
+The jitter figure reads lower than the budget's thermal row (72.0, 62.0 and 71.8 dB), because the
+difference of the two records also holds the quantization error that the white part decorrelates.
+At tt that part rises with frequency across the band and adds about 0.8 times the white part's expected
+in-band power.
+
+At tt the model's mean counts over 32 valid samples were 28.0938, 38.9375 and 49.6250 at 0.1, 0.3
+and 0.5 V, against 28.0938, 38.9688 and 49.6250 from the transistors.
