@@ -182,8 +182,8 @@ rest.
 
 The jitter figure reads lower than the budget's thermal row (72.0, 62.0 and 71.8 dB), because the
 difference of the two records also holds the quantization error that the white part decorrelates.
-At tt that part rises with frequency across the band and adds about 0.8 times the white part's expected
-in-band power.
+At tt that part rises with frequency across the band and adds about 0.8 times the in-band power
+that the white part is expected to give.
 
 At tt the model's mean counts over 32 valid samples were 28.0938, 38.9375 and 49.6250 at 0.1, 0.3
 and 0.5 V, against 28.0938, 38.9688 and 49.6250 from the transistors.
