@@ -63,10 +63,10 @@ test: all
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# The agreement row has no model yet, so signoff sim exits 1; the counts are read from the bench's log
+# The counts and the model's agreement are read from the bench's log
 sim: all
-	-signoff sim signoff/talvik.toml channel --corner tt --out build/signoff/sim
-	grep -h "^vin\|^trim" build/signoff/sim/spec/channel/tt/command.log
+	signoff sim signoff/talvik.toml channel --corner tt --out build/signoff/sim
+	grep -h "^vin\|^trim\|^count_error" build/signoff/sim/spec/channel/tt/command.log
 
 signoff: all
 	signoff run signoff/talvik.toml

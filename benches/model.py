@@ -53,7 +53,8 @@ def main():
     print("sndr_db = %.3f" % sndr)
     print("jitter_snr_db = %.3f" % jitter)
     print("jitter_snr_db is the tone against the in-band difference of the record with and without the "
-          "white part, every other draw the same")
+          "white part, every other draw the same; the difference also holds the quantization error that "
+          "the white part decorrelates")
     print("record written to %s" % output)
 
 

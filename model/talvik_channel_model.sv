@@ -1,4 +1,4 @@
-// Channel model: sensor input, oscillator model and the counter RTL, writing every valid count.
+// Channel model that drives the oscillator model and the counter RTL and writes every valid count.
 `timescale 1ns / 1fs
 
 module talvik_channel_model #(
