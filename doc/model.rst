@@ -170,7 +170,7 @@ bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` an
      - 360.6, 18.1
      -
    * - model bench CPU (s)
-     - 161
+     - 186
      - 162
      - 174
      - about 210
@@ -178,7 +178,8 @@ bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` an
 The SNDR figures follow the error budget's totals (45.6, 40.0 and 45.0 dB), which the 1/f noise
 of the control current sets at every corner and the tuning nonlinearity at ss_cold. One record of
 the model takes about 20 s of CPU in Icarus, and the trim and tuning transients take most of the
-rest.
+rest. An earlier run at tt with the same figures took 161 s, so the CPU time moves with the load on
+the machine.
 
 The jitter figure reads lower than the budget's thermal row (72.0, 62.0 and 71.8 dB), because the
 difference of the two records also holds the quantization error that the white part decorrelates.
