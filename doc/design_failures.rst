@@ -430,13 +430,13 @@ Counter flow
 Channel model
 -------------
 
-- **The model misses the SNDR row at every corner.** The model bench read 46.65 dB at tt, 40.31 dB
-  at ss_cold and 46.11 dB at ff_hot against 48 dB (``build/signoff/model_tt``, ``model_ss_cold``,
-  ``model_ff_hot``). The 1/f noise of the control current sets it, as the error budget predicted,
-  and at ss_cold the tuning nonlinearity adds to it. The fix lies in the ring (the flicker budget
-  and nonlinearity rows), not in the model. The jitter figure (69.57, 61.73 and 69.53 dB) also
-  misses the 70 dB stretch row, most of all at ss_cold, where the thermal estimate is three times
-  that at tt.
+- **The model misses the SNDR row at ss_cold and ff_hot.** The model bench read 49.72 dB at tt,
+  42.10 dB at ss_cold and 47.43 dB at ff_hot against 48 dB (``build/signoff/model_tt``,
+  ``model_ss_cold``, ``model_ff_hot``), close to the error budget's totals for the same runs. The
+  tuning nonlinearity sets it at ss_cold, and at ff_hot it shares the loss with the 1/f noise of
+  the control current, so the fix lies in the ring (the nonlinearity and flicker budget rows), not
+  in the model. The jitter figure (69.50, 65.11 and 68.18 dB) misses the 70 dB stretch row at
+  every corner.
 - **The first model build ran on its default parameters.** numpy 2 prints a float64 as
   ``np.float64(...)``, and iverilog took each such ``-P`` value as zero without a message. The
   records with and without the white part came out equal, and the run stopped only because their

@@ -118,8 +118,8 @@ Benches
 
 The channel bench runs the model without noise because its transistor transient is noiseless.
 
-Results at tt
--------------
+Results
+-------
 
 Every figure below comes from ``signoff sim signoff/talvik.toml BENCH --corner CORNER --samples 0``
 on the extracted core, with the bias and the V-to-I converter from their schematics. The model
@@ -135,14 +135,14 @@ bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` an
      - ff_hot
      - limit
    * - sndr_db (dB)
-     - 46.65
-     - 40.31
-     - 46.11
+     - 49.72
+     - 42.10
+     - 47.43
      - at least 48
    * - jitter_snr_db (dB)
-     - 69.57
-     - 61.73
-     - 69.53
+     - 69.50
+     - 65.11
+     - 68.18
      - at least 70, stretch
    * - count_error (count)
      - 0.031
@@ -150,41 +150,43 @@ bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` an
      - not run
      - at most 0.15
    * - trim code
-     - 19
-     - 17
-     - 28
+     - 15
+     - 14
+     - 25
      -
    * - f0 (MHz)
-     - 79.780
-     - 80.303
-     - 80.171
+     - 80.422
+     - 80.654
+     - 80.390
      -
    * - a1, a2, a3 (MHz/V, MHz/V^2, MHz/V^3)
-     - 110.66, -4.73, -7.99
-     - 96.47, -16.61, 2.25
-     - 105.52, 4.94, -7.22
+     - 104.04, -3.43, -6.88
+     - 87.93, -12.66, 1.65
+     - 98.33, 6.12, -5.75
      -
    * - v_flicker, v_thermal (uV rms)
-     - 336.7, 17.7
-     - 348.4, 56.3
-     - 360.6, 18.1
+     - 228.1, 20.4
+     - 248.9, 37.0
+     - 237.7, 22.6
      -
    * - model bench CPU (s)
-     - 186
-     - 162
-     - 174
-     - about 210
+     - 147
+     - 153
+     - 145
+     -
 
-The SNDR figures follow the error budget's totals (45.6, 40.0 and 45.0 dB), which the 1/f noise
-of the control current sets at every corner and the tuning nonlinearity at ss_cold. One record of
-the model takes about 20 s of CPU in Icarus, and the trim and tuning transients take most of the
-rest. An earlier run at tt with the same figures took 161 s, so the CPU time moves with the load on
-the machine.
+The SNDR figures follow the totals of the error budget for the same runs (48.8, 41.9 and 46.7 dB,
+from ``talvik.budget`` on each model run folder), and read 0.2 to 0.9 dB above them. The 1/f noise
+of the control current (49.8 dB) sets the figure at tt. At ff_hot the 1/f noise and the tuning
+nonlinearity (49.5 and 50.1 dB) share it, and at ss_cold the nonlinearity (42.8 dB) sets it.
 
-The jitter figure reads lower than the budget's thermal row (72.0, 62.0 and 71.8 dB), because the
+The bench is held to about 3.5 CPU minutes a corner, so that the whole CI stays within its CPU
+budget. One record of the model takes about 20 s of CPU in Icarus, and the trim and tuning
+transients take most of the rest.
+
+The jitter figure reads below the budget's thermal row (70.8, 65.6 and 69.9 dB), because the
 difference of the two records also holds the quantization error that the white part decorrelates.
-At tt that part rises with frequency across the band and adds about 0.8 times the in-band power
-that the white part is expected to give.
+That part rises with frequency across the band.
 
-At tt the model's mean counts over 32 valid samples were 28.0938, 38.9375 and 49.6250 at 0.1, 0.3
-and 0.5 V, against 28.0938, 38.9688 and 49.6250 from the transistors.
+At tt the model's mean counts over 32 valid samples were 29.0938, 39.2812 and 49.3438 at 0.1, 0.3
+and 0.5 V, against 29.0938, 39.2500 and 49.3125 from the transistors.
