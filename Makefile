@@ -10,9 +10,9 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture flow
+.PHONY: all netlists rtl model kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture flow
 
-all: netlists rtl kitcells layout pex
+all: netlists rtl model kitcells layout pex
 
 # XSCHEM LEAVES
 # xschem can exit 1 with no netlist when several start at once, so leaves are netlisted one at a time
@@ -35,6 +35,15 @@ build/rtl/talvik_counter_cosim.vvp: rtl/talvik_counter.sv benches/talvik_counter
 	@mkdir -p build/rtl
 	iverilog -g2012 -s talvik_counter_cosim -o $@ $^
 
+# CHANNEL MODEL with its default parameters; the model and channel benches build fitted copies
+MODEL_SOURCES := rtl/talvik_counter.sv model/talvik_oscillator.sv model/talvik_channel_model.sv
+
+model: build/model/talvik_channel_model.vvp
+
+build/model/talvik_channel_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s talvik_channel_model -o $@ $^
+
 # KIT CELLS LOADING THE BUFFER
 kitcells: build/kit/sky130_fd_sc_hd__dfxtp_1.spice build/kit/sky130_fd_sc_hd__dfxtp_1_clock.spice
 
@@ -54,10 +63,10 @@ test: all
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# The agreement row has no model yet, so signoff sim exits 1; the counts are read from the bench's log
+# The counts and the model's agreement are read from the bench's log
 sim: all
-	-signoff sim signoff/talvik.toml channel --corner tt --out build/signoff/sim
-	grep -h "^vin\|^trim" build/signoff/sim/spec/channel/tt/command.log
+	signoff sim signoff/talvik.toml channel --corner tt --out build/signoff/sim
+	grep -h "^vin\|^trim\|^count_error" build/signoff/sim/spec/channel/tt/command.log
 
 signoff: all
 	signoff run signoff/talvik.toml

@@ -426,3 +426,23 @@ Counter flow
   clears unconstrained, which only a warning from ``check_setup`` showed. rst_n now has an input
   delay of 0 on clk_vco, the bound times those paths, and the flow bench fails whenever
   ``check_setup`` reports anything.
+
+Channel model
+-------------
+
+- **The model misses the SNDR row at ss_cold and ff_hot.** The model bench read 49.72 dB at tt,
+  42.10 dB at ss_cold and 47.43 dB at ff_hot against 48 dB (``build/signoff/model_tt``,
+  ``model_ss_cold``, ``model_ff_hot``), close to the error budget's totals for the same runs. The
+  tuning nonlinearity sets it at ss_cold, and at ff_hot it shares the loss with the 1/f noise of
+  the control current, so the fix lies in the ring (the nonlinearity and flicker budget rows), not
+  in the model. The jitter figure (69.50, 65.11 and 68.18 dB) misses the 70 dB stretch row at
+  every corner.
+- **The first model build ran on its default parameters.** numpy 2 prints a float64 as
+  ``np.float64(...)``, and iverilog took each such ``-P`` value as zero without a message. The
+  records with and without the white part came out equal, and the run stopped only because their
+  difference held no power. The values are now written as plain numbers, and each build is run
+  once to compare the parameters that the model prints with those asked for.
+- **The plain mean left a constant in bins 1 to 3.** On the shaped-tone test case the first SNDR
+  measurement read 41.3 dB against 66.6 dB, because the mean of a record that ends part way
+  through a tone cycle is not the DC that the window sees. The measurement now removes the
+  weighted mean.
