@@ -10,7 +10,7 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture
+.PHONY: all netlists rtl kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture plots
 
 all: netlists rtl kitcells layout pex
 
@@ -108,6 +108,12 @@ core: all
 # doc/talvik_core.png is generated here and committed; the GDS never is
 core-picture: build/layout/talvik_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/talvik_core.png
+
+# DATASHEET PLOTS, from a finished run of signoff/talvik.toml
+RUN ?= build/signoff/talvik
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # RING ALONE, charge per cycle and tuning from a bench current, ff_hot first
 ring: all
