@@ -1,0 +1,480 @@
+Talvik datasheet
+================
+
+Talvik is an analog-to-digital channel for SKY130 that converts a sensor voltage into a first-order
+noise-shaped stream of 6-bit words at 2.048 MHz, for a 10 kHz signal band. It is an open-loop
+delta-sigma modulator built around a voltage-controlled ring oscillator, with no feedback DAC. The
+channel (bias, V-to-I converter, trim DAC, ring and buffer) is analog IP, and the counter that
+follows it is synthesizable SystemVerilog.
+
+Operation
+---------
+
+The V-to-I converter forces the input voltage across a 50 kohm res_high_po and copies that current
+through a PMOS mirror of ratio 1.4 into the ring's control node (ictl). The trim DAC adds 12 base
+units and the trim code's units of 0.40 uA to the same node. The five-stage current-starved ring
+runs near 80 MHz at zero input (0.3 V) and faster as ictl rises, and a level-restoring buffer
+delivers its output as clk_vco.
+
+The ring's phase is the integral of its frequency. The counter counts clk_vco edges in Gray code,
+samples the Gray word through two flops on clk_sample and outputs the modulo-64 difference of
+consecutive samples. Each word is therefore the number of oscillator cycles in one sample period,
+and the quantization error of one sample is undone in the next, which gives first-order shaping
+(Soell, *Theory and Applications of Delta-Sigma Analogue-to-Digital Converters Without Negative
+Feedback*, chapter III, sections 3.3 and 3.4).
+
+::
+
+  vin ──10k── V2I ── i_sig x 1.4 ──┐
+                                   ├─ ictl ─► ring ─► buffer ─► clk_vco ─► counter ─► count[5:0], valid
+  ibias ─► bias ─► trim DAC ───────┘                                         ▲
+                   (trim0..trim4)                                        clk_sample
+
+A word of 39.06 counts is 80 MHz, and one count is 2.048 MHz of oscillator frequency. The counter
+wraps at 64 counts (131 MHz), so the oscillator must stay below 125 MHz after trim. It reached
+106.9 MHz at most at the crossings of the supply, temperature and process ranges (*Crossings*).
+
+Pins
+----
+
+The channel, talvik_channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - vdda
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply
+   * - vssa
+     - supply
+     - 0 V
+     - analog ground
+   * - vin
+     - input
+     - 0.1 to 0.5 V
+     - sensor voltage, 0.3 V at zero input, driven through 10 kohm
+   * - ibias
+     - input
+     - 10 uA
+     - reference current, sunk from the pin by an external reference
+   * - trim0..trim4
+     - input
+     - CMOS, 0 or vdda
+     - trim code, trim0 the LSB, static during conversion
+   * - clk_vco
+     - output
+     - CMOS, 0 to vdda
+     - oscillator clock for the counter, 57.5 to 101.7 MHz over the input range at the sign-off
+       corners (tuning bench of the CI run below)
+
+The counter, talvik_counter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - clk_vco
+     - input
+     - CMOS, 0 to vdda
+     - oscillator clock from the channel, counted on its rising edge
+   * - clk_sample
+     - input
+     - CMOS, 0 to vdda
+     - sample clock, 2.048 MHz
+   * - rst_n
+     - input
+     - CMOS, 0 to vdda
+     - reset, active low, asserted asynchronously and released through a two-flop synchronizer in
+       each clock domain
+   * - count[5:0]
+     - output
+     - CMOS, 0 to vdda
+     - oscillator cycles in the last sample period, binary, modulo 64, zero while valid is low
+   * - valid
+     - output
+     - CMOS, 0 to vdda
+     - high from clk_sample edge 5 after rst_n is released
+
+count is combinational after the clk_sample flops, so it settles a few gate delays after each
+rising edge of clk_sample and must be read before the next one.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typical
+     - max
+     - unit
+   * - supply vdda
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - input vin (0.3 V, 0.2 V either way)
+     - 0.1
+     - 0.3
+     - 0.5
+     - V
+   * - sensor source resistance
+     -
+     - 10
+     -
+     - kohm
+   * - reference current at ibias
+     -
+     - 10
+     -
+     - uA
+   * - sample clock clk_sample
+     -
+     - 2.048
+     -
+     - MHz
+   * - signal band
+     - 0.031
+     -
+     - 10
+     - kHz
+   * - trim code
+     - 0
+     -
+     - 31
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 105 C, resistors and capacitors low). The benches drive vin from a
+source behind 10 kohm, sink the reference with 10 Mohm of output resistance, drive clk_sample with
+1 ns edges and load clk_vco with seven sky130_fd_sc_hd__dfxtp_1 flops.
+
+Trim and calibration
+--------------------
+
+Every part is trimmed once and calibrated once, at 27 C and 1.8 V:
+
+1. With vin at 0.3 V, measure the clk_vco frequency at codes 0 and 31 and predict the code for
+   80 MHz from the straight line between them.
+2. Measure that code and its two neighbours, and widen the window by one code while the best lies
+   at an end. Keep the code nearest 80 MHz.
+3. With that code, take the mean count per sample over 32 valid samples at 0.15 V and 0.45 V, and
+   store the gain (count/V) and offset (count). The input is then (count - offset) / gain.
+
+The drift bench follows these steps at 27 C and 1.8 V and then holds the code and coefficients at
+-40 and 105 C, where the gain_drift row judges the gain against its 27 C value. The f0 rows run
+the same search at each corner's own supply and temperature, to show that some code reaches 80 MHz
+there. The ten mismatch seeds of the CI run below chose codes from 11 to 31 over the three
+corners, so the code is found on every part.
+
+Performance
+-----------
+
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 87d046a
+on 2026-12-23, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
+rows simulate the drawn core from its extraction (capacitance only, fingers merged) with the bias
+and the V-to-I converter from their schematics, which the view column calls extracted. signoff's
+own values file says "schematic" for those runs, so the view comes from the project, and
+``doc/plots.py`` fails unless each such run's cells file holds the extracted core. Each cell is the
+worst figure at that corner, over the ten mismatch seeds, both inputs and both loops where the row
+has them. Rows judged at tt alone leave the other corners empty, and rows marked "not run" have
+no bench yet.
+
+The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - view
+     - met
+   * - conversion_typical
+     - at least 15.625 count
+     - 21.53
+     -
+     -
+     - extracted
+     - yes
+   * - conversion
+     - at least 15.625 count
+     - 21.53
+     - 18.84
+     - 20.56
+     - extracted
+     - yes
+   * - agreement
+     - at most 0.15 count
+     - not run
+     -
+     -
+     - model and extracted
+     - not run
+   * - logic_bench
+     - at most 0 count
+     - 0
+     -
+     -
+     - Icarus
+     - yes
+   * - setup_slack
+     - at least 0 ns
+     - not run
+     -
+     -
+     - OpenROAD flow
+     - not run
+   * - hold_slack
+     - at least 0 ns
+     - not run
+     -
+     -
+     - OpenROAD flow
+     - not run
+   * - route_violations
+     - at most 0 count
+     - not run
+     -
+     -
+     - OpenROAD flow
+     - not run
+   * - sndr
+     - at least 48 dB
+     - not run
+     -
+     -
+     - model
+     - not run
+   * - sndr_stretch
+     - at least 54 dB
+     - not run
+     -
+     -
+     - model
+     - not run, stretch
+   * - jitter_snr
+     - at least 70 dB
+     - not run
+     -
+     -
+     - model
+     - not run, stretch
+   * - f0
+     - at most 2 %
+     - 0.2754
+     - 0.3784
+     - 0.2131
+     - extracted
+     - yes
+   * - f0_mismatch
+     - at most 2 %
+     - 0.8337
+     - 0.8185
+     - 2.731
+     - extracted
+     - no
+   * - deviation
+     - at least 16 MHz
+     - 21.88
+     - 18.65
+     - 20.85
+     - extracted
+     - yes
+   * - nonlinearity
+     - at most 0.3 %
+     - 0.286
+     - 1.016
+     - 0.31
+     - extracted
+     - no
+   * - gain_drift
+     - at most 15 %
+     - 7.55
+     - 5.821
+     - 8.206
+     - extracted
+     - yes
+   * - phase_margin
+     - at least 55 deg
+     - 72.95
+     - 77.12
+     - 74.73
+     - extracted
+     - yes
+   * - startup
+     - at most 1 us
+     - 0.2924
+     - 0.395
+     - 0.2476
+     - extracted
+     - yes
+   * - supply_current
+     - at most 150 uA
+     - 147.7
+     -
+     -
+     - extracted
+     - yes
+
+Each corner's trim, its mean counts, its calibration and both loops' phase margins, from the same
+run, are printed by ``python3 doc/plots.py build/signoff/talvik --details``. The drift bench trims
+and calibrates at 27 C and 1.8 V with the corner's process and passives, so its code can differ
+from the trim code above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim code
+     - 19
+     - 17
+     - 28
+   * - trim codes of the seeds
+     - 14 to 24 (10 seeds)
+     - 11 to 22 (10 seeds)
+     - 23 to 31 (10 seeds)
+   * - mean count at 0.1, 0.3, 0.5 V
+     - 28.0938, 38.9688, 49.6250
+     - 29.4688, 39.1875, 48.3125
+     - 28.9688, 39.1562, 49.5312
+   * - calibration gain (count/V) and offset (count) at 27 C
+     - 53.947, 22.718
+     - 45.170, 25.532
+     - 62.388, 20.108
+   * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
+     - 86.7
+     - 89.8
+     - 83.8
+   * - cascode amplifier loop margin, worst of 0.1 and 0.5 V (deg)
+     - 72.9
+     - 77.1
+     - 74.7
+
+The drawn core alone, trimmed from a bench current equal to the V-to-I converter's zero-input
+output, is judged in ``build/signoff/core`` of the same run
+(``python3 doc/plots.py build/signoff/core --table``). The view there is signoff's own extraction
+of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - view
+     - met
+   * - core_f0
+     - at most 2 %
+     - 0.6558
+     - 0.051
+     - 0.2339
+     - extracted
+     - yes
+
+Supply current and area
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - condition
+   * - analog supply current
+     - 147.67 uA
+     - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
+   * - analog supply current
+     - 100.29 uA
+     - tt, vin 0.1 V, code 31
+   * - area of the drawn core (trim DAC, ring, buffer)
+     - 15,418 um2
+     - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 74 devices and 11 ports
+   * - wiring capacitance of the drawn core
+     - 1,347 fF
+     - extraction, capacitance only
+
+Code 31 with the top input is the most current the channel draws. The bias and the V-to-I
+converter are schematics only, so the area covers the drawn core alone. The figures come from the
+supply bench at tt and from the DRC, LVS and extraction checks of ``build/signoff/core``, in the
+same run.
+
+Curves
+------
+
+.. figure:: talvik_tuning.png
+
+   Frequency against vin at each corner after trim, with each corner's best-fit line, and the
+   distance from that line in % of span against the 0.3 % limit. Extracted core, tuning bench of
+   the CI run above (``build/signoff/talvik``), drawn by ``make plots``.
+
+The model's output spectrum at the corner of lowest SNDR is not drawn yet, because the model and
+its bench are not built. ``make plots`` writes it as ``doc/talvik_spectrum.png`` from the model's
+record once they have run, and exits non-zero until then.
+
+.. figure:: talvik_core.png
+
+   The drawn core, written by ``make core-picture`` from the layout that ``layout/talvik_core.tcl``
+   draws, which is the layout of the CI run above. The DAC's common-centroid row and its trim
+   switches are on the left, and the ring and the buffer on the right.
+
+Unmet rows
+----------
+
+Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
+run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing.
+
+- **nonlinearity** is 1.016 % at ss_cold and 0.310 % at ff_hot against 0.3 %, and 0.286 % at tt.
+  The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. Three
+  recorded attempts and the review of the last one showed that no sizing of this stage holds
+  both corners, because the curvature changes sign between them (DR15).
+- **f0_mismatch** is 2.731 and 2.720 % for two of the ten ff_hot seeds, both at code 31, and is
+  met at tt (0.834 %) and ss_cold (0.819 %). The top of the DAC range is capped by the supply
+  row, since each base unit costs 1.4 uA at code 31, and the slowest ff_hot seeds need more
+  (DR19).
+- **agreement**, **sndr**, **sndr_stretch** and **jitter_snr** are not run, because the
+  real-number model and its bench are not built.
+- **setup_slack**, **hold_slack** and **route_violations** are not run, because the counter has
+  not been through the OpenROAD flow.
+
+The error budget and two crossings point to further misses, and each stands in
+``signoff/pending`` too:
+
+- The error budget (``make budget`` on the extracted core at the three corners, noise estimated
+  from .noise) gives a total of 45.6, 40.0
+  and 45.0 dB at tt, ss_cold and ff_hot against the 48 dB SNDR row. The tuning nonlinearity gives
+  41.3 dB at ss_cold, and the control current's 1/f noise 46.1 dB there against its 52 dB target.
+  The estimate is below the sndr row at every corner.
+- At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 14.83 MHz
+  against 16 MHz and code 31 reaches only 72.69 MHz. At ss devices, -40 C and 1.62 V with passives
+  low, the nonlinearity is 1.38 %. Both come from ``make crossings`` on the extracted core, which
+  runs outside CI.
+
+Further detail
+--------------
+
+The error terms are set out in *Error budget* (``doc/error_budget.rst``), the runs beyond the
+sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR20 in
+*Design review* (``doc/design_review.rst``) and every failure met, with its cause and fix, in
+*Design failures* (``doc/design_failures.rst``).
