@@ -200,14 +200,19 @@ def plot_spectrum(folder, output):
         raise PlotError("talvik.spectrum is missing, so the model record cannot be read") from None
     try:
         samples = np.asarray(spectrum.read_counts(record), dtype=float)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, RuntimeError) as error:
         raise PlotError("model record %s is unreadable: %s" % (record, error)) from None
     if samples.ndim != 1 or samples.size < 1024 or not np.all(np.isfinite(samples)):
         raise PlotError("model record %s holds %d usable samples" % (record, samples.size))
 
-    frequency, power = spectrum.windowed_spectrum(samples, rate=measure.SAMPLE_RATE)
+    try:
+        frequency, power = spectrum.windowed_spectrum(samples, rate=measure.SAMPLE_RATE)
+    except (ValueError, RuntimeError) as error:
+        raise PlotError("no spectrum of %s: %s" % (record, error)) from None
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(power, dtype=float)
+    if frequency.shape != power.shape or not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise PlotError("the spectrum of %s is not a finite curve" % record)
     band = (frequency >= BAND[0]) & (frequency <= BAND[1])
     if not np.any(band) or power[band].max() <= 0:
         raise PlotError("the spectrum of %s has no tone in the band" % record)

@@ -101,6 +101,15 @@ def test_missing_model_record_fails(tmp_path):
     assert not (tmp_path / "talvik_spectrum.png").exists()
 
 
+def test_garbled_model_record_fails(tmp_path):
+    folder = synthetic_run(tmp_path / "run", {"tt": 50.0, "ss_cold": 45.0, "ff_hot": 49.0})
+    (folder / "spec" / "model" / "ss_cold" / "model_counts.txt").write_text("# model counts\n39\nfast\n40\n")
+    result = plots(folder, "--output", tmp_path)
+    assert result.returncode != 0
+    assert "unreadable" in result.stderr
+    assert not (tmp_path / "talvik_spectrum.png").exists()
+
+
 def test_table_fails_without_report(tmp_path):
     folder = synthetic_run(tmp_path / "run", {"tt": 50.0, "ss_cold": 45.0, "ff_hot": 49.0})
     result = plots(folder, "--table")
