@@ -105,10 +105,10 @@ def read_values(folder):
 
 
 def corner_of(where):
-    corner = where.split()[0]
-    if corner not in CORNERS:
+    parts = where.split()
+    if not parts or parts[0] not in CORNERS:
         raise PlotError("unknown corner in %r" % where)
-    return corner
+    return parts[0]
 
 
 def cells_view(folder, bench):
