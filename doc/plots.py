@@ -15,8 +15,8 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from talvik import measure  # noqa: E402
-from talvik.budget import BAND, read_tuning  # noqa: E402
+from talvik import measure, spectrum  # noqa: E402
+from talvik.budget import read_tuning  # noqa: E402
 from talvik.ngspice import SimulationError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -195,10 +195,6 @@ def plot_spectrum(folder, output):
     if not record.is_file():
         raise PlotError("no model record %s" % record)
     try:
-        from talvik import spectrum
-    except ImportError:
-        raise PlotError("talvik.spectrum is missing, so the model record cannot be read") from None
-    try:
         samples = np.asarray(spectrum.read_counts(record), dtype=float)
     except (ValueError, OSError, RuntimeError) as error:
         raise PlotError("model record %s is unreadable: %s" % (record, error)) from None
@@ -213,7 +209,8 @@ def plot_spectrum(folder, output):
     power = np.asarray(power, dtype=float)
     if frequency.shape != power.shape or not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
         raise PlotError("the spectrum of %s is not a finite curve" % record)
-    band = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    low, high = spectrum.BAND
+    band = (frequency >= low) & (frequency <= high)
     if not np.any(band) or power[band].max() <= 0:
         raise PlotError("the spectrum of %s has no tone in the band" % record)
     tone = np.flatnonzero(band)[np.argmax(power[band])]
@@ -222,15 +219,15 @@ def plot_spectrum(folder, output):
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=DPI)
     axis.semilogx(frequency[shown], relative, color=COLOURS[corner], linewidth=0.5)
-    for edge in BAND:
+    for edge in (low, high):
         axis.axvline(edge, color="grey", linewidth=0.8, linestyle="--")
     axis.set_ylim(-160, 10)
-    axis.set_xlim(min(frequency[shown][0], 0.5 * BAND[0]), frequency[shown][-1])
+    axis.set_xlim(min(frequency[shown][0], 0.5 * low), frequency[shown][-1])
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("power relative to the tone (dB)", fontsize=8)
     axis.set_title("Output spectrum at %s, the lowest SNDR (%.1f dB), band %g Hz to %g kHz\n"
-                   "run %s, model, %d samples" % (corner, sndr, BAND[0], BAND[1] / 1e3,
-                                                   run_label(folder), samples.size), fontsize=9)
+                   "run %s, model, %d samples" % (corner, sndr, low, high / 1e3, run_label(folder), samples.size),
+                   fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.tick_params(labelsize=7)
     figure.tight_layout()
