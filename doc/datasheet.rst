@@ -191,8 +191,8 @@ and the V-to-I converter from their schematics, which the view column calls extr
 own values file says "schematic" for those runs, so the view comes from the project, and
 ``doc/plots.py`` fails unless each such run's cells file holds the extracted core. Each cell is the
 worst figure at that corner, over the ten mismatch seeds, both inputs and both loops where the row
-has them. Rows judged at tt alone leave the other corners empty, and rows marked "not run" have
-no bench yet.
+has them. Rows judged at tt alone leave the other corners empty. Rows marked "not run" had no
+bench at that commit, which came before the real-number model and the counter's flow.
 
 The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
 
@@ -429,9 +429,10 @@ Curves
    distance from that line in % of span against the 0.3 % limit. Extracted core, tuning bench of
    the CI run above (``build/signoff/talvik``), drawn by ``make plots``.
 
-The model's output spectrum at the corner of lowest SNDR is not drawn yet, because the model and
-its bench are not built. ``make plots`` writes it as ``doc/talvik_spectrum.png`` from the model's
-record once they have run, and exits non-zero until then.
+The model's output spectrum at the corner of lowest SNDR is not drawn, because the CI run above
+came before the model bench. ``make plots`` writes it as ``doc/talvik_spectrum.png`` from the
+model's record in ``spec/model/CORNER/model_counts.txt`` of a whole run, and exits non-zero while
+that record is missing.
 
 .. figure:: talvik_core.png
 
@@ -453,10 +454,10 @@ run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing.
   met at tt (0.834 %) and ss_cold (0.819 %). The top of the DAC range is capped by the supply
   row, since each base unit costs 1.4 uA at code 31, and the slowest ff_hot seeds need more
   (DR19).
-- **agreement**, **sndr**, **sndr_stretch** and **jitter_snr** are not run, because the
-  real-number model and its bench are not built.
-- **setup_slack**, **hold_slack** and **route_violations** are not run, because the counter has
-  not been through the OpenROAD flow.
+- **agreement**, **sndr**, **sndr_stretch** and **jitter_snr** were not run, because the CI run
+  came before the real-number model.
+- **setup_slack**, **hold_slack** and **route_violations** were not run, because the CI run came
+  before the counter's OpenROAD flow.
 
 The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:

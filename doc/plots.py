@@ -221,7 +221,7 @@ def plot_spectrum(folder, output):
     axis.semilogx(frequency[shown], relative, color=COLOURS[corner], linewidth=0.5)
     for edge in (low, high):
         axis.axvline(edge, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_ylim(-160, 10)
+    axis.set_ylim(-140, 10)
     axis.set_xlim(min(frequency[shown][0], 0.5 * low), frequency[shown][-1])
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("power relative to the tone (dB)", fontsize=8)
