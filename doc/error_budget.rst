@@ -19,34 +19,34 @@ polarity, each starver setting one edge in ten independently.
      - ff_hot
      - basis
    * - trim code
-     - 19
-     - 17
-     - 28
+     - 15
+     - 14
+     - 25
      - trim procedure
    * - nonlinearity (% of span)
-     - 0.287
-     - 1.016
-     - 0.311
+     - 0.223
+     - 0.852
+     - 0.396
      - tuning bench, best-fit line over nine points
    * - quantization
-     - 77.6
-     - 76.4
-     - 77.1
+     - 77.0
+     - 75.6
+     - 76.5
      - first-order shaping of a one-count step, tuning bench gain
    * - tuning nonlinearity
-     - 53.4
-     - 41.3
-     - 52.6
+     - 55.8
+     - 42.8
+     - 50.1
      - harmonics of a cubic fitted to the nine tuning points
    * - 1/f noise of the control current
-     - 46.4
-     - 46.1
-     - 45.8
+     - 49.8
+     - 49.1
+     - 49.5
      - estimate from .noise, every device of the ictl path and the starvers
    * - thermal noise and edge jitter
-     - 72.0
-     - 62.0
-     - 71.8
+     - 70.8
+     - 65.6
+     - 69.9
      - estimate from .noise, the same devices
    * - input network
      - 72.2
@@ -54,15 +54,15 @@ polarity, each starver setting one edge in ten independently.
      - 71.9
      - estimate from .noise, sensor resistor and V-to-I converter (inside the two rows above)
    * - starvers alone
-     - 60.6
-     - 59.8
-     - 60.4
+     - 64.3
+     - 63.1
+     - 64.4
      - estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)
    * - total
-     - 45.6
-     - 40.0
-     - 45.0
+     - 48.8
+     - 41.9
+     - 46.7
      - power sum of the first four rows
 
-The worst corner is ss_cold, where the total is 40.0 dB against the specification's 48 dB, so the
-budget does not hold there. The 1/f row at ss_cold is 46.1 dB against the 52 dB target, short by 5.9 dB.
+The worst corner is ss_cold, where the total is 41.9 dB against the specification's 48 dB, so the
+budget does not hold there. The 1/f row at ss_cold is 49.1 dB against the 52 dB target, short by 2.9 dB.
