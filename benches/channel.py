@@ -1,7 +1,7 @@
 import sys
 
 from talvik import model
-from talvik.channel import conversion, oscillator_frequency, trim
+from talvik.channel import conversion, trim, tuning_point
 from talvik.ngspice import Corner, parallel, work_folder, bench_main
 
 INPUTS = (0.1, 0.3, 0.5)
@@ -18,7 +18,7 @@ def main():
 
     # TRANSIENTS FIRST, THEN THE MODEL'S TUNING POINTS
     jobs = [lambda vin=vin: conversion(corner, folder, vin, code) for vin in INPUTS]
-    jobs += [lambda vin=vin: oscillator_frequency(corner, folder, vin, code) for vin in FIT_INPUTS]
+    jobs += [lambda vin=vin: tuning_point(corner, folder, vin, code, measured[code]) for vin in FIT_INPUTS]
     outcomes = parallel(lambda job: job(), jobs)
     results, frequencies = outcomes[:len(INPUTS)], outcomes[len(INPUTS):]
     for vin, (mean, words, flags, reversals) in zip(INPUTS, results):

@@ -1,7 +1,7 @@
 import sys
 
 from talvik import budget, model, spectrum
-from talvik.channel import TUNING_INPUTS, oscillator_frequency, trim
+from talvik.channel import TUNING_INPUTS, trim, tuning_point
 from talvik.ngspice import Corner, parallel, work_folder, bench_main
 
 RECORD = 65536
@@ -17,7 +17,7 @@ def main():
 
     # TUNING POINTS AND NOISE RUNS
     points = [vin for vin in TUNING_INPUTS if abs(vin - model.ZERO_INPUT) > 1e-9]
-    jobs = [lambda vin=vin: oscillator_frequency(corner, folder, vin, code) for vin in points]
+    jobs = [lambda vin=vin: tuning_point(corner, folder, vin, code, measured[code]) for vin in points]
     jobs += budget.noise_jobs(corner, folder / "noise", code, view)
     results = parallel(lambda job: job(), jobs)
     frequencies = dict(zip(points, results[:len(points)]))

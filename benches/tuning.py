@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from talvik import measure
-from talvik.channel import TUNING_INPUTS as INPUTS, oscillator_frequency, trim
+from talvik.channel import TUNING_INPUTS as INPUTS, trim, tuning_point
 from talvik.ngspice import Corner, parallel, work_folder, bench_main
 
 
@@ -11,10 +11,8 @@ def main():
     corner = Corner.from_environment()
     folder = work_folder()
     code, measured = trim(corner, folder)
-    # Above zero input the trimmed frequency is a floor that sizes each window
     frequencies = np.array(parallel(
-        lambda vin: measured[code] if abs(vin - 0.3) < 1e-9 else
-        oscillator_frequency(corner, folder, vin, code, expected=measured[code] if vin > 0.3 else None),
+        lambda vin: measured[code] if abs(vin - 0.3) < 1e-9 else tuning_point(corner, folder, vin, code, measured[code]),
         INPUTS))
     for vin, value in zip(INPUTS, frequencies):
         print("vin %.2f V: %.3f MHz" % (vin, value / 1e6))

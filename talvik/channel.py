@@ -88,6 +88,12 @@ def oscillator_frequency(corner, folder, vin, code, vdd=None, temp=None, expecte
     return measure.frequency(time, clock, vdd / 2)
 
 
+def tuning_point(corner, folder, vin, code, trimmed):
+    """Frequency at one input and the trimmed code. Above zero input the trimmed frequency is a
+    floor that sizes the window."""
+    return oscillator_frequency(corner, folder, vin, code, expected=trimmed if vin > 0.3 else None)
+
+
 def _clock(corner, folder, name, vin, code, vdd, temp, stop, load):
     # The 0.1 ns largest step is kept because a 1 ns one read 1.35 % low at 80 MHz
     control = "\n".join([
