@@ -22,13 +22,15 @@ README; it does not mean the row is met (see ``signoff/pending`` for unmet rows)
      - serious
      - 22 fF per node in total, parasitics included, sized for at least 17 MHz at the passives-high,
        1.98 V crossing. The ceiling at the passives-low, 1.62 V crossing is 125 MHz.
-     - tuning bench, deviation row, every corner: run. Tuning at the two crossings: not yet run.
+     - tuning bench, deviation row, every corner: run. Tuning at the crossings (``make crossings``):
+       run, 13.90 MHz at the passives-high crossing, which stays in the pending list.
    * - DR2
      - The trim span of 31 x 0.35 uA cannot reach 80 MHz at ss, -40 C, 1.62 V with passives low
        (88.6 MHz at code 0).
      - serious
      - Units of 0.40 uA, base current set from the first ring measurement, step at most 3.3%.
-     - trim bench, f0 row, every corner: run. Trim at the crossings: not yet run.
+     - trim bench, f0 row, every corner: run. Trim at the crossings, inside the tuning bench: run,
+       code 4 at the passives-low crossing and code 31 short of 80 MHz at the passives-high one.
    * - DR3
      - A 34-sample channel run gives at most 30 valid differences, and a reset-referenced difference
        can move a 32-sample mean by up to 2 counts.
@@ -65,7 +67,7 @@ README; it does not mean the row is met (see ``signoff/pending`` for unmet rows)
      - serious
      - 1/f allotted 60 dB, about 300 um2 of gate on the five bias devices, model noise from .noise.
      - Error budget .noise run: run at typical. The first-cut ring's bias devices are small units,
-       so this allocation is not met. Model bench (sndr and jitter_snr rows): not yet built.
+       so this allocation is not met. Model bench (sndr and jitter_snr rows): run at every corner.
    * - DR8
      - Recounted at about 36 s of CPU per simulated microsecond, CI needs about 250 CPU minutes.
      - serious for the CI aim
@@ -99,8 +101,9 @@ the runs recorded in the README.
        The 1/f row is closed on the unit that holds. If the diode term is still short, the next lever
        is a stage whose NMOS starver stays saturated while idle, reviewed as a topology change.
      - ring bench at ff_hot, tt and ss_cold for the 0.71 and 1.44 um2 units, recorded in the
-       design failures: run. The 0.71 um2 unit was chosen, and the 1/f row is short (error
-       budget). The saturated-starver stage was not built (DR18).
+       design failures: run. The 0.71 um2 unit was chosen first and later replaced by a 2.82 um2
+       unit with a half copy (design failures, control-current 1/f). The 1/f row is still short
+       (error budget). The saturated-starver stage was not built (DR18).
    * - DR10
      - At ss_cold the deviation is 22 to 23 MHz and every noise row loses 0.6 to 1 dB, so with 0.2 %
        of span on the 9-point measure the total falls to 48.1 to 48.5 dB, and below 48 dB above
@@ -109,7 +112,7 @@ the runs recorded in the README.
      - The error budget is held at ss_cold with the .noise method and the 9-point measure. The 1/f
        target is 52 dB at ss_cold and 53 dB at tt.
      - ``make budget`` at all three corners on the extracted core: run. Model bench (sndr
-       row): not yet built.
+       row): run, met at tt and missed at ss_cold and ff_hot.
    * - DR11
      - Matching the mirror's drains at mid-scale changes only the gain. The curved part of the error,
        the current times the diode's Vsg, stays, and 0.05 % at ff_hot would need a diode of about
@@ -217,7 +220,9 @@ times the sagitta at ss_cold, 0.47 times at ff_hot).
      - Three levers keep every limit, none simulated: about 3.3 uA freed at tt and code 31 from the
        bias, op-amp or buffer; less 80 MHz current at ff_hot (the LVT switch leaks about 2 uA, about
        5 codes); a DAC current at least 5.3 % higher at ff_hot than at tt.
-     - not yet run
+     - A fourth lever was taken instead: the ring's copy into the PMOS diode carries half of
+       ictl, which frees about 15 uA at code 31 for a base of 20 units. Trim bench with mismatch
+       at every corner: run, met (design failures, control-current 1/f).
    * - DR20
      - The trial unit is still short on 1/f. With amplitude weights its terms sum to 51.4 to 51.6 dB
        at 11 % rms, about 52.1 dB at M = 1.4 and 17.6 uA at tt against 53 dB, and 51.1 to 51.5 dB
