@@ -11,7 +11,7 @@ Operation
 ---------
 
 The V-to-I converter forces the input voltage across a 50 kohm res_high_po and copies that current
-through a PMOS mirror of ratio 1.4 into the ring's control node (ictl). The trim DAC adds 12 base
+through a PMOS mirror of ratio 1.4 into the ring's control node (ictl). The trim DAC adds 20 base
 units and the trim code's units of 0.40 uA to the same node. The five-stage current-starved ring
 runs near 80 MHz at zero input (0.3 V) and faster as ictl rises, and a level-restoring buffer
 delivers its output as clk_vco.
@@ -32,7 +32,7 @@ Feedback*, chapter III, sections 3.3 and 3.4).
 
 A word of 39.06 counts is 80 MHz, and one count is 2.048 MHz of oscillator frequency. The counter
 wraps at 64 counts (131 MHz), so the oscillator must stay below 125 MHz after trim. It reached
-106.9 MHz at most at the crossings of the supply, temperature and process ranges (*Crossings*).
+104.7 MHz at most at the crossings of the supply, temperature and process ranges (*Crossings*).
 
 Pins
 ----
@@ -69,7 +69,7 @@ The channel, talvik_channel:
    * - clk_vco
      - output
      - CMOS, 0 to vdda
-     - oscillator clock for the counter, 57.5 to 101.7 MHz over the input range at the sign-off
+     - oscillator clock for the counter, 59.5 to 101.0 MHz over the input range at the sign-off
        corners (tuning bench of the CI run below)
 
 The counter, talvik_counter:
@@ -170,29 +170,31 @@ Every part is trimmed once and calibrated once, at 27 C and 1.8 V:
 
 1. With vin at 0.3 V, measure the clk_vco frequency at codes 0 and 31 and predict the code for
    80 MHz from the straight line between them.
-2. Measure that code and its two neighbours, and widen the window by one code while the best lies
-   at an end. Keep the code nearest 80 MHz.
+2. Measure that code and its neighbour on the side of the prediction, and widen the window by one
+   code while 80 MHz lies beyond either end. Keep the code nearest 80 MHz.
 3. With that code, take the mean count per sample over 32 valid samples at 0.15 V and 0.45 V, and
    store the gain (count/V) and offset (count). The input is then (count - offset) / gain.
 
 The drift bench follows these steps at 27 C and 1.8 V and then holds the code and coefficients at
 -40 and 105 C, where the gain_drift row judges the gain against its 27 C value. The f0 rows run
 the same search at each corner's own supply and temperature, to show that some code reaches 80 MHz
-there. The ten mismatch seeds of the CI run below chose codes from 11 to 31 over the three
+there. The ten mismatch seeds of the CI run below chose codes from 7 to 28 over the three
 corners, so the code is found on every part.
 
 Performance
 -----------
 
-We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 87d046a
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 81bae64
 on 2026-12-23, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
 rows simulate the drawn core from its extraction (capacitance only, fingers merged) with the bias
-and the V-to-I converter from their schematics, which the view column calls extracted. signoff's
-own values file says "schematic" for those runs, so the view comes from the project, and
-``doc/plots.py`` fails unless each such run's cells file holds the extracted core. Each cell is the
-worst figure at that corner, over the ten mismatch seeds, both inputs and both loops where the row
-has them. Rows judged at tt alone leave the other corners empty. Rows marked "not run" had no
-bench at that commit, which came before the real-number model and the counter's flow.
+and the V-to-I converter from their schematics, which the view column calls extracted. The sndr,
+sndr_stretch and jitter_snr rows come from the real-number model fitted at each corner to that
+corner's own trim, tuning sweep and .noise runs, and its noise is an estimate from .noise. The
+agreement row compares the noiseless model with the transistor runs of the channel bench.
+signoff's own values file says "schematic" for all of these runs, so the view comes from the
+project, and ``doc/plots.py`` fails unless each extracted run's cells file holds the extracted
+core. Each cell is the worst figure at that corner, over the ten mismatch seeds, both inputs and
+both loops where the row has them. Rows judged at tt alone leave the other corners empty.
 
 The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
 
@@ -208,25 +210,25 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - met
    * - conversion_typical
      - at least 15.625 count
-     - 21.53
+     - 20.22
      -
      -
      - extracted
      - yes
    * - conversion
      - at least 15.625 count
-     - 21.53
-     - 18.84
-     - 20.56
+     - 20.22
+     - 17.19
+     - 19.19
      - extracted
      - yes
    * - agreement
      - at most 0.15 count
-     - not run
-     -
-     -
+     - 0.0312
+     - 0.0312
+     - 0.0312
      - model and extracted
-     - not run
+     - yes
    * - logic_bench
      - at most 0 count
      - 0
@@ -236,98 +238,98 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - setup_slack
      - at least 0 ns
-     - not run
+     - 4.471
      -
      -
      - OpenROAD flow
-     - not run
+     - yes
    * - hold_slack
      - at least 0 ns
-     - not run
+     - 0.1174
      -
      -
      - OpenROAD flow
-     - not run
+     - yes
    * - route_violations
      - at most 0 count
-     - not run
+     - 0
      -
      -
      - OpenROAD flow
-     - not run
+     - yes
    * - sndr
      - at least 48 dB
-     - not run
-     -
-     -
+     - 49.73
+     - 42.1
+     - 47.45
      - model
-     - not run
+     - no
    * - sndr_stretch
      - at least 54 dB
-     - not run
-     -
-     -
+     - 49.73
+     - 42.1
+     - 47.45
      - model
-     - not run, stretch
+     - no, stretch
    * - jitter_snr
      - at least 70 dB
-     - not run
-     -
-     -
+     - 69.6
+     - 65.37
+     - 68
      - model
-     - not run, stretch
+     - no, stretch
    * - f0
      - at most 2 %
-     - 0.2754
-     - 0.3784
-     - 0.2131
+     - 0.5276
+     - 0.817
+     - 0.4876
      - extracted
      - yes
    * - f0_mismatch
      - at most 2 %
-     - 0.8337
-     - 0.8185
-     - 2.731
+     - 0.8937
+     - 0.9212
+     - 0.717
      - extracted
-     - no
+     - yes
    * - deviation
      - at least 16 MHz
-     - 21.88
-     - 18.65
-     - 20.85
+     - 20.62
+     - 17.09
+     - 19.38
      - extracted
      - yes
    * - nonlinearity
      - at most 0.3 %
-     - 0.286
-     - 1.016
-     - 0.31
+     - 0.2233
+     - 0.853
+     - 0.3954
      - extracted
      - no
    * - gain_drift
      - at most 15 %
-     - 7.55
-     - 5.821
-     - 8.206
+     - 6.773
+     - 4.43
+     - 8.031
      - extracted
      - yes
    * - phase_margin
      - at least 55 deg
-     - 72.95
-     - 77.12
+     - 72.94
+     - 76.93
      - 74.73
      - extracted
      - yes
    * - startup
      - at most 1 us
-     - 0.2924
-     - 0.395
-     - 0.2476
+     - 0.3043
+     - 0.4188
+     - 0.1904
      - extracted
      - yes
    * - supply_current
      - at most 150 uA
-     - 147.7
+     - 144.7
      -
      -
      - extracted
@@ -346,28 +348,28 @@ from the trim code above.
      - ss_cold
      - ff_hot
    * - trim code
-     - 19
-     - 17
-     - 28
+     - 15
+     - 14
+     - 25
    * - trim codes of the seeds
-     - 14 to 24 (10 seeds)
-     - 11 to 22 (10 seeds)
-     - 23 to 31 (10 seeds)
+     - 9 to 18 (10 seeds)
+     - 7 to 18 (10 seeds)
+     - 19 to 28 (10 seeds)
    * - mean count at 0.1, 0.3, 0.5 V
-     - 28.0938, 38.9688, 49.6250
-     - 29.4688, 39.1875, 48.3125
-     - 28.9688, 39.1562, 49.5312
+     - 29.0938, 39.2500, 49.3125
+     - 30.5312, 39.4062, 47.7188
+     - 29.7812, 39.2500, 48.9688
    * - calibration gain (count/V) and offset (count) at 27 C
-     - 53.947, 22.718
-     - 45.170, 25.532
-     - 62.388, 20.108
+     - 50.726, 24.012
+     - 42.356, 26.141
+     - 58.328, 21.312
    * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
      - 86.7
      - 89.8
      - 83.8
    * - cascode amplifier loop margin, worst of 0.1 and 0.5 V (deg)
      - 72.9
-     - 77.1
+     - 76.9
      - 74.7
 
 The drawn core alone, trimmed from a bench current equal to the V-to-I converter's zero-input
@@ -387,9 +389,9 @@ of the drawn core.
      - met
    * - core_f0
      - at most 2 %
-     - 0.6558
-     - 0.051
-     - 0.2339
+     - 0.2186
+     - 0.5514
+     - 0.1347
      - extracted
      - yes
 
@@ -403,16 +405,16 @@ Supply current and area
      - value
      - condition
    * - analog supply current
-     - 147.67 uA
+     - 144.68 uA
      - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
    * - analog supply current
-     - 100.29 uA
+     - 102.24 uA
      - tt, vin 0.1 V, code 31
    * - area of the drawn core (trim DAC, ring, buffer)
-     - 15,418 um2
+     - 19,728 um2
      - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 74 devices and 11 ports
    * - wiring capacitance of the drawn core
-     - 1,347 fF
+     - 1,650 fF
      - extraction, capacitance only
 
 Code 31 with the top input is the most current the channel draws. The bias and the V-to-I
@@ -429,10 +431,13 @@ Curves
    distance from that line in % of span against the 0.3 % limit. Extracted core, tuning bench of
    the CI run above (``build/signoff/talvik``), drawn by ``make plots``.
 
-The model's output spectrum at the corner of lowest SNDR is not drawn, because the CI run above
-came before the model bench. ``make plots`` writes it as ``doc/talvik_spectrum.png`` from the
-model's record in ``spec/model/CORNER/model_counts.txt`` of a whole run, and exits non-zero while
-that record is missing.
+.. figure:: talvik_spectrum.png
+
+   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.1 dB), 65,536 samples of
+   the -6 dBFS, 1 kHz tone with a Blackman-Harris window, in dB against the tone, with the band
+   edges at 31 Hz and 10 kHz. Model fitted at ss_cold in the CI run above, drawn by ``make plots``.
+   The second harmonic comes from the tuning curvature and the rise at low frequency from the 1/f
+   estimate.
 
 .. figure:: talvik_core.png
 
@@ -444,33 +449,34 @@ Unmet rows
 ----------
 
 Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
-run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing.
+run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing, and both miss at every
+corner (49.73, 42.10 and 47.45 dB against 54 dB, and 69.60, 65.37 and 68.00 dB against 70 dB).
 
-- **nonlinearity** is 1.016 % at ss_cold and 0.310 % at ff_hot against 0.3 %, and 0.286 % at tt.
-  The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. Three
-  recorded attempts and the review of the last one showed that no sizing of this stage holds
-  both corners, because the curvature changes sign between them (DR15).
-- **f0_mismatch** is 2.731 and 2.720 % for two of the ten ff_hot seeds, both at code 31, and is
-  met at tt (0.834 %) and ss_cold (0.819 %). The top of the DAC range is capped by the supply
-  row, since each base unit costs 1.4 uA at code 31, and the slowest ff_hot seeds need more
-  (DR19).
-- **agreement**, **sndr**, **sndr_stretch** and **jitter_snr** were not run, because the CI run
-  came before the real-number model.
-- **setup_slack**, **hold_slack** and **route_violations** were not run, because the CI run came
-  before the counter's OpenROAD flow.
+- **nonlinearity** is 0.853 % at ss_cold and 0.395 % at ff_hot against 0.3 %, and 0.223 % at tt.
+  The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
+  attempts and the review of the ring stage showed that no sizing of this stage holds both
+  corners, because the curvature changes sign between them (DR15).
+- **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.73 dB at tt (model).
+  The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
+  nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source
+  degeneration, and the 2.82 um2 unit with a half copy now built) are in *Design failures*.
+
+The planted fault that must move a figure of the model (the ring's copy drawn at a quarter of the
+diode) lowers the model's SNDR from 49.73 to 47.57 dB at tt and from 47.45 to 46.12 dB at ff_hot,
+and raises it to 43.59 dB at ss_cold. signoff judges the sndr row over every corner, and that row
+already fails at ss_cold without the fault, so it cannot count the fault as caught. The fault
+stays in CI as a listed miss.
 
 The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:
 
 - The error budget (``make budget`` on the extracted core at the three corners, noise estimated
-  from .noise) gives a total of 45.6, 40.0
-  and 45.0 dB at tt, ss_cold and ff_hot against the 48 dB SNDR row. The tuning nonlinearity gives
-  41.3 dB at ss_cold, and the control current's 1/f noise 46.1 dB there against its 52 dB target.
-  The estimate is below the sndr row at every corner.
-- At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 14.83 MHz
-  against 16 MHz and code 31 reaches only 72.69 MHz. At ss devices, -40 C and 1.62 V with passives
-  low, the nonlinearity is 1.38 %. Both come from ``make crossings`` on the extracted core, which
-  runs outside CI.
+  from .noise) gives a total of 48.8, 41.9 and 46.7 dB at tt, ss_cold and ff_hot. The control
+  current's 1/f row is 49.8, 49.1 and 49.5 dB against targets of 53, 52 and 52 dB.
+- At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.90 MHz
+  against 16 MHz and code 31 reaches only 77.20 MHz. At ss devices, -40 C and 1.62 V with passives
+  low, the nonlinearity is 1.162 %, and at ss devices, -40 C and 1.98 V it is 0.313 %. These come
+  from ``make crossings`` on the extracted core, which runs outside CI.
 
 Further detail
 --------------

@@ -125,6 +125,9 @@ Every figure below comes from ``signoff sim signoff/talvik.toml BENCH --corner C
 on the extracted core, with the bias and the V-to-I converter from their schematics. The model
 bench ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` and
 ``model_ff_hot``), the channel bench at tt only (``build/signoff/model_channel_tt``).
+In the whole CI run at commit 81bae64 the model gave 49.73, 42.10 and 47.45 dB of SNDR and
+69.60, 65.37 and 68.00 dB of jitter SNR, and count_error was 0.031 at every corner. The tuning
+windows above zero input were shortened between the two, which moves the SNDR by up to 0.02 dB.
 
 .. list-table::
    :header-rows: 1

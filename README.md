@@ -14,7 +14,7 @@ and 3.4).
  (0.3±0.2 V) (op-amp, LVT      ├─ ictl ─► 5-stage starved ring ─► buffer ─► clk_vco ─► Gray counter ─► 2-flop sampler ─► modulo-64 difference ─► count[5:0], valid
              follower, 50k,    │                                                         (6 bit)        (clk_sample 2.048 MHz)
              held cascode)     │
- ibias ─► bias (vbp, vbpc) ─► trim DAC (12 base units + 5 bits of 0.40 uA) ─┘
+ ibias ─► bias (vbp, vbpc) ─► trim DAC (20 base units + 5 bits of 0.40 uA) ─┘
 ```
 
 ## Blocks
@@ -23,12 +23,13 @@ and 3.4).
 |---|---|---|---|
 | talvik_bias | xschem | vdda vssa ibias vbp vbpc | cascode PMOS bias from a 10 uA reference sunk at ibias |
 | talvik_v2i | xschem | vdda vssa vin fb src iout vbp vbpc | two-stage Miller op-amp, LVT follower onto 50 kohm res_high_po, PMOS mirror (ratio 1.4) with a simple diode side and an output cascode whose gate an OTA drives so the output drain follows the diode drain |
-| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 12 always on, 1/2/4/8/16 switched |
-| talvik_ring | xschem | vdda vssa ictl out | five current-starved stages: nfet_01v8_lvt diode, a full-current copy into the PMOS diode, starvers of the diodes' units, LVT switches, 1 x 1 um MIM on every node |
+| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 20 always on, 1/2/4/8/16 switched |
+| talvik_ring | xschem | vdda vssa ictl out | five current-starved stages: nfet_01v8_lvt diode of 2.82 um2, a copy of half its size into a PMOS diode of half a starver, starvers of the diodes' units, LVT switches, 1 x 1 um MIM on every node |
 | talvik_buffer | xschem | vdda vssa in out | three-inverter level restorer driving the counter clock |
 | talvik_core | Magic layout (`layout/talvik_core.tcl`) | vdda vssa vbp vbpc trim0..trim4 iin out | trim DAC, ring and buffer; the DAC output and iin join at ictl. The three schematics are its LVS source |
 | talvik_channel | SPICE | vdda vssa vin ibias trim0..trim4 clk_vco | bias, V2I with fb joined to src, and core |
 | talvik_counter | SystemVerilog | clk_vco clk_sample rst_n count[5:0] valid | Gray counter, two-flop sampler, Gray to binary, modulo-64 difference |
+| talvik_oscillator | SystemVerilog, real-number model (`model/`) | vin white_enable clk_vco | the V2I and oscillator as a cubic tuning curve about the trimmed frequency, with 1/f and white frequency noise from the .noise estimate; it clocks talvik_counter in the model and logic benches (`doc/model.rst`) |
 
 Reset is asserted asynchronously and released through a two-flop synchroniser in each clock domain.
 The first valid difference appears at clk_sample edge 5 after rst_n is released.
@@ -44,83 +45,104 @@ identical with equal wiring, the buffer sits beside the ring, and every port is 
 
 | figure | value | run |
 |---|---|---|
-| area | 15,418 um2 | final CI run |
-| DRC errors (KLayout deck and Magic) | 0 | final CI run |
-| LVS | match | final CI run |
-| wiring capacitance, extracted | 1,347 fF | final CI run |
+| area | 19,728 um2 | CI run at 81bae64 |
+| DRC errors (KLayout deck and Magic) | 0 | CI run at 81bae64 |
+| LVS | match, 74 devices and 11 ports | CI run at 81bae64 |
+| wiring capacitance, extracted | 1,650 fF | CI run at 81bae64 |
 
-The drawn wiring adds 9.5 to 10.8 fF to each ring node, so the ring's MIM is the 1 x 1 um minimum
-and its schematic carries 12 fF of wire on each node. Magic writes each finger of a device as its own
+The drawn wiring adds 12.7 to 14.8 fF to each ring node, so the ring's MIM is the 1 x 1 um minimum
+and its schematic carries 14 fF of wire on each node. Magic writes each finger of a device as its own
 transistor. `make pex` merges the fingers that share all four nets, model, W and L into one instance
-(71 transistors from 191), and the channel benches simulate that netlist, which signoff matches to the
-schematic before each run. With it the trim at tt gave the same five frequencies to 1 kHz in 44 s
-of CPU, and the channel bench at tt gave the same counts in 21.3 CPU minutes against 33.2 before the
-merge (`signoff sim signoff/talvik.toml trim` and `channel --corner tt`, extracted core).
+(71 transistors from 281), and the channel benches simulate that netlist, which signoff matches to the
+schematic before each run.
+
+The counter goes through the kit's stock OpenROAD flow on sky130hd by one script (`benches/flow.py`,
+`flow/config.mk`, `flow/constraint.sdc`, described in `doc/counter_flow.rst`), timed at the kit's
+slow and fast Liberty with a 5 % derate.
 
 ## Results
 
 All figures in this section come from one whole CI run, `.ci/run` on a clean clone on 2026-12-23
-(commit 87d046a), with the reports in `build/signoff/talvik/report.json` and
+(commit 81bae64), with the reports in `build/signoff/talvik/report.json` and
 `build/signoff/core/report.json`. Every channel row simulates the drawn core from its extraction
 (capacitance only, fingers merged) with the bias and the V-to-I converter from their schematics,
-which the view column calls "extracted". No figure here comes from the model, which is not built yet.
-Rows that are not met stand in `signoff/pending` with the same figures.
+which the view column calls "extracted". The sndr and jitter rows come from the real-number model,
+fitted at each corner to that corner's own trim, nine-point tuning sweep and .noise runs, and their
+noise is an estimate from .noise. Rows that are not met stand in `signoff/pending` with the same
+figures. `doc/datasheet.rst` gives the same table with the pins, conditions and curves.
 
 | row | limit | tt | ss_cold | ff_hot | view | met |
 |---|---|---|---|---|---|---|
-| conversion_typical, span of mean counts 0.1 to 0.5 V (count) | at least 15.625, tt | 21.53 | | | extracted | yes |
-| conversion (count) | at least 15.625 | 21.53 | 18.84 | 20.56 | extracted | yes |
-| f0, error from 80 MHz at the best code (%) | at most 2 | 0.275 | 0.378 | 0.213 | extracted | yes |
-| trim code | | 19 | 17 | 28 | extracted | |
-| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.834 | 0.819 | 2.731 | extracted | no, ff_hot |
-| trim codes of the 10 seeds | | 14 to 24 | 11 to 22 | 23 to 31 | extracted | |
-| deviation (MHz) | at least 16 | 21.88 | 18.65 | 20.85 | extracted | yes |
-| nonlinearity (% of span) | at most 0.3 | 0.286 | 1.016 | 0.310 | extracted | no, ss_cold and ff_hot |
-| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 7.55 | 5.82 | 8.21 | extracted | yes |
+| conversion_typical, span of mean counts 0.1 to 0.5 V (count) | at least 15.625, tt | 20.22 | | | extracted | yes |
+| conversion (count) | at least 15.625 | 20.22 | 17.19 | 19.19 | extracted | yes |
+| agreement, model against transistors, worst of 0.1, 0.3, 0.5 V (count) | at most 0.15 | 0.031 | 0.031 | 0.031 | model and extracted | yes |
+| sndr, -6 dBFS 1 kHz tone in 31 Hz to 10 kHz (dB) | at least 48 | 49.73 | 42.10 | 47.45 | model | no, ss_cold and ff_hot |
+| sndr_stretch (dB) | at least 54, stretch | 49.73 | 42.10 | 47.45 | model | no |
+| jitter_snr (dB) | at least 70, stretch | 69.60 | 65.37 | 68.00 | model | no |
+| f0, error from 80 MHz at the best code (%) | at most 2 | 0.528 | 0.817 | 0.488 | extracted | yes |
+| trim code | | 15 | 14 | 25 | extracted | |
+| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.894 | 0.921 | 0.717 | extracted | yes |
+| trim codes of the 10 seeds | | 9 to 18 | 7 to 18 | 19 to 28 | extracted | |
+| deviation (MHz) | at least 16 | 20.62 | 17.09 | 19.38 | extracted | yes |
+| nonlinearity (% of span) | at most 0.3 | 0.223 | 0.853 | 0.395 | extracted | no, ss_cold and ff_hot |
+| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 6.77 | 4.43 | 8.03 | extracted | yes |
 | phase_margin, op-amp loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 86.7 | 89.8 | 83.8 | extracted | yes |
-| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 72.9 | 77.1 | 74.7 | extracted | yes |
-| startup (us) | at most 1 | 0.292 | 0.395 | 0.248 | extracted | yes |
-| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 147.67 | | | extracted | yes |
-| logic_bench, failed checks | 0 | 0 | | | Icarus | yes |
-| core_f0, drawn core alone (%) | at most 2 | 0.656 | 0.051 | 0.234 | extracted (signoff's own) | yes |
-| agreement, sndr | | not built | | | model | pending |
-| setup_slack, hold_slack, route_violations | | not built | | | | pending |
+| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 72.9 | 76.9 | 74.7 | extracted | yes |
+| startup (us) | at most 1 | 0.304 | 0.419 | 0.190 | extracted | yes |
+| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 144.68 | | | extracted | yes |
+| logic_bench, failed checks | 0 | 0 | | | Icarus, clocked by the model | yes |
+| setup_slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 4.471 | | | OpenROAD flow | yes |
+| hold_slack (ns) | at least 0 | 0.117 | | | OpenROAD flow | yes |
+| route_violations | 0 | 0 | | | OpenROAD flow | yes |
+| core_f0, drawn core alone (%) | at most 2 | 0.219 | 0.551 | 0.135 | extracted (signoff's own) | yes |
 
 The loop bench gives two margins at each input, and signoff judges the smaller against the
 phase_margin row. We read the two loops apart from the bench's log. The core bench trims the drawn
-core with 8.40, 7.68 and 9.31 uA into iin at tt, ss_cold and ff_hot (codes 19, 17 and 28), and the
-drawn core passed DRC, LVS and extraction in the same run, where signoff also caught all three planted
+core with 8.40, 7.68 and 9.31 uA into iin at tt, ss_cold and ff_hot (codes 15, 14 and 25), and the
+drawn core passed DRC, LVS and extraction in the same run. signoff caught three of the four planted
 faults (the op-amp's small compensation, the early valid flag and the floating ring capacitor).
 
-Mean counts per sample over 32 valid samples at 0.1, 0.3 and 0.5 V were 28.09, 38.97 and 49.63 at
-tt, 29.47, 39.19 and 48.31 at ss_cold, and 28.97, 39.16 and 49.53 at ff_hot.
+Mean counts per sample over 32 valid samples at 0.1, 0.3 and 0.5 V were 29.09, 39.25 and 49.31 at
+tt, 30.53, 39.41 and 47.72 at ss_cold, and 29.78, 39.25 and 48.97 at ff_hot. The noiseless model,
+fitted from the channel bench's own five tuning points, gave the same means within 0.031 count at
+every corner.
 
-The V-to-I mirror's own nonlinearity, on the mirror bench with the schematic, was 0.0071 % (tt),
-0.0003 % (ss_cold) and 0.0063 % (ff_hot) of span against the 0.05 % allotted, and at most 0.020 %
-at the crossings. No locked row uses that bench, so CI does not run it.
+The fourth planted fault draws the ring's copy MNC at a quarter of the diode instead of a half, so
+the PMOS starvers carry half of ictl. Fitted to that ring, the model reads 47.57 dB at tt, 43.59 dB
+at ss_cold and 46.12 dB at ff_hot (the fault's own run in the same CI run). signoff judges the
+sndr row over every corner, and that row already fails at ss_cold without the fault, so it cannot
+count the fault as caught, and the fault stands in `signoff/pending` as a listed miss. The
+agreement row, which passes, compares the model with the transistors of the same circuit, so a
+circuit slip moves both alike, and a fault that reran the channel bench at three corners would add
+about 56 CPU minutes to CI.
 
-Two rows are missed, and each stands in `signoff/pending` after three recorded attempts
+The V-to-I mirror's own nonlinearity, on the mirror bench with the schematic, was at most 0.020 %
+of span at the crossings against the 0.05 % allotted. No locked row uses that bench, so CI does not
+run it.
+
+Two binding rows are missed, and each stands in `signoff/pending` after its recorded attempts
 (`doc/design_failures.rst`):
 
-- The tuning nonlinearity is 1.016 % at ss_cold and 0.310 % at ff_hot. The ring's charge per cycle
-  rises with ictl at ss_cold and falls with it at ff_hot, and the review of the last attempt showed
-  that no sizing of this stage holds both corners (DR15 in `doc/design_review.rst`).
-- Two of the ten ff_hot seeds miss f0 with mismatch by 2.72 and 2.73 %, at code 31. The top of the
-  DAC range is capped by the supply row (1.4 uA of supply per base unit at code 31), and the
-  ring's 0.71 um2 units spread the codes by a sigma of about 3.7 (DR19).
+- The tuning nonlinearity is 0.853 % at ss_cold and 0.395 % at ff_hot. The ring's charge per cycle
+  rises with ictl at ss_cold and falls with it at ff_hot, and the review of the ring stage showed
+  that no sizing of this stage holds both corners (DR15 in `doc/design_review.rst`). The 2.82 um2
+  unit that the 1/f noise needed moved ss_cold from 1.016 % and ff_hot from 0.310 %.
+- The model's SNDR is 42.10 dB at ss_cold and 47.45 dB at ff_hot. The tuning nonlinearity sets
+  ss_cold, and the 1/f noise of the ring's bias units with the nonlinearity sets ff_hot. The
+  0.71 um2 unit gave 46.65, 40.31 and 46.11 dB, source degeneration of the bias units bent the
+  ss_cold tuning to 5.19 % on the ring bench, and the 2.82 um2 unit with a half copy, now built,
+  gives the figures above.
 
 The error budget (`doc/error_budget.rst`, from `make budget` on the extracted core at all three
-corners) gives a total of 45.6, 40.0 and 45.0 dB at tt, ss_cold and ff_hot against the 48 dB row.
-The worst corner is ss_cold, where the tuning nonlinearity gives 41.3 dB. The control current's 1/f
-row is 46.1 dB there against the 52 dB target, short by 5.9 dB, because the 0.71 um2 LVT diode
-alone gives 49.8 dB at 16 uA and tt, and a larger unit bends the tuning more at ff_hot. Every noise
-figure is an estimate from .noise.
+corners) gives a total of 48.8, 41.9 and 46.7 dB at tt, ss_cold and ff_hot, close to the model
+(49.73, 42.10 and 47.45 dB). The control current's 1/f row is 49.8, 49.1 and 49.5 dB against
+targets of 53, 52 and 52 dB. Every noise figure is an estimate from .noise.
 
 `make crossings` ran the loop, mirror, startup and tuning benches at the four crossings of the
 specification's ranges (`doc/crossings.rst`). Phase margin, start-up, the mirror and the 125 MHz
-ceiling (106.9 MHz at most, M = 1.4) hold at all four. The deviation falls to 14.83 MHz with ff
-devices and passives high at 105 C and 1.98 V, where code 31 reaches only 72.7 MHz, and the
-nonlinearity is 1.38 % with ss devices and passives low at -40 C and 1.62 V. Both cases stand in
+ceiling (104.7 MHz at most, M = 1.4) hold at all four. The deviation falls to 13.90 MHz with ff
+devices and passives high at 105 C and 1.98 V, where code 31 reaches only 77.2 MHz, and the
+nonlinearity is 1.162 % with ss devices and passives low at -40 C and 1.62 V. Both cases stand in
 `signoff/pending`.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
@@ -129,16 +151,18 @@ the review findings, DR1 to DR20, with the run or test that covers each.
 ## Run time
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
-87d046a) took 126.6 CPU minutes (124.9 user and 1.7 system, from the shell's accounting of
-everything the script started) and 1023 s of wall time. At that CPU time a 2-core machine needs
+81bae64) took 127.1 CPU minutes (125.1 user and 1.9 system, from the shell's accounting of
+everything the script started) and 1113 s of wall time. At that CPU time a 2-core machine needs
 about 64 minutes.
 
 One channel transient (36 samples, 18.6 us, the counter through d_cosim, seven whole flops on the
-buffer) takes about 6.8 CPU minutes on the drawn core with merged fingers. The channel bench at tt
-(trim and the three transients) took 21.3 CPU minutes and 465 s of wall time
-(`signoff sim signoff/talvik.toml channel --corner tt -j 3`), against 33.2 minutes before the
-fingers were merged. A trim takes about 44 s of CPU, and the three corners' f0_mismatch runs hold
-30 of them.
+buffer) takes about 6 CPU minutes on the drawn core with merged fingers, and the channel bench at
+tt (trim, the three transients, four tuning points and the model) took 18.5 CPU minutes in one
+`signoff sim signoff/talvik.toml channel --corner tt` run. A trim
+takes about 33 s of CPU (codes 0 and 31, the predicted code and one neighbour), and the three
+corners' f0_mismatch runs hold 30 of them. The model bench takes about 2.3 CPU minutes a corner,
+of which one 65,536-sample record in Icarus is about 20 s, and the flow bench about 1.2 CPU
+minutes.
 
 ## Running it
 
@@ -147,9 +171,10 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 - `make sim` builds the leaf netlists, the counter, the kit cells that load the buffer and the drawn
   core with its extraction, then runs the whole channel at the typical corner (trim, then 0.1, 0.3
   and 0.5 V with the counter through d_cosim) and prints its counts.
-- `make test` builds the same and runs the unit tests in `tests/` (measurement code, trim search,
-  error budget arithmetic, the crossings report, the finger merge, the counter through d_cosim). CI
-  calls it.
+- `make test` builds the same, with the model, and runs the unit tests in `tests/` (measurement
+  code, trim search, SNDR measurement on a synthetic shaped tone, the model's fit and runs, error
+  budget arithmetic, the crossings report, the finger merge, the flow's report parsing, the
+  datasheet plots, the counter through d_cosim). CI calls it.
 
 Longer runs are make targets whose results are recorded in `doc/`, failures too, and are not part of
 CI:
@@ -159,13 +184,18 @@ CI:
 - `make crossings` runs the loop, mirror, startup and tuning benches at the four crossings of the
   specification's ranges and writes `doc/crossings.rst`.
 - `make ring` runs the ring alone from a bench current (charge per cycle and tuning) at each corner.
+- `make flow` runs the counter through the OpenROAD flow by hand into `build/flow`.
+- `make plots RUN=build/signoff/talvik` draws the datasheet's tuning and spectrum plots from a whole
+  sign-off run, and `python3 doc/plots.py RUN --table` prints its rows table.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim for Icarus, Icarus
 Verilog 13 (the same one ngspice loads), xschem and Magic with the SKY130 PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest, KLayout's Python module in `$PYTHON_EXE` for the picture, and
-`signoff`, the sign-off tool, which the project needs and does not contain. `.ci/run` installs the
-Debian and PyPI packages and checks that the rest is present. Debian serves no Magic package
-here, so Magic must come with the PDK tools.
+OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with
+numpy, matplotlib and pytest, KLayout's Python module in `$PYTHON_EXE` for the picture, and
+`signoff`, the sign-off tool, which the project needs and does not contain. Only its last line
+`SIGNOFF PASS` is a sign-off. `.ci/run` installs the Debian and PyPI packages and checks that the
+rest is present. Debian serves no Magic, OpenROAD or flow scripts here, so they must come with the
+PDK tools.
 
 ## Sign-off
 
@@ -188,19 +218,21 @@ sky130_fd_sc_hd__dfxtp_1 cells in the channel bench, and by their clock-net tran
 frequency runs, which read the same frequency within 0.005 % at every corner.
 
 signoff prints "on the schematic" for every row of `signoff/talvik.toml`, also where the bench
-simulated the extracted core. Each run's cells file says which view it holds, and `.ci/run` fails
+simulated the extracted core or the figure comes from the model. Each run's cells file says which view it holds, and `.ci/run` fails
 unless every run that holds talvik_core holds the project's extraction. The wording stands as a
 `tool:` row in `signoff/pending`.
 
 | bench | what it does |
 |---|---|
-| channel | trim, then 36 samples at 0.1, 0.3 and 0.5 V with rst_n released at 1.0 us; mean count per sample over the 32 valid samples |
+| channel | trim, then 36 samples at 0.1, 0.3 and 0.5 V with rst_n released at 1.0 us; mean count per sample over the 32 valid samples; the noiseless model fitted to four more tuning points, run with the same timing, for count_error |
+| model | trim, nine tuning points and four .noise runs, the model fitted to them, then 65,536 samples of a 0.1 V, 1 kHz tone with and without the white noise; sndr_db and jitter_snr_db |
 | tuning | trim, then nine DC points from 0.1 to 0.5 V; deviation and best-fit nonlinearity |
 | drift | trim and two-point calibration (0.15 and 0.45 V) at 27 C and 1.8 V, gain at -40 and 105 C |
-| trim | codes 0 and 31 predict the code for 80 MHz at 0.3 V, then it and its neighbours are measured |
+| trim | codes 0 and 31 predict the code for 80 MHz at 0.3 V, then it and its neighbour on the side of the prediction are measured, one code more while 80 MHz lies beyond the pair |
 | startup | 100 ns supply and reference ramp, code 0, 0.1 V, no initial condition |
 | supply | analog supply current at code 31 over whole periods, reference included |
 | loop | Tian's probe between fb and src (op-amp loop) and in the cascode amplifier's loop, op-amp loaded by the oscillator core |
-| logic | self-checking Icarus testbench of the counter and its reset test |
+| logic | self-checking Icarus testbench of the counter, clocked by the model's oscillator, and its reset test |
+| flow | the stock OpenROAD flow on the counter, then one timing session at each of the kit's slow and fast Liberty with a 5 % derate, and a DRC and antenna check of the routed design |
 | core | the drawn core alone, trimmed with the V-to-I converter's zero-input current (M = 1.4) into iin through 10 Mohm |
 | mirror, loads, ring | the V-to-I mirror's own nonlinearity, the clock-net load against the whole flops, and the ring from a bench current; no locked row uses them, so they run by hand or at the crossings |
