@@ -172,8 +172,12 @@ def plot_tuning(folder, output):
         axis.tick_params(labelsize=7)
         axis.xaxis.label.set_size(8)
         axis.yaxis.label.set_size(8)
+    return save(figure, output, TUNING_PNG)
+
+
+def save(figure, output, name):
     figure.tight_layout()
-    path = Path(output) / TUNING_PNG
+    path = Path(output) / name
     figure.savefig(path, metadata={"Software": None})
     plt.close(figure)
     return path
@@ -230,11 +234,7 @@ def plot_spectrum(folder, output):
                    fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    path = Path(output) / SPECTRUM_PNG
-    figure.savefig(path, metadata={"Software": None})
-    plt.close(figure)
-    return path
+    return save(figure, output, SPECTRUM_PNG)
 
 
 # RESULTS TABLE
