@@ -456,6 +456,9 @@ corner (49.73, 42.10 and 47.45 dB against 54 dB, and 69.60, 65.37 and 68.00 dB a
   The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
   attempts and the review of the ring stage showed that no sizing of this stage holds both
   corners, because the curvature changes sign between them (DR15).
+  A stage whose PMOS switches take their gate from two stages earlier gave one sign at every
+  corner on the ring bench, but it has a second oscillation mode, and the sizings that avoid it
+  leave tt near 0.3 %, so it was not built (DR21 to DR25).
 - **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.73 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source

@@ -256,6 +256,75 @@ both run outside signoff on an edited copy of the ring netlist. The ring bench g
   PMOS diode now give most of the 1/f at the PMOS bias (2.03 and 1.79 x 10^-4 V), and the budget's
   totals are 48.8, 41.9 and 46.7 dB. The drawn core is 19,728 um2 against 15,418 um2.
 
+Skewed PMOS drive
+-----------------
+
+The stage curvature changes sign between ss_cold and ff_hot because each edge of the present
+stage is timed by a different device. At ss_cold the two paths leave a gap of input voltage in
+which neither carries ictl, so both edges wait for a switch to turn on. At ff_hot the paths
+overlap, so both edges wait for a switch to turn off. Each level moves with ictl, and the two
+corners move it the opposite way. We tried a stage in which the PMOS switch of stage k takes its
+gate from node k-3 instead of node k-1. That node has the same polarity and leads by two stage
+delays, so the PMOS path is already on when the NMOS switch releases and already off when it
+engages, and both edges of a stage are timed by the same NMOS path. Its level then cancels
+between the two edges. The NMOS starvers carry rho times the PMOS starver current so that the
+NMOS path holds the node low while the PMOS path is already on.
+
+These are ring bench runs on an edited copy of the schematic ring, outside signoff, with the
+mirror ratio M of the sweep set as given (the product has M = 1.4). rho is set by a second NMOS
+starver instance in parallel, because a single nfet_01v8_lvt of 8.4/0.42 um (nf 20) finds no
+model bin in ngspice. The decks carry 12 fF of wire per node, where the product schematic carries
+14 fF.
+
+==========================  ====  =====================  =====================  =====================
+variant                     M     tt                     ss_cold                ff_hot
+==========================  ====  =====================  =====================  =====================
+product stage               1.4   0.166 %, 20.6 MHz      0.768 %, 18.5 MHz      0.292 %, 20.4 MHz
+rho 1.25, 30 fF wire        1.4   0.114 %, 17.6 MHz      0.090 %, 15.2 MHz      0.126 %, 19.6 MHz
+rho 1.25, 23 fF wire        1.4   0.172 %, 21.2 MHz      0.078 %, 18.2 MHz      0.124 %, 23.6 MHz
+rho 1.25, 12 fF wire        0.93  0.222 %, 20.7 MHz      0.071 %, 17.5 MHz      0.095 %, 22.5 MHz
+rho 1.375, 17 fF wire       1.15  0.269 %, 21.8 MHz      0.117 %, 18.4 MHz      0.214 %, 24.7 MHz
+rho 1.375, 12 fF wire       1.0   0.301 %, 23.1 MHz      0.132 %, 19.3 MHz      0.166 %, 26.1 MHz
+rho 1.5, 12 fF wire         1.0   0.343 %, 23.9 MHz      0.182 %, 19.8 MHz      0.238 %, 27.2 MHz
+rho 1.5, 30 fF wire         1.4   0.221 %, 18.8 MHz      0.171 %, 15.8 MHz      0.231 %, 21.4 MHz
+rho 2, 30 fF wire           1.4   0.416 %, 20.6 MHz      0.324 %, 16.7 MHz      0.356 %, 24.2 MHz
+==========================  ====  =====================  =====================  =====================
+
+Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*``,
+``skewn125c23_*``, ``skewn125c12_*``, ``skewn1375c17_*``, ``skewn1375_*``, ``skewn15_*``,
+``skewn15c30_*`` and ``skewn2c30_*``, and the product stage is ``w4h_*`` (the half-copy ring).
+
+- **The curvature has one sign at every corner.** The charge per cycle now rises with ictl at
+  tt, ss_cold and ff_hot alike (1.7 to 4.3 % over the range), and rho sets how much. A larger
+  node capacitance lowers it as well, because the switched device charge is then a smaller share
+  of the node.
+- **The skewed ring has a second mode.** With two loops of five inversions, one through the
+  NMOS switches (k-1 to k) and one through the PMOS switches (k+2 to k), the ring can also run
+  with the phase of each node 72 degrees ahead of the node before it. We classified the mode from
+  the phase of n2 after n1 in probes from five starts: the bench's initial condition, every node
+  low, a 100 ns supply ramp, two other patterns, and a start taken from a waveform of the second
+  mode. With rho 1 the ring ran in the second mode at tt below 11.5 uA and at ff_hot. With rho
+  1.125 an all-low start at ff_hot settled in it, and the sweep jumped modes (22.1 %). With rho
+  1.25 every ordinary start gave the forward mode at every corner, but the seeded start stayed in
+  the second mode at tt and ff_hot (56.7 and 73.5 MHz at 11 and 15 uA at tt, against about 90 MHz
+  forward). With rho 1.375, 1.5 and 2 the seeded start fell back to the forward mode at 10 to
+  18 uA at tt and ff_hot, and with rho 1.5 at ss_cold too. The sizings with margin against the
+  second mode therefore leave tt near 0.3 %.
+- **Pre-enabling the PMOS path costs supply.** The PMOS starver's current flows through the NMOS
+  path for about two stage delays of every period, about one ictl on average. The ring alone
+  drew 39.8 uA at 21.5 uA and 80 MHz at tt in the product stage, and 60.7 uA at 20 uA with rho
+  1.25 and 23 fF of wire. That variant would put the supply row near 175 uA at code 31. With the
+  12 fF node the skewed stage needs less charge per cycle (about 155 to 166 fC at tt against
+  274 fC), so the ring drew 41.0 uA at 12.3 uA with rho 1.5 and 49.1 uA at 15.4 uA with rho 1.375
+  and 17 fF. Those need M near 1.0 and a DAC rescaled to the lower centre current.
+- **Not built.** The level cancels between the two edges only at rho = 1, and it enters the
+  charge per cycle with a weight of 1 - 1/rho (DR21), while the second mode needs rho above 1.25
+  (DR22). No sizing here holds 0.3 % at tt with that margin, before the V-to-I mirror's 0.05 to
+  0.1 % and the longer tracks of the drawn node (DR23) are added. The trim DAC would also need new
+  units for the lower centre current (DR24). The trial is recorded as the fifth attempt on the
+  nonlinearity row, and the stage stays as built. A means other than rho of holding the forward
+  mode would let rho fall toward 1.25, which gave 0.222, 0.071 and 0.095 %.
+
 Drawn core
 ----------
 

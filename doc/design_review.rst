@@ -240,6 +240,79 @@ CPU cost is unchanged. Not checked by the review: any figure by simulation, the 
 inside the lumped 65 dB, the PMOS side's share of the trim mismatch, kickback from the starvers' drains
 onto ictl, and the drawn wiring of an nf 8 row.
 
+Review of the skewed PMOS drive
+-------------------------------
+
+A stage whose PMOS switch takes its gate from the node two stages before the NMOS switch's input
+was tried on the ring bench as the fifth attempt on the nonlinearity row (design failures, skewed
+PMOS drive). It was checked by a reviewer who had no part in it, by reading the decks, runs and
+waveforms and by calculation against the specification and the plan. No simulation was run for
+the review. The trial was not taken into the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR21
+     - The two edges cancel the NMOS path's level only at rho = 1. A node rises on I_P and falls
+       on rho I_P, so Q = 5C (vdda / rho + L (1 - 1/rho)) and the level L enters with a weight of
+       1 - 1/rho, 0.20, 0.33 and 0.50 at rho 1.25, 1.5 and 2. The runs follow that order, and
+       rho 1.5 with M = 1.0 gives 0.343 % at tt on the ring alone, where the product's drawn core
+       gives 0.223 %.
+     - serious
+     - None at rho 1.5. The second mode must be removed by another means with rho near 1.25 or
+       lower, or the stage is dropped.
+     - ring bench at three corners for each rho: run
+   * - DR22
+     - No argument places the mode boundary. A static argument puts it at rho = 1, yet the second
+       mode holds at rho 1.25 (56.7 and 73.5 MHz at 11 and 15 uA at tt). rho 1.375 was run at two
+       corners and two currents from one seed, so rho 1.5 has at most 9 % of shown margin. The
+       seed is one waveform of another ring, and no supply ramp, disturbance or mismatch run was
+       made at rho 1.5.
+     - serious
+     - Find the boundary in rho at each corner and current from real second-mode states, add a
+       kick on one node and mismatch seeds, and state the mechanism before rho is chosen.
+     - not yet run
+   * - DR23
+     - The skewed wiring lengthens every ring track. Each node reaches stages j-1, j and j+2, and
+       the best of the 120 placement orders spans four stage pitches, against one or two now. The
+       trial decks also carry 12 fF of wire where the product schematic carries 14 fF. With about
+       25 fF per node, 3 to 4 fF more takes the ss_cold deviation below 16 MHz.
+     - serious
+     - Draw and extract the skewed ring, or its track plan, before the centre current, M and the
+       DAC are fixed.
+     - not yet run
+   * - DR24
+     - 0.2 uA trim units do not hold the range. At rho 1.5 the DAC share is 6.61, 8.59 and
+       6.08 uA at tt, ss_cold and ff_hot (12.5 codes), two sigma of mismatch add about 15 codes,
+       and the drawn core's offset scales to about 12 more, beyond 31 codes.
+     - serious
+     - An LSB of 0.25 to 0.3 uA with units scaled in W/L to keep their overdrive and at least
+       8 um2 of gate.
+     - not yet run
+   * - DR25
+     - At ss devices, -40 C, 1.62 V and passives low, M = 1.0 and the lower centre current give
+       a swing of about 35 % of the centre current, against 26 % at ss_cold, so the ring alone
+       would reach about 0.33 %.
+     - moderate
+     - Judge rho and M at this crossing as well as at the corners.
+     - not yet run
+
+Claims checked and found sound: the supply row holds at code 31 if the DAC's top stays at or
+below about 14.8 uA (about 134.8 uA with an 11.3 uA top, scaled from the rho 1.5 probes); the
+pre-enabled PMOS path costs about one ictl (five stages for two of ten stage delays); the mode
+classification of every probe; the deviation at the passives-high crossing (about 18.5 MHz by
+the product's own ratio) and the 125 MHz ceiling (about 108 MHz). The 1/f row probably gains 0 to
+4 dB, because the copy and PMOS diode fall from a half to about a third of the period's weight
+while the same units run at a lower current, but that needs .noise. Not checked by the review:
+any figure by simulation, the V-to-I converter at M = 1.0 and its loop, .noise of the skewed
+ring, the mismatch of the half copy against rho, kickback onto ictl, and the ss_cold start-up.
+
 Departures from the plan
 ------------------------
 
