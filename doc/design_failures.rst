@@ -317,6 +317,25 @@ Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*
   12 fF node the skewed stage needs less charge per cycle (about 155 to 166 fC at tt against
   274 fC), so the ring drew 41.0 uA at 12.3 uA with rho 1.5 and 49.1 uA at 15.4 uA with rho 1.375
   and 17 fF. Those need M near 1.0 and a DAC rescaled to the lower centre current.
+- **A real second-mode state needs rho 1.5 with the product's NMOS switch.** To start from a
+  genuine second-mode state, the part of the NMOS starver above one unit was switched in at
+  0.3 us by a series switch, after the ring had settled in the second mode at rho = 1 (``p3_*``
+  probes, tt and ff_hot at 11 and 15 uA, ss_cold as well). At ss_cold every rho from 1.25 went to
+  the forward mode. At tt and ff_hot rho 1.25 stayed in the second mode with NMOS switches of 4
+  and 8 um and ran in yet another pattern (206 to 232 degrees, 112 to 175 MHz) with the 2 um
+  switch. rho 1.375 left tt at 11 uA in the second mode with the 2 um switch, and went forward
+  with 4 and 8 um switches. rho 1.5 went forward with every switch. The wider switches add node
+  capacitance, so at M = 1.0 rho 1.375 with a 4 um switch gave 0.240 % at tt (20.0 MHz) and
+  with an 8 um switch 0.157 % at 15.3 MHz of deviation, with the centre current up from 13.0 to
+  19.5 uA (``pl_r1375_s4_*``, ``pl_r1375_s8_*``). One tt run of the 4 um case stopped on a model
+  parameter check (Pclm) in a starver and passed when repeated.
+- **A standard PMOS switch beside the skewed one holds the forward mode but bends ff_hot.** A
+  minimum pfet_01v8_lvt (0.42/0.35 um) gated from node k-1 and fed from the same starver took
+  the rho 1.25 ring from the second mode to the forward mode at tt and ff_hot, and gave 0.103 %
+  at tt but 0.218 % at ss_cold and 0.375 % at ff_hot (``as_r125_plain_*``), because it brings
+  back a PMOS path that turns off during the falling edge. A longer (0.42/1.0 um) or plain
+  pfet_01v8 switch gave 0.268 or 0.291 % at tt and 0.051 or 0.097 % at ff_hot, but after the
+  step the ring ran at 110 to 170 MHz in a disordered pattern (``asL1_*``, ``asreg_*``).
 - **Not built.** The level cancels between the two edges only at rho = 1, and it enters the
   charge per cycle with a weight of 1 - 1/rho (DR21), while the second mode needs rho above 1.25
   (DR22). No sizing here holds 0.3 % at tt with that margin, before the V-to-I mirror's 0.05 to

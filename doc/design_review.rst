@@ -277,7 +277,8 @@ the review. The trial was not taken into the product.
      - serious
      - Find the boundary in rho at each corner and current from real second-mode states, add a
        kick on one node and mismatch seeds, and state the mechanism before rho is chosen.
-     - not yet run
+     - probes that step rho from a second-mode state at three corners, 11 and 15 uA: run, rho
+       1.5 holds (design failures); supply ramp, kick and mismatch seeds: not yet run
    * - DR23
      - The skewed wiring lengthens every ring track. Each node reaches stages j-1, j and j+2, and
        the best of the 120 placement orders spans four stage pitches, against one or two now. The
