@@ -185,7 +185,7 @@ Performance
 -----------
 
 We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 81bae64
-on 2026-12-23, which the final run at ba73750 repeated with the same figures, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
+on 2026-12-23, which the final run at 179e3ba repeated with the same figures, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
 rows simulate the drawn core from its extraction (capacitance only, fingers merged) with the bias
 and the V-to-I converter from their schematics, which the view column calls extracted. The sndr,
 sndr_stretch and jitter_snr rows come from the real-number model fitted at each corner to that

@@ -63,7 +63,7 @@ slow and fast Liberty with a 5 % derate.
 ## Results
 
 All figures in this section come from one whole CI run, `.ci/run` on a clean clone on 2026-12-23
-(commit 81bae64), and the final run at ba73750 gave every figure again unchanged, with the reports in `build/signoff/talvik/report.json` and
+(commit 81bae64), and the final run at 179e3ba gave every figure again unchanged, with the reports in `build/signoff/talvik/report.json` and
 `build/signoff/core/report.json`. Every channel row simulates the drawn core from its extraction
 (capacitance only, fingers merged) with the bias and the V-to-I converter from their schematics,
 which the view column calls "extracted". The sndr and jitter rows come from the real-number model,
@@ -146,15 +146,16 @@ nonlinearity is 1.162 % with ss devices and passives low at -40 C and 1.62 V. Bo
 `signoff/pending`.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
-the review findings, DR1 to DR20, with the run or test that covers each.
+the review findings, DR1 to DR25, with the run or test that covers each.
 
 ## Run time
 
 The final whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
-ba73750, which differs from 81bae64 in documents and pending rows alone) took 119.9 CPU minutes
-(118.1 user and 1.8 system, from the shell's accounting of everything the script started) and
-1038 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for core. The run at 81bae64
-took 127.1 CPU minutes and 1113 s. At 120 CPU minutes a 2-core machine needs about 60 minutes.
+179e3ba, which differs from 81bae64 in documents, the plot script and its PNGs, and pending rows
+alone) took 121.6 CPU
+minutes (119.8 user and 1.8 system, from the shell's accounting of everything the script started)
+and 1047 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for core. The runs at
+ba73750 and 81bae64 took 119.9 and 127.1 CPU minutes and 1038 and 1113 s. At 120 CPU minutes a 2-core machine needs about 60 minutes.
 
 One channel transient (36 samples, 18.6 us, the counter through d_cosim, seven whole flops on the
 buffer) takes about 6 CPU minutes on the drawn core with merged fingers, and the channel bench at
