@@ -152,10 +152,10 @@ the review findings, DR1 to DR25, with the run or test that covers each.
 
 The final whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
 179e3ba, which differs from 81bae64 in documents, the plot script and its PNGs, and pending rows
-alone) took 121.6 CPU
-minutes (119.8 user and 1.8 system, from the shell's accounting of everything the script started)
-and 1047 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for core. The runs at
-ba73750 and 81bae64 took 119.9 and 127.1 CPU minutes and 1038 and 1113 s. At 120 CPU minutes a 2-core machine needs about 60 minutes.
+alone) took 121.6 CPU minutes (119.8 user and 1.8 system, from the shell's accounting of everything
+the script started) and 1047 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for
+core. The runs at ba73750 and 81bae64 took 119.9 and 127.1 CPU minutes and 1038 and 1113 s. At 120
+CPU minutes a 2-core machine needs about 60 minutes.
 
 One channel transient (36 samples, 18.6 us, the counter through d_cosim, seven whole flops on the
 buffer) takes about 6 CPU minutes on the drawn core with merged fingers, and the channel bench at
