@@ -458,7 +458,7 @@ corner (49.73, 42.10 and 47.45 dB against 54 dB, and 69.60, 65.37 and 68.00 dB a
   corners, because the curvature changes sign between them (DR15).
   A stage whose PMOS switches take their gate from two stages earlier gave one sign at every
   corner on the ring bench, but it has a second oscillation mode, and the sizings that avoid it
-  leave tt near 0.3 %, so it was not built (DR21 to DR25).
+  gave 0.24 to 0.34 % at tt on the ring alone, so it was not built (DR21 to DR25).
 - **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.73 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source

@@ -305,15 +305,15 @@ Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*
   low, a 100 ns supply ramp, two other patterns, and a start taken from a waveform of the second
   mode. With rho 1 the ring ran in the second mode at tt below 11.5 uA and at ff_hot. With rho
   1.125 an all-low start at ff_hot settled in it, and the sweep jumped modes (22.1 %). With rho
-  1.25 every ordinary start gave the forward mode at every corner, but the seeded start stayed in
+  1.25 and 23 fF every ordinary start gave the forward mode at every corner at 20 uA, but the seeded start stayed in
   the second mode at tt and ff_hot (56.7 and 73.5 MHz at 11 and 15 uA at tt, against about 90 MHz
   forward). With rho 1.375, 1.5 and 2 the seeded start fell back to the forward mode at 10 to
-  18 uA at tt and ff_hot, and with rho 1.5 at ss_cold too. The sizings with margin against the
-  second mode therefore leave tt near 0.3 %.
+  18 uA at tt and ff_hot, and with rho 1.5 at ss_cold too. With the product's switch these
+  sizings give 0.301 % (rho 1.375) and 0.343 % (rho 1.5) at tt.
 - **Pre-enabling the PMOS path costs supply.** The PMOS starver's current flows through the NMOS
   path for about two stage delays of every period, about one ictl on average. The ring alone
   drew 39.8 uA at 21.5 uA and 80 MHz at tt in the product stage, and 60.7 uA at 20 uA with rho
-  1.25 and 23 fF of wire. That variant would put the supply row near 175 uA at code 31. With the
+  1.25 and 23 fF of wire. By our estimate that variant would put the supply row near 175 uA at code 31. With the
   12 fF node the skewed stage needs less charge per cycle (about 155 to 166 fC at tt against
   274 fC), so the ring drew 41.0 uA at 12.3 uA with rho 1.5 and 49.1 uA at 15.4 uA with rho 1.375
   and 17 fF. Those need M near 1.0 and a DAC rescaled to the lower centre current.
@@ -323,11 +323,11 @@ Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*
   probes, tt and ff_hot at 11 and 15 uA, ss_cold as well). At ss_cold every rho from 1.25 went to
   the forward mode. At tt and ff_hot rho 1.25 stayed in the second mode with NMOS switches of 4
   and 8 um and ran in yet another pattern (206 to 232 degrees, 112 to 175 MHz) with the 2 um
-  switch. rho 1.375 left tt at 11 uA in the second mode with the 2 um switch, and went forward
-  with 4 and 8 um switches. rho 1.5 went forward with every switch. The wider switches add node
+  switch. rho 1.375 left tt at 11 uA in the second mode and ff_hot at 11 uA in a disordered
+  pattern with the 2 um switch, and went forward with 4 and 8 um switches. rho 1.5 went forward with every switch. The wider switches add node
   capacitance, so at M = 1.0 rho 1.375 with a 4 um switch gave 0.240 % at tt (20.0 MHz) and
-  with an 8 um switch 0.157 % at 15.3 MHz of deviation, with the centre current up from 13.0 to
-  19.5 uA (``pl_r1375_s4_*``, ``pl_r1375_s8_*``). One tt run of the 4 um case stopped on a model
+  with an 8 um switch 0.157 % at 15.3 MHz of deviation (13.3 MHz at ss_cold), with the centre
+  current up from 13.0 to 15.0 and 19.5 uA (``pl_r1375_s4_*``, ``pl_r1375_s8_*``). One tt run of the 4 um case stopped on a model
   parameter check (Pclm) in a starver and passed when repeated.
 - **A standard PMOS switch beside the skewed one holds the forward mode but bends ff_hot.** A
   minimum pfet_01v8_lvt (0.42/0.35 um) gated from node k-1 and fed from the same starver took
@@ -338,8 +338,10 @@ Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*
   step the ring ran at 110 to 170 MHz in a disordered pattern (``asL1_*``, ``asreg_*``).
 - **Not built.** The level cancels between the two edges only at rho = 1, and it enters the
   charge per cycle with a weight of 1 - 1/rho (DR21), while the second mode needs rho above 1.25
-  (DR22). No sizing here holds 0.3 % at tt with that margin, before the V-to-I mirror's 0.05 to
-  0.1 % and the longer tracks of the drawn node (DR23) are added. The trim DAC would also need new
+  (DR22). The sizings free of the second mode give 0.240 to 0.343 % at tt on the ring alone at
+  the product's node, which leaves no room for the V-to-I mirror's 0.05 to 0.1 % and the longer
+  tracks of the drawn node (DR23). The 8 um switch gives 0.157 %, but at 19.5 uA of centre
+  current, where the pre-enabled PMOS path puts the supply row out of reach as with 23 fF. The trim DAC would also need new
   units for the lower centre current (DR24). The trial is recorded as the fifth attempt on the
   nonlinearity row, and the stage stays as built. A means other than rho of holding the forward
   mode would let rho fall toward 1.25, which gave 0.222, 0.071 and 0.095 %.
