@@ -1,9 +1,14 @@
-* Talvik analog supply current at trim code 31
+* Talvik analog supply current at trim code 31, split by block
 .include $ROOT/spice/talvik_channel.spice
 .include $ROOT/build/kit/sky130_fd_sc_hd__dfxtp_1.spice
+.include $ROOT/build/xschem/talvik_trim_dac.spice
 
-* SUPPLY
+* SUPPLY, ONE METER PER BLOCK
 vsupply vdda 0 dc {vdd}
+vbias_meter vdda vdda_bias dc 0
+vv2i_meter vdda vdda_v2i dc 0
+vcore_meter vdda vdda_core dc 0
+vflop_meter vdda vdda_flop dc 0
 
 * SENSOR BEHIND 10 KOHM
 vsensor sensor 0 dc {vin}
@@ -21,30 +26,61 @@ rtrim2 trim_drive trim2 1k
 rtrim3 trim_drive trim3 1k
 rtrim4 trim_drive trim4 1k
 
-xchannel vdda 0 vin ibias trim0 trim1 trim2 trim3 trim4 clk_vco talvik_channel
+* CHANNEL
+* The blocks and wire estimates of talvik_channel, each block on its own supply meter
+xbias vdda_bias 0 ibias vbp vbpc talvik_bias
+xv2i vdda_v2i 0 vin feedback feedback isig vbp vbpc talvik_v2i
+xcore vdda_core 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 isig clk_vco talvik_core
+cwire_vbp vbp 0 15f
+cwire_vbpc vbpc 0 15f
+cwire_isig isig 0 10f
 
-* COUNTER CLOCK PINS
-xload1 clk_vco 0 0 0 vdda vdda unused1 sky130_fd_sc_hd__dfxtp_1
-xload2 clk_vco 0 0 0 vdda vdda unused2 sky130_fd_sc_hd__dfxtp_1
-xload3 clk_vco 0 0 0 vdda vdda unused3 sky130_fd_sc_hd__dfxtp_1
-xload4 clk_vco 0 0 0 vdda vdda unused4 sky130_fd_sc_hd__dfxtp_1
-xload5 clk_vco 0 0 0 vdda vdda unused5 sky130_fd_sc_hd__dfxtp_1
-xload6 clk_vco 0 0 0 vdda vdda unused6 sky130_fd_sc_hd__dfxtp_1
-xload7 clk_vco 0 0 0 vdda vdda unused7 sky130_fd_sc_hd__dfxtp_1
+* TRIM DAC REPLICA
+* The extracted core has one vdda, so the DAC's share is read from a copy of its schematic that
+* shares the bias lines and sources its current into the ring's ictl voltage. The copy has a
+* supply of its own, which the total leaves out.
+vdac_meter vdac_supply vdda_dac dc 0
+vdac_supply vdac_supply 0 dc {vdd}
+xdac_replica vdda_dac 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 dac_out talvik_trim_dac
+vdac_out dac_out dac_held dc 0
+edac_hold dac_held 0 isig 0 1
+
+* COUNTER FLOPS
+xload1 clk_vco 0 0 0 vdda_flop vdda_flop unused1 sky130_fd_sc_hd__dfxtp_1
+xload2 clk_vco 0 0 0 vdda_flop vdda_flop unused2 sky130_fd_sc_hd__dfxtp_1
+xload3 clk_vco 0 0 0 vdda_flop vdda_flop unused3 sky130_fd_sc_hd__dfxtp_1
+xload4 clk_vco 0 0 0 vdda_flop vdda_flop unused4 sky130_fd_sc_hd__dfxtp_1
+xload5 clk_vco 0 0 0 vdda_flop vdda_flop unused5 sky130_fd_sc_hd__dfxtp_1
+xload6 clk_vco 0 0 0 vdda_flop vdda_flop unused6 sky130_fd_sc_hd__dfxtp_1
+xload7 clk_vco 0 0 0 vdda_flop vdda_flop unused7 sky130_fd_sc_hd__dfxtp_1
 
 * Holding ring_out low sets every other ring node, and ring_out is a net of the core in
 * its schematic and its extraction alike
-.ic v(xchannel.xcore.ring_out)=0
+.ic v(xcore.ring_out)=0
 
-* The load cells draw from vdda too, so their clock-pin current is counted with the channel's
 .control
-save v(clk_vco) i(vsupply) v(vdda)
+save v(clk_vco) i(vsupply) i(vbias_meter) i(vv2i_meter) i(vcore_meter) i(vflop_meter) i(vdac_meter) v(vdda)
 tran 0.1n 1u
 let half = v(vdda)[0] / 2
 meas tran t_first when v(clk_vco)=half rise=10
 meas tran t_last when v(clk_vco)=half rise=40
 meas tran i_average avg i(vsupply) from=$&t_first to=$&t_last
+meas tran i_bias avg i(vbias_meter) from=$&t_first to=$&t_last
+meas tran i_v2i avg i(vv2i_meter) from=$&t_first to=$&t_last
+meas tran i_core avg i(vcore_meter) from=$&t_first to=$&t_last
+meas tran i_flop avg i(vflop_meter) from=$&t_first to=$&t_last
+meas tran i_dac avg i(vdac_meter) from=$&t_first to=$&t_last
 let idd_ua = -i_average * 1e6
+let bias_ua = i_bias * 1e6
+let v2i_ua = i_v2i * 1e6
+let dac_ua = i_dac * 1e6
+let ring_buffer_ua = (i_core - i_dac) * 1e6
+let flops_ua = i_flop * 1e6
 print idd_ua
+print bias_ua
+print v2i_ua
+print dac_ua
+print ring_buffer_ua
+print flops_ua
 .endc
 .end
