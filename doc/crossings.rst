@@ -42,8 +42,8 @@ The oscillator core is simulated from its extraction, and the bias and the V-to-
 
 Every figure, as signoff judged it against the specification's rows. The ceiling row is the
 counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the
-V-to-I mirror. signoff's status column says "on the schematic" for every row, also where the
-bench simulated the extracted core.
+V-to-I mirror. signoff's status column says "on the schematic" because the bias and the V-to-I
+converter are simulated from their schematics, while the core is simulated from its extraction.
 
 .. list-table::
    :header-rows: 1

@@ -191,9 +191,9 @@ and the V-to-I converter from their schematics, which the view column calls extr
 sndr_stretch and jitter_snr rows come from the real-number model fitted at each corner to that
 corner's own trim, tuning sweep and .noise runs, and its noise is an estimate from .noise. The
 agreement row compares the noiseless model with the transistor runs of the channel bench.
-signoff's own values file says "schematic" for all of these runs, so the view comes from the
-project, and ``doc/plots.py`` fails unless each extracted run's cells file holds the extracted
-core. Each cell is the worst figure at that corner, over the ten mismatch seeds, both inputs and
+signoff's values file says "schematic" for these runs, because the bias and the V-to-I converter
+are simulated from their schematics. The view of the core comes from the project, and
+``doc/plots.py`` fails unless each extracted run's cells file holds the extracted core. Each cell is the worst figure at that corner, over the ten mismatch seeds, both inputs and
 both loops where the row has them. Rows judged at tt alone leave the other corners empty.
 
 The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.

@@ -144,8 +144,8 @@ def write(output, rows, folder, status):
                   "     - %g" % crossing["temp"], "     - %s" % crossing["res"], "     - %s" % crossing["about"]]
     lines += ["", "Every figure, as signoff judged it against the specification's rows. The ceiling row is the",
               "counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the",
-              "V-to-I mirror. signoff's status column says \"on the schematic\" for every row, also where the",
-              "bench simulated the extracted core.", "", ".. list-table::", "   :header-rows: 1", ""]
+              "V-to-I mirror. signoff's status column says \"on the schematic\" because the bias and the V-to-I",
+              "converter are simulated from their schematics, while the core is simulated from its extraction.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
     lines += ["", "Every value that the benches printed for those rows, by crossing. The trim code and the",

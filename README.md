@@ -219,10 +219,13 @@ one thread with a 0.1 ns largest step. The buffer output is loaded by seven
 sky130_fd_sc_hd__dfxtp_1 cells in the channel bench, and by their clock-net transistors alone in the
 frequency runs, which read the same frequency within 0.005 % at every corner.
 
-signoff prints "on the schematic" for every row of `signoff/talvik.toml`, also where the bench
-simulated the extracted core or the figure comes from the model. Each run's cells file says which view it holds, and `.ci/run` fails
-unless every run that holds talvik_core holds the project's extraction. The wording stands as a
-`tool:` row in `signoff/pending`.
+Every channel row simulates the drawn core from its extraction, with the bias and the V-to-I
+converter from their schematics, because those two blocks are not drawn yet. signoff therefore
+labels these rows "on the schematic", and its note names talvik_bias and talvik_v2i as simulated
+from their SPICE netlists with no layout extracted. The model rows (sndr, sndr_stretch, jitter_snr)
+come from the real-number model fitted to the same benches. Each run's cells file says which view
+of the core it holds, and `.ci/run` fails unless every run that holds talvik_core holds the
+project's extraction.
 
 | bench | what it does |
 |---|---|
