@@ -2,7 +2,7 @@ Talvik V2I loop stability, Tian probes in the op-amp loop and the mirror cascode
 
 * SUPPLY AND REFERENCE
 VDDA vdda 0 {vdd}
-IREF ibias 0 10u
+IREF ibias 0 4.8u
 RREF ibias 0 10meg
 
 * INPUT THROUGH THE SENSOR IMPEDANCE

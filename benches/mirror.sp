@@ -2,7 +2,7 @@ Talvik V2I mirror nonlinearity, copy current against diode current over the inpu
 
 * SUPPLY AND REFERENCE
 VDDA vdda 0 {vdd}
-IREF ibias 0 10u
+IREF ibias 0 4.8u
 RREF ibias 0 10meg
 
 * INPUT THROUGH THE SENSOR IMPEDANCE

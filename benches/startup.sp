@@ -4,7 +4,7 @@
 
 * SUPPLY AND REFERENCE RAMP TOGETHER IN 100 NS
 vsupply vdda 0 pwl(0 0 100n {vdd})
-iref ibias 0 pwl(0 0 100n 10u)
+iref ibias 0 pwl(0 0 100n 4.8u)
 rref ibias 0 10meg
 
 * LOWEST INPUT AND CODE 0, THE SLOWEST START

@@ -10,7 +10,7 @@ vsensor sensor 0 dc {vin}
 rsensor sensor vin 10k
 
 * REFERENCE CURRENT WITH FINITE OUTPUT RESISTANCE
-iref ibias 0 dc 10u
+iref ibias 0 dc 4.8u
 rref ibias 0 10meg
 
 * TRIM CODE 31

@@ -60,7 +60,7 @@ The channel, talvik_channel:
      - sensor voltage, 0.3 V at zero input, driven through 10 kohm
    * - ibias
      - input
-     - 10 uA
+     - 4.8 uA
      - reference current, sunk from the pin by an external reference
    * - trim0..trim4
      - input
@@ -139,7 +139,7 @@ Operating conditions
      - kohm
    * - reference current at ibias
      -
-     - 10
+     - 4.8
      -
      - uA
    * - sample clock clk_sample

@@ -41,7 +41,7 @@ def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1
         "rsensor sensor vin 10k",
         "",
         "* REFERENCE CURRENT WITH FINITE OUTPUT RESISTANCE",
-        "iref ibias 0 dc 10u",
+        "iref ibias 0 dc 4.8u",
         "rref ibias 0 10meg",
         "",
         "* TRIM CODE",

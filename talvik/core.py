@@ -68,7 +68,7 @@ def testbench(vdd, code, resistor, start_nodes):
         "vsupply vdda 0 dc %g" % vdd,
         "",
         "* BIAS FROM A 10 UA REFERENCE",
-        "iref ibias 0 dc 10u",
+        "iref ibias 0 dc 4.8u",
         "rref ibias 0 10meg",
         "xbias vdda 0 ibias vbp vbpc talvik_bias",
         "",

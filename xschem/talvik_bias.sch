@@ -10,20 +10,20 @@ C {iopin.sym} 0 -160 0 0 {name=p3 lab=ibias}
 C {opin.sym} 0 -140 0 0 {name=p4 lab=vbp}
 C {opin.sym} 0 -120 0 0 {name=p5 lab=vbpc}
 T {REFERENCE DIODE} 300 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=60 L=5 nf=25 mult=1 ad=17.4 as=17.4 pd=134.5 ps=134.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=28.8 L=5 nf=12 mult=1 ad=8.352 as=8.352 pd=64.56 ps=64.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=top}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {25 DAC units, 300 um2 gate for 1/f noise} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=60 L=0.5 nf=25 mult=1 ad=17.4 as=17.4 pd=134.5 ps=134.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {12 DAC units at 4.8 uA, 144 um2 gate} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=28.8 L=0.5 nf=12 mult=1 ad=8.352 as=8.352 pd=64.56 ps=64.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=top}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {cascode units, copies see the same Vsd} 760 -60 0 0 0.2 0.2 {}
 T {CASCODE GATE DROP} 300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 200 0 0 {name=l9 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 300 170 0 1 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 300 230 0 1 {name=l11 sig_type=std_logic lab=ibias}

@@ -21,7 +21,7 @@ and 3.4).
 
 | cell | view | ports | function |
 |---|---|---|---|
-| talvik_bias | xschem | vdda vssa ibias vbp vbpc | cascode PMOS bias from a 10 uA reference sunk at ibias |
+| talvik_bias | xschem | vdda vssa ibias vbp vbpc | cascode PMOS bias from a 4.8 uA reference sunk at ibias |
 | talvik_v2i | xschem | vdda vssa vin fb src iout vbp vbpc | two-stage Miller op-amp, LVT follower onto 50 kohm res_high_po, PMOS mirror (ratio 1.4) with a simple diode side and an output cascode whose gate an OTA drives so the output drain follows the diode drain |
 | talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 20 always on, 1/2/4/8/16 switched |
 | talvik_ring | xschem | vdda vssa ictl out | five current-starved stages: nfet_01v8_lvt diode of 2.82 um2, a copy of half its size into a PMOS diode of half a starver, starvers of the diodes' units, LVT switches, 1 x 1 um MIM on every node |
