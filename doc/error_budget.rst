@@ -19,14 +19,14 @@ polarity, each starver setting one edge in ten independently.
      - ff_hot
      - basis
    * - trim code
-     - 15
      - 14
-     - 25
+     - 13
+     - 24
      - trim procedure
    * - nonlinearity (% of span)
-     - 0.223
-     - 0.852
-     - 0.396
+     - 0.216
+     - 0.853
+     - 0.392
      - tuning bench, best-fit line over nine points
    * - quantization
      - 77.0
@@ -34,35 +34,35 @@ polarity, each starver setting one edge in ten independently.
      - 76.5
      - first-order shaping of a one-count step, tuning bench gain
    * - tuning nonlinearity
-     - 55.8
+     - 56.2
      - 42.8
      - 50.1
      - harmonics of a cubic fitted to the nine tuning points
    * - 1/f noise of the control current
-     - 49.8
-     - 49.1
+     - 49.9
+     - 49.2
      - 49.5
      - estimate from .noise, every device of the ictl path and the starvers
    * - thermal noise and edge jitter
-     - 70.8
+     - 70.3
      - 65.6
-     - 69.9
+     - 69.3
      - estimate from .noise, the same devices
    * - input network
+     - 72.0
      - 72.2
-     - 72.3
-     - 71.9
+     - 71.7
      - estimate from .noise, sensor resistor and V-to-I converter (inside the two rows above)
    * - starvers alone
-     - 64.3
-     - 63.1
+     - 64.4
+     - 63.2
      - 64.4
      - estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)
    * - total
-     - 48.8
+     - 49.0
      - 41.9
-     - 46.7
+     - 46.8
      - power sum of the first four rows
 
 The worst corner is ss_cold, where the total is 41.9 dB against the specification's 48 dB, so the
-budget does not hold there. The 1/f row at ss_cold is 49.1 dB against the 52 dB target, short by 2.9 dB.
+budget does not hold there. The 1/f row at ss_cold is 49.2 dB against the 52 dB target, short by 2.8 dB.
