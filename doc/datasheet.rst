@@ -184,8 +184,8 @@ corners, so the code is found on every part.
 Performance
 -----------
 
-We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 81bae64
-on 2026-12-23, which the final run at 179e3ba repeated with the same figures, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit edf0e4f
+on 2026-12-23, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
 rows simulate the drawn core from its extraction (capacitance only, fingers merged) with the bias
 and the V-to-I converter from their schematics, which the view column calls extracted. The sndr,
 sndr_stretch and jitter_snr rows come from the real-number model fitted at each corner to that
@@ -210,21 +210,21 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - met
    * - conversion_typical
      - at least 15.625 count
-     - 20.22
+     - 20.25
      -
      -
      - extracted
      - yes
    * - conversion
      - at least 15.625 count
-     - 20.22
-     - 17.19
-     - 19.19
+     - 20.25
+     - 17.25
+     - 19.12
      - extracted
      - yes
    * - agreement
      - at most 0.15 count
-     - 0.0312
+     - 0
      - 0.0312
      - 0.0312
      - model and extracted
@@ -259,77 +259,77 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - sndr
      - at least 48 dB
-     - 49.73
+     - 49.95
      - 42.1
      - 47.45
      - model
      - no
    * - sndr_stretch
      - at least 54 dB
-     - 49.73
+     - 49.95
      - 42.1
      - 47.45
      - model
      - no, stretch
    * - jitter_snr
      - at least 70 dB
-     - 69.6
-     - 65.37
-     - 68
+     - 69.33
+     - 64.54
+     - 67.9
      - model
      - no, stretch
    * - f0
      - at most 2 %
-     - 0.5276
-     - 0.817
-     - 0.4876
+     - 0.6462
+     - 0.4179
+     - 0.1498
      - extracted
      - yes
    * - f0_mismatch
      - at most 2 %
-     - 0.8937
-     - 0.9212
-     - 0.717
+     - 0.8191
+     - 0.7978
+     - 0.5912
      - extracted
      - yes
    * - deviation
      - at least 16 MHz
-     - 20.62
-     - 17.09
-     - 19.38
+     - 20.64
+     - 17.15
+     - 19.37
      - extracted
      - yes
    * - nonlinearity
      - at most 0.3 %
-     - 0.2233
-     - 0.853
-     - 0.3954
+     - 0.2152
+     - 0.8519
+     - 0.3921
      - extracted
      - no
    * - gain_drift
      - at most 15 %
-     - 6.773
-     - 4.43
-     - 8.031
+     - 6.824
+     - 4.424
+     - 7.988
      - extracted
      - yes
    * - phase_margin
      - at least 55 deg
-     - 72.94
-     - 76.93
-     - 74.73
+     - 74.52
+     - 78.56
+     - 75.03
      - extracted
      - yes
    * - startup
      - at most 1 us
-     - 0.3043
-     - 0.4188
-     - 0.1904
+     - 0.5902
+     - 0.6372
+     - 0.4572
      - extracted
      - yes
    * - supply_current
      - at most 150 uA
-     - 144.7
+     - 135.3
      -
      -
      - extracted
@@ -348,29 +348,29 @@ from the trim code above.
      - ss_cold
      - ff_hot
    * - trim code
-     - 15
      - 14
-     - 25
+     - 13
+     - 24
    * - trim codes of the seeds
      - 9 to 18 (10 seeds)
      - 7 to 18 (10 seeds)
-     - 19 to 28 (10 seeds)
+     - 18 to 28 (10 seeds)
    * - mean count at 0.1, 0.3, 0.5 V
-     - 29.0938, 39.2500, 49.3125
-     - 30.5312, 39.4062, 47.7188
-     - 29.7812, 39.2500, 48.9688
+     - 28.6250, 38.8125, 48.8750
+     - 30.0312, 38.9062, 47.2812
+     - 29.5625, 39.0000, 48.6875
    * - calibration gain (count/V) and offset (count) at 27 C
-     - 50.726, 24.012
-     - 42.356, 26.141
-     - 58.328, 21.312
+     - 50.753, 23.548
+     - 42.308, 26.432
+     - 58.348, 21.581
    * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
-     - 86.7
-     - 89.8
-     - 83.8
+     - 81.9
+     - 83.5
+     - 79.9
    * - cascode amplifier loop margin, worst of 0.1 and 0.5 V (deg)
-     - 72.9
-     - 76.9
-     - 74.7
+     - 74.5
+     - 78.6
+     - 75.0
 
 The drawn core alone, trimmed from a bench current equal to the V-to-I converter's zero-input
 output, is judged in ``build/signoff/core`` of the same run
@@ -389,9 +389,9 @@ of the drawn core.
      - met
    * - core_f0
      - at most 2 %
-     - 0.2186
-     - 0.5514
-     - 0.1347
+     - 0.951
+     - 0.6827
+     - 0.4933
      - extracted
      - yes
 
@@ -405,10 +405,10 @@ Supply current and area
      - value
      - condition
    * - analog supply current
-     - 144.68 uA
+     - 135.27 uA
      - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
    * - analog supply current
-     - 102.24 uA
+     - 92.83 uA
      - tt, vin 0.1 V, code 31
    * - area of the drawn core (trim DAC, ring, buffer)
      - 19,728 um2
@@ -421,6 +421,35 @@ Code 31 with the top input is the most current the channel draws. The bias and t
 converter are schematics only, so the area covers the drawn core alone. The figures come from the
 supply bench at tt and from the DRC, LVS and extraction checks of ``build/signoff/core``, in the
 same run.
+
+The supply bench gives each block its own meter in the same deck. The trim DAC's share is read
+from a copy of its schematic that shares the bias lines and sources its current into the ring's
+ictl voltage on a supply of its own, and the ring and buffer are the core's meter less that share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, tt, code 31 (uA)
+     - vin 0.1 V
+     - vin 0.5 V
+   * - reference and bias (4.8 uA reference)
+     - 4.90
+     - 4.90
+   * - V-to-I converter
+     - 11.24
+     - 30.36
+   * - trim DAC (schematic copy)
+     - 20.91
+     - 20.91
+   * - ring and buffer (extracted core less the DAC copy)
+     - 50.09
+     - 70.62
+   * - the seven counter flops' own current
+     - 5.69
+     - 8.47
+   * - total
+     - 92.83
+     - 135.27
 
 Curves
 ------
@@ -450,22 +479,24 @@ Unmet rows
 
 Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
 run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing, and both miss at every
-corner (49.73, 42.10 and 47.45 dB against 54 dB, and 69.60, 65.37 and 68.00 dB against 70 dB).
+corner (49.95, 42.10 and 47.45 dB against 54 dB, and 69.33, 64.54 and 67.90 dB against 70 dB).
 
-- **nonlinearity** is 0.853 % at ss_cold and 0.395 % at ff_hot against 0.3 %, and 0.223 % at tt.
+- **nonlinearity** is 0.852 % at ss_cold and 0.392 % at ff_hot against 0.3 %, and 0.215 % at tt.
   The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
   attempts and the review of the ring stage showed that no sizing of this stage holds both
-  corners, because the curvature changes sign between them (DR15).
-  A stage whose PMOS switches take their gate from two stages earlier gave one sign at every
-  corner on the ring bench, but it has a second oscillation mode, and the sizings that avoid it
-  gave 0.24 to 0.34 % at tt on the ring alone, so it was not built (DR21 to DR25).
-- **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.73 dB at tt (model).
+  corners, because the curvature changes sign between them (DR15). A last round judged two more
+  stages against a gate on the ring bench, and neither passed it. The skewed PMOS drive, gated
+  through an inverter on node k-2, held the forward mode but gave 0.297 % at ss_cold and 0.359 %
+  at ff_hot with the recorded ring-to-channel differences, needed about 149 uA of supply and
+  rested after a supply ramp at tt and ss_cold. Switches four times wider kept the sign change and
+  cut the deviation at ss_cold to 8.92 MHz (*Design failures*, last ring-stage round).
+- **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.95 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source
   degeneration, and the 2.82 um2 unit with a half copy now built) are in *Design failures*.
 
 The planted fault that must move a figure of the model (the ring's copy drawn at a quarter of the
-diode) lowers the model's SNDR from 49.73 to 47.57 dB at tt and from 47.45 to 46.12 dB at ff_hot,
+diode) lowers the model's SNDR from 49.95 to 47.55 dB at tt and from 47.45 to 46.17 dB at ff_hot,
 and raises it to 43.59 dB at ss_cold. signoff judges the sndr row over every corner, and that row
 already fails at ss_cold without the fault, so it cannot count the fault as caught. The fault
 stays in CI as a listed miss.
@@ -473,18 +504,20 @@ stays in CI as a listed miss.
 The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:
 
-- The error budget (``make budget`` on the extracted core at the three corners, noise estimated
-  from .noise) gives a total of 48.8, 41.9 and 46.7 dB at tt, ss_cold and ff_hot. The control
-  current's 1/f row is 49.8, 49.1 and 49.5 dB against targets of 53, 52 and 52 dB.
+- The error budget (``make budget`` on the extracted core at the three corners with the present
+  bias, noise estimated from .noise, run outside CI) gives a total of 49.0, 41.9 and 46.8 dB at
+  tt, ss_cold and ff_hot. The control current's 1/f row is 49.9, 49.2 and 49.5 dB against targets
+  of 53, 52 and 52 dB.
 - At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.90 MHz
   against 16 MHz and code 31 reaches only 77.20 MHz. At ss devices, -40 C and 1.62 V with passives
   low, the nonlinearity is 1.162 %, and at ss devices, -40 C and 1.98 V it is 0.313 %. These come
-  from ``make crossings`` on the extracted core, which runs outside CI.
+  from ``make crossings`` on the extracted core with the earlier 10 uA bias, which runs outside CI
+  and was not rerun after the bias change. The ring stage, which sets both, did not change.
 
 Further detail
 --------------
 
 The error terms are set out in *Error budget* (``doc/error_budget.rst``), the runs beyond the
-sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR20 in
+sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR34 in
 *Design review* (``doc/design_review.rst``) and every failure met, with its cause and fix, in
 *Design failures* (``doc/design_failures.rst``).

@@ -346,6 +346,426 @@ Each cell gives the nonlinearity and the deviation. The runs are ``skewn125c30_*
   nonlinearity row, and the stage stays as built. A means other than rho of holding the forward
   mode would let rho fall toward 1.25, which gave 0.222, 0.071 and 0.095 %.
 
+Last ring-stage round
+---------------------
+
+The third review (DR26 to DR30) allowed one more round on the stage, with at most two candidates,
+each judged on one table against a gate. The gate adds to each ring-bench nonlinearity the
+difference between the built stage's ring bench and the extracted channel's tuning bench at the
+same corner. The built stage's ring bench (product schematic, M = 1.4, 14 fF of wire a node)
+gave 0.216, 0.761 and 0.245 % at tt, ss_cold and ff_hot, and 1.024 % (ss, -40 C, 1.62 V, passives
+low) and 0.259 % (ss, -40 C, 1.98 V, passives high) at the crossings, with 16.95 MHz of deviation
+at ss_cold (``built/ring_*``, ``base_ring_tt``). The recorded differences are therefore +0.007,
++0.092 and +0.150 % at the corners and +0.138 and +0.054 % at the crossings. Note that the built
+stage itself misses the 18.0 MHz deviation gate at ss_cold.
+
+Skewed PMOS drive, sixth attempt (candidate A)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage is the skewed ring of the fifth attempt with a different drive for the skewed PMOS
+switch. In the fifth attempt the PMOS switch of stage k is gated from node k-3 and the NMOS
+starvers carry rho = 1.25 times the PMOS starver current, set by a second NMOS starver of
+1.68/0.42 um (nf 4) in parallel with the unit. Here the gate of that switch is driven by a static
+inverter on node k-2 (pfet_01v8 0.84/0.15 um, nfet_01v8 0.42/0.15 um) instead. In the forward mode
+the inverter output follows node k-3 one stage delay later, so the PMOS path is still enabled
+before the NMOS switch releases the node and disabled before it engages. In the second mode the
+inverter output is low around the falling edge of node k instead of its rising edge, and the PMOS
+loop then holds no inversion, so that mode cannot run. Every other device is as in the product
+stage.
+
+The decks carry 18 fF of wire per node (the product's 14 fF plus 4 fF for the longer skewed
+tracks) and run with M = 1.27 on the ring bench, which reaches 18.0 MHz at ss_cold (M = 1.23
+gave 17.53 MHz). All runs are ring bench runs on edited copies of the schematic ring, outside signoff,
+and every folder named below is a scratch folder ``cand_a/...``. The ring's own supply is a separate
+source in our copy of the ring bench, so the ring current excludes ictl.
+
+Gate table
+^^^^^^^^^^
+
+Nonlinearity is the ring bench figure plus the recorded ring-to-channel difference at that corner
+(tt +0.007 %, ss_cold +0.092 %, ff_hot +0.150 %, ss_passives_low +0.138 %, ss_cold_high_supply
++0.054 %). The ring bench figure alone is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - figure
+     - built stage
+     - candidate A
+     - gate
+   * - nonlinearity, tt
+     - 0.223 % (0.216 %)
+     - 0.183 % (0.176 %)
+     - at most 0.2 %
+   * - nonlinearity, ss_cold
+     - 0.853 % (0.761 %)
+     - 0.297 % (0.205 %)
+     - at most 0.2 %
+   * - nonlinearity, ff_hot
+     - 0.395 % (0.245 %)
+     - 0.359 % (0.209 %)
+     - at most 0.2 %
+   * - nonlinearity, ss_passives_low
+     - 1.162 % (1.024 %)
+     - 0.395 % (0.257 %)
+     - at most 0.2 %
+   * - nonlinearity, ss_cold_high_supply
+     - 0.313 % (0.259 %)
+     - 0.191 % (0.137 %)
+     - at most 0.2 %
+   * - deviation, ss_cold
+     - 16.95 MHz
+     - 18.09 MHz
+     - at least 18.0 MHz
+   * - 1/f row, tt / ss_cold / ff_hot
+     - 49.8 / 49.1 / 49.5 dB
+     - not run
+     - 53 / 52 / 52 dB
+   * - budget total, tt / ss_cold / ff_hot
+     - 48.8 / 41.9 / 46.7 dB
+     - not run
+     - at least 48.5 dB
+   * - supply, code 31, 0.5 V, tt
+     - 144.68 uA
+     - 149.0 uA
+     - at most 147 uA
+   * - mode
+     - not run
+     - fails (ring rests after the supply ramp at tt and ss_cold)
+     - forward mode alone
+
+The candidate fails the nonlinearity gate at ss_cold, ff_hot and ss_passives_low, the supply gate
+without freed current, and the mode gate. The 1/f row and the budget total were not run, because
+the earlier gates had failed. The stage is not built.
+
+Supply estimate
+^^^^^^^^^^^^^^^
+
+The DAC is assumed rescaled with the charge per cycle at tt (230.1 fC against 292.9 fC for the
+product ring on the same bench), so code 31 gives 20.4 x 230.1 / 292.9 = 16.03 uA. The mirror
+gives 1.27 x 10 uA = 12.70 uA at 0.5 V, so ictl at code 31 is 28.73 uA. At that current the ring
+drew 70.30 uA (2.447 ictl, 122.4 MHz, ``sp_inv042_tt_code31``). The product ring drew 60.29 uA
+(1.753 ictl) at 34.4 uA on the same bench (``sp_built_tt_code31``). Then
+
+    144.68 + (70.30 - 60.29) - (20.40 - 16.03) - (14.00 - 12.70) = 149.0 uA.
+
+If the candidate's schematic figure is set against the extracted core's 1.85 ictl (63.6 uA)
+instead, the total is 145.7 uA. We take 149.0 uA because both ring figures then come from the
+same bench. At least 2.0 uA must be freed before the row holds. The fifth attempt's ring drew
+80.65 uA (2.954 ictl) at 27.3 uA (``sp_skew125_tt_code31``).
+
+Findings
+^^^^^^^^
+
+- **The fifth attempt is reproduced at the honest node.** With rho 1.25 and 18 fF, the k-3
+  ring gave 0.189 % and 20.72 MHz at tt and 0.066 % and 17.76 MHz at ss_cold with M = 1.2, and
+  0.041 % and 23.62 MHz at ff_hot with M = 1.23. The ring drew 3.15 ictl at tt and 3.80 ictl at
+  ff_hot at 16 uA (``rb_skew125_c18_m12_tt``, ``rb_skew125_c18_m12_ss_cold``,
+  ``rb_skew125_c18_m123_ff_hot``). Scaled with M to the 1.23 that ss_cold needs for 18 MHz, tt
+  would read about 0.194 % on the ring, so even this ring is at the edge of the tt gate.
+- **The genuine second-mode state persists in that ring.** The ring was started from a
+  second-mode pattern at rho 1, settled in the second mode (32.7 and 42.6 MHz at tt, 29.9 and
+  41.4 MHz at ff_hot, at 11 and 15 uA), and the rest of the NMOS starver was switched in at
+  0.3 us by a bench switch. It stayed in the second mode at 43.6 and 56.0 MHz (tt) and 43.4 and
+  60.5 MHz (ff_hot) against about 52 and 70 MHz forward (``pr_base_*``). The mode is read from
+  the phase of each node after the one before it over the last 0.25 us, about 216 degrees in the
+  forward mode and 288 degrees in the second mode.
+- **Four means were screened, each at tt and ff_hot at 11 and 15 uA from that state.**
+
+  ===============================================  ===========================================  ====================
+  means                                            result after the step                        probes
+  ===============================================  ===========================================  ====================
+  k-1 PMOS switch (2/0.35 um) in series with the   forward at all four, and the seed already    ``pr_nor2_*``
+  skewed one, so the path needs both inputs low    fell forward at rho 1
+  weak steering path, its own 0.42/0.42 um         second mode at tt 11 and 15 uA and ff_hot    ``pr_weak042_*``
+  starver and a 0.42/1.0 um LVT switch from k-1    15 uA, disordered at ff_hot 11 uA
+  gate capacitance (nfet_01v8 1/1 um) from node    second mode at tt 15 uA, disordered at the   ``pr_feed1_*``
+  k-2 to node k                                    other three (up to 99.9 MHz)
+  skewed gate from an inverter on node k-2         forward at all four (49.1 and 65.9 MHz at    ``pr_inv042_*``
+                                                   tt, 48.8 and 65.6 MHz at ff_hot)
+  ===============================================  ===========================================  ====================
+
+  The inverter was kept. The series switch is not worth its genuine-state probe (a bench bypass
+  across the added switch was prepared but not run), because it fails the nonlinearity gate
+  by far.
+- **The series k-1 switch times the rise again.** It gave 0.730 % at tt and 0.835 % at ss_cold
+  with 11.79 MHz of deviation there (``rb_nor2_c18_m123_tt``, ``rb_nor2_c18_m123_ss_cold``). When
+  the NMOS switch releases the node, node k-1 is still part way down, so the added PMOS switch
+  conducts only once its source is above that level by a threshold, and the starver loses its
+  headroom at 1.62 V. The charge per cycle rose by 4.1 % over 11 to 21 uA at ss_cold. Note that
+  without the pre-enabled path the ring drew only 2.1 ictl at tt and 1.5 ictl at ss_cold.
+- **The inverter drive bends ss_cold and ff_hot.** The kept ring gave 0.176 % at tt, 0.205 % at
+  ss_cold and 0.209 % at ff_hot against 0.189, 0.066 and 0.041 % for the k-3 ring
+  (``rb_inv042_c18_m127_*``). The charge per cycle rises by about the same 1.2 % over the range,
+  but more evenly, so less of it is taken up by the fitted line. We read this as a loss of timing
+  margin, because the pre-enable shrinks from two stage delays to one less the inverter's delay,
+  and that delay is a larger share of the period at the higher currents. The reading was not
+  checked on the node waveforms. The variants below, all at M = 1.23, did not bring ss_cold
+  near the 0.108 % that the gate leaves there.
+
+  =====================================================  ========  ========  ========================================
+  variant at M = 1.23                                    tt        ss_cold   run
+  =====================================================  ========  ========  ========================================
+  inverter 0.84/0.42 um, rho 1.25                        0.163 %   0.198 %   ``rb_inv042_c18_m123_*``
+  inverter 1.68/0.42 um (higher trip point), rho 1.25              0.191 %   ``rb_inv168_c18_m123_ss_cold``
+  inverter 0.84/0.42 um and k-3 switch in series                   0.365 %   ``rb_invs_c18_m123_ss_cold``
+  inverter 0.84/0.42 um, rho 1.125                       0.130 %   0.178 %   ``rb_inv042_r1125_c18_m123_*``
+  inverter 1.68/0.84 um, rho 1.25                                  0.179 %   ``rb_invf_c18_m123_ss_cold``
+  inverter 1.68/0.84 um, rho 1.125                                 0.137 %   ``rb_invf_r1125_c18_m123_ss_cold``
+  inverter 1.68/0.84 um, rho 1                                     0.148 %   ``rb_invf_r1_c18_m123_ss_cold``
+  =====================================================  ========  ========  ========================================
+
+  The 1.68/0.84 um inverter with rho 1.125 gave 0.128 % at ff_hot, and the ring drew 6.0 ictl
+  there, because the inverters conduct through their slow input edges at 1.98 V
+  (``rb_invf_r1125_c18_m123_ff_hot``). The 0.84/0.42 um inverter drew 4.65 ictl at ff_hot.
+- **The kept ring rests after a supply ramp at tt and ss_cold.** With every node low, every
+  inverter output is high, so every PMOS path is off, and every NMOS switch is off as well. The
+  nodes then drift only by leakage. After 1 us they sat between 0.02 and 0.46 V at tt and
+  between 0.21 and 0.28 V at ss_cold, the same in every such probe whatever the current and
+  offsets, with no oscillation (``md_inv042_tt_*_ramp*``, ``md_inv042_ss_cold_*_ramp*``). At
+  ff_hot the leakage frees the ring and it starts in the forward mode (``md_inv042_ff_hot_*_ramp*``).
+  The non-inverting PMOS loop that removes the second mode is what creates this rest state.
+- **Every other mode probe of the kept ring ended in the forward mode.** The probes ran at
+  every corner at the lowest operating current of the sweep (13.33, 14.81 and 12.90 uA at tt,
+  ss_cold and ff_hot) and at 8.3 uA for the startup bench (code 0 and 0.1 V with the DAC
+  rescaled as above), 1 us each (``md_inv042_*``). The kick is 100 uA for 1 ns out of n1 at
+  0.3 us, which took the node 0.67 V below ground at tt. The half copy MNC and the PMOS diode MPD were
+  offset by 3 sigma together, both in the direction that lowers rho and both in the direction
+  that raises it, by series gate sources on a scratch copy (13.8 mV on MNC and 20.9 mV on MPD
+  from the kit's 5.456 and 5.856 mV um over 1.41 and 0.71 um2). Note that a genuine second-mode
+  state formed only at tt and ff_hot at the lowest operating current (36.5 and 33.4 MHz before
+  the step). At ss_cold the seed fell forward already at rho 1, at 8.3 uA it stopped at rho 1,
+  and with the offsets in place from the start it either stopped (rho below 1) or fell forward
+  before the step. Those cases show the step from a stopped or forward ring, not from the
+  second mode.
+
+Run count
+^^^^^^^^^
+
+We made 21 ring bench runs, 62 mode probes of 0.8 to 1 us (about five ring bench runs of
+CPU time) and three single ring transients at the code 31 current. Every run used ngspice with
+one thread, at most two at a time, and the kit's fixed seed.
+
+Wide switches, seventh attempt (candidate B)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Candidate B keeps the built current-starved stage and makes both switches of every stage four
+times wider (MPWk pfet_01v8_lvt 8/0.35 um and MNWk nfet_01v8_lvt 8/0.15 um, nf 4 with 2 um
+fingers). Each edge of the built stage is timed by the input level at which the other path hands
+the node over, and that level moves with ictl in opposite directions at ss_cold and ff_hot. A DC
+model of one stage's two paths at 11, 16 and 21 uA suggested that wider switches, handing over at
+a smaller overdrive, would turn the ss_cold curvature to the sign of tt and ff_hot. The review of
+the proposal pointed out that the model was read at the wrong currents, and the ring bench now
+shows that the sign change is not cured. The wide switches roughly halve the curvature at every
+corner, by about the factor by which they raise the charge per cycle, and the deviation at
+ss_cold falls to 8.9 MHz. The candidate is recorded as an attempt and not built.
+
+Every figure below is from the project's ring bench outside signoff (ring, buffer and the seven
+flop clock loads, M = 1.4, 14 fF of wire a node) on a scratch copy of the ring netlist. Run folders are scratch folders ``cand_b/...``, and the
+built stage's column is ``built/ring_*`` with ``base_ring_tt``. The
+nonlinearity rows add the recorded difference between the built ring bench and the extracted
+channel's tuning bench at the same corner. The variant has switches of twice the built width
+(4/0.35 and 4/0.15 um, nf 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - built stage
+     - candidate B (4x switches)
+     - variant (2x switches)
+     - gate
+   * - nonlinearity tt
+     - 0.216 + 0.007 = 0.223 %
+     - 0.091 + 0.007 = 0.098 %
+     - 0.071 + 0.007 = 0.078 %
+     - at most 0.2 %
+   * - nonlinearity ss_cold
+     - 0.761 + 0.092 = 0.853 %
+     - 0.451 + 0.092 = 0.543 %
+     - 0.502 + 0.092 = 0.594 %
+     - at most 0.2 %
+   * - nonlinearity ff_hot
+     - 0.245 + 0.150 = 0.395 %
+     - 0.076 + 0.150 = 0.226 %
+     - 0.183 + 0.150 = 0.333 %
+     - at most 0.2 %
+   * - nonlinearity ss_passives_low
+     - 1.024 + 0.138 = 1.162 %
+     - 0.561 + 0.138 = 0.699 %
+     - not run
+     - at most 0.2 %
+   * - nonlinearity ss_cold_high_supply
+     - 0.259 + 0.054 = 0.313 %
+     - 0.088 + 0.054 = 0.142 %
+     - not run
+     - at most 0.2 %
+   * - deviation ss_cold
+     - 16.95 MHz
+     - 8.92 MHz
+     - 13.61 MHz
+     - at least 18.0 MHz
+   * - deviation tt / ff_hot (specification limit, not a gate row)
+     - 19.85 / 19.11 MHz
+     - 9.14 / 8.29 MHz
+     - 14.53 / 13.34 MHz
+     - at least 16 MHz
+   * - charge per cycle at 16 uA, tt / ss_cold / ff_hot
+     - 292.9 / 262.3 / 364.9 fC
+     - 664.3 / 509.7 / 886.3 fC
+     - 416.3 / 338.7 / 539.4 fC
+     -
+   * - ring current per ictl at tt, 80 MHz current / code-31 current
+     - 1.831 (23.12 uA) / 1.747 (34.52 uA)
+     - 1.815 (50.41 uA) / 1.738 (75.11 uA)
+     - not run
+     -
+   * - supply at code 31, 0.5 V, tt
+     - 144.68 uA (supply bench)
+     - 239.1 uA (arithmetic below), 229.7 uA with the supply work's 9.41 uA
+     - not run
+     - at most 147 uA
+   * - 1/f row, tt / ss_cold / ff_hot
+     - 49.8 / 49.1 / 49.5 dB
+     - not run, failed at an earlier gate (estimate in review DR32: 2 to 5 dB lower, 47.4 dB or
+       less at tt)
+     - not run, failed at an earlier gate
+     - 52 dB (53 dB at tt)
+   * - error budget total, tt / ss_cold / ff_hot
+     - 48.8 / 41.9 / 46.7 dB
+     - not run, failed at an earlier gate (estimate in review DR32: at most about 47.4 dB at tt)
+     - not run, failed at an earlier gate
+     - at least 48.5 dB
+   * - mode
+     - not run
+     - forward from the bench's start and from a 100 ns supply ramp at tt, 11.0 and 50.3 uA.
+       Second-mode start, kick, MNC and MPD offsets and the other corners not run
+     - not run
+     - forward mode alone in every probe
+
+- **The sign change between corners is not cured.** The signed three-point sagitta over each
+  corner's own sweep (centre frequency above the chord through the ends, in percent of the span)
+  keeps its sign at every corner and shrinks by about half. The DC model's sign at ss_cold came
+  from reading it at 11, 16 and 21 uA, where the ring itself reads differently (table below).
+  Runs ``ring_*`` and ``ring2x_*``.
+- **The node capacitance doubles.** The charge per cycle at 16 uA is 1.94, 2.27 and 2.43 times
+  the built stage's at ss_cold, tt and ff_hot, against the 1.6 to 1.75 times estimated from gate
+  area, so the deviation at ss_cold is 8.92 MHz against the 10.1 MHz estimate. We did not split
+  the added charge between gate, overlap and junction. No cut of the wire or the MIM brings
+  candidate B to 18.0 MHz, because the charge per cycle at ss_cold must fall from 510 to about
+  250 fC. By scaling (not run), the node of about 48 fF at ss_cold without its 14 fF of wire and
+  its MIM would still hold about 31 fF and give about 13.7 MHz, so that variant was not run.
+  Runs ``ring_ss_cold``, ``ring_tt`` and ``ring_ff_hot``.
+- **The gain follows the charge per cycle.** Divided by the growth of the charge per cycle, the
+  built stage's sagitta predicts +0.67, +0.14 and -0.16 % for candidate B at ss_cold, tt and
+  ff_hot and +1.00, +0.23 and -0.26 % for the variant, against +0.76, +0.15 and -0.12 % and
+  +0.86, +0.10 and -0.30 % read on the ring. The wider switch therefore acts roughly as a larger
+  node and leaves the handover's dependence on ictl in place. Twice the built width gives 0.502 %
+  at ss_cold and 0.183 % at ff_hot with 13.6 MHz of deviation, so neither width meets the
+  nonlinearity gate at ss_cold or ff_hot. Runs ``ring2x_*``.
+- **The passives-low crossing stays the worst case.** At ss, -40 C, 1.62 V and passives low the
+  wider sweep (33 to 47 uA) gives 0.561 % on the ring bench and 0.699 % with the recorded
+  difference. Run ``ring_ss_passives_low``.
+- **Switch leakage at ff_hot is not visible on the ring.** The line of ictl against frequency
+  through the 11, 16 and 21 uA points meets zero frequency at +0.83 uA for candidate B and
+  +1.00 uA for the built stage at ff_hot, against +0.62 and +0.74 uA at tt, where leakage is
+  negligible. The intercept is set mainly by the charge per cycle falling with ictl, and the
+  wider switch adds no measurable offset. The current offset of 4 to 8 uA estimated from
+  the DC runs does not appear. Runs ``ring_ff_hot`` and ``ring_tt``.
+- **The wide switches draw no extra ring current.** The ring's own supply current per ictl is
+  within 1 % of the built stage's at the same frequencies (80 and 120 MHz), so the supply row fails on the larger
+  control current alone. Runs ``supply_tt`` and ``supply_built_tt``.
+- **The bench's sweep is not centred on 80 MHz for this stage.** The bench sets its centre from
+  the charge at 16 uA, and candidate B's charge per cycle changes by 2 to 10 % between 16 uA and
+  its operating current, so the tt, ss_cold and ff_hot sweeps centre on 84.8, 78.2 and 88.6 MHz.
+  A copy of the bench centred on the 80 MHz current at ff_hot gave 0.106 % and 8.24 MHz
+  (``ring80_ff_hot``), which changes no verdict. The table keeps the bench's own figures.
+
+The signed three-point sagitta over each corner's own sweep, with the charge per cycle at the low
+end, the centre and the high end of the sweep:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - corner
+     - built stage
+     - candidate B
+     - variant (2x)
+   * - tt
+     - +0.322 % (291.3 / 288.1 / 286.9 fC, 18.0 to 29.1 uA)
+     - +0.152 % (630.2 / 627.9 / 626.4 fC, 47.7 to 58.9 uA)
+     - +0.102 % (403.7 / 400.2 / 398.0 fC, 27.8 to 39.0 uA)
+   * - ss_cold
+     - +1.292 % (262.2 / 267.7 / 273.7 fC, 16.0 to 26.2 uA)
+     - +0.758 % (518.2 / 522.7 / 527.9 fC, 35.8 to 46.0 uA)
+     - +0.863 % (341.8 / 345.6 / 350.1 fC, 22.1 to 32.3 uA)
+   * - ff_hot
+     - -0.378 % (354.9 / 348.1 / 342.7 fC, 23.1 to 35.5 uA)
+     - -0.118 % (807.5 / 801.9 / 797.0 fC, 64.8 to 77.2 uA)
+     - -0.299 % (507.6 / 501.1 / 495.5 fC, 37.1 to 49.5 uA)
+   * - ss_passives_low
+     - +1.734 % (245.9 / 252.6 / 260.2 fC, 13.2 to 26.8 uA)
+     - +0.956 % (501.9 / 507.4 / 514.1 fC, 32.9 to 46.6 uA)
+     - not run
+   * - ss_cold_high_supply
+     - +0.422 % (308.8 / 309.3 / 310.5 fC, 19.7 to 30.0 uA)
+     - +0.162 % (639.5 / 639.3 / 639.5 fC, 46.9 to 57.1 uA)
+     - not run
+
+At 11, 16 and 21 uA the same rings read +1.259, -0.226 and -0.814 % (built) and +0.262, -0.548 and
+-0.452 % (candidate B) at ss_cold, tt and ff_hot. Those currents lie below every sweep of
+candidate B, so the DC model's comparison at 11, 16 and 21 uA says nothing about its tuning
+range. The centred ff_hot sweep (``ring80_ff_hot``, 58.4 to 70.8 uA) gives -0.144 %.
+
+The supply at code 31 was taken from the ring's own supply current, measured on a copy of the ring
+bench that puts the ring's vdda pin on a source of its own (ictl not counted), and averaged
+over whole periods. The control current at code 31 is the built channel's 34.4 uA scaled by the
+ratio of the 80 MHz currents at tt (50.32 against 23.06 uA, read from the two sweeps), 2.18. The
+trim DAC is rescaled by the same ratio, and the other blocks stay as built (``supply_tt``,
+``supply_built_tt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - term
+     - current
+   * - built channel, supply bench
+     - 144.68 uA
+   * - ring, candidate B at 75.1 uA (130.58 uA) less the built ring at 34.5 uA (60.29 uA), same bench
+     - +70.29 uA
+   * - trim DAC at code 31, 20.4 uA x 2.18
+     - +24.10 uA
+   * - candidate B at code 31
+     - 239.07 uA
+   * - freed by the bias and op-amp changes (supply bench, below)
+     - -9.41 uA
+   * - candidate B with the freed current
+     - 229.66 uA
+
+Both figures are far above the 147 uA gate. The review's 208 uA used a ratio of 1.75 from the
+estimated node capacitance, and the measured ratio is 2.18.
+
+Outcome of the round
+~~~~~~~~~~~~~~~~~~~~
+
+Neither candidate passed its gate, so neither was built, and the stage stays as it is. The
+nonlinearity and sndr rows stay in the pending list with their best figures. Three things stand
+against any stage of this family at the nonlinearity gate:
+
+- The gate leaves little for the ring at ff_hot. The extracted channel reads 0.150 % more than the
+  built ring bench there, so a ring must hold about 0.05 % at ff_hot, and the best ring run of the
+  round (the k-3 drive at rho 1.25, 0.041 %) still holds a second mode.
+- Every means that removes the second mode shortens or weakens the pre-enabled PMOS path, and the
+  handover level then returns to the timing of an edge (0.205 % at ss_cold with the inverter,
+  0.835 % with the series switch).
+- The built stage itself reaches only 16.95 MHz at ss_cold on the ring bench, so a stage that adds
+  node capacitance (the wide switches) leaves the deviation gate further behind, and a stage that
+  adds supply current meets the 147 uA gate with only the 9.41 uA that the bias and op-amp freed.
+
 Drawn core
 ----------
 
@@ -415,6 +835,135 @@ Trim DAC
   range is, because the supply bench holds code 31 and every base unit costs 1.4 uA there (DR19).
   The levers are supply current freed in the bias, op-amp or buffer, less 80 MHz current at ff_hot
   (the LVT switches leak about 2 uA at 105 C), or a DAC current that rises toward ff_hot.
+
+Supply freed by design
+----------------------
+
+The analog supply current at code 31, 0.5 V and tt was 144.68 uA against the 150 uA row, which left
+too little room for the trim's top and for a better ring stage. We freed current in the bias and in
+the V-to-I converter's op-amp and cascode OTA, with every copy of vbp kept at its value. The supply
+bench now reads 135.27 uA at 0.5 V (92.83 uA at 0.1 V), 9.41 uA less than the landed channel.
+
+- **The bias ran on a 10 uA reference.** The reference is now 4.8 uA. The diode M1 and its cascode
+  M2 went from 25 units to 12 (W 60 to 28.8 um, nf 25 to 12, L 5 and 0.5 um kept), and R1 from 36
+  to 75 squares, so a unit still carries 0.40 uA and the cascode drop is unchanged. With an ideal
+  reference, vbp moved by at most 0.2 mV, vbpc by at most 2 mV and the trim DAC's code 31 current
+  by at most 0.1 % at tt, ss_cold and ff_hot. The bias draws 4.90 uA against 10.10 uA at tt, and
+  the supply bench read 140.31 uA after this step alone.
+- **The benches' 10 Mohm reference resistance now takes a larger share.** It draws about 0.10 uA
+  from ibias, which is 2.2 % of the new reference against 1.0 % of the old one. Every vbp copy
+  therefore runs 0.7 to 1.5 % higher in the benches (20.88 against 20.65 uA at code 31 and tt), and
+  the trim code moved down by one at every corner (15, 14 and 25 became 14, 13 and 24). A reference
+  whose output resistance scales with its current (about 21 Mohm at 4.8 uA) would bring the codes
+  back. Every bench keeps 10 Mohm.
+- **The smaller diode does not set the 1/f row.** The 144 um2 diode is now the largest noise source
+  in the bias and the converter, at 1.04 x 10^-5 V rms at the input at tt, against about
+  2 x 10^-4 V for each of the ring's bias units. The error budget's 1/f rows read 49.9, 49.2 and
+  49.5 dB against 49.8, 49.1 and 49.5 dB.
+- **Half the reference slows start-up.** vbp rides up with vdda and only the reference pulls it
+  back, so the bias settles about 0.2 us later. With the bias change alone, start-up went from
+  0.30, 0.42 and 0.19 us to 0.50, 0.54 and 0.40 us at tt, ss_cold and ff_hot.
+- **The op-amp had 84 to 90 degrees of phase margin.** Its tail M1 went from 8 bias units to 4
+  (W 19.2 to 9.6 um, 3.2 to 1.6 uA) and the second-stage source M7 from 12 to 6 (W 28.8 to 14.4 um,
+  4.8 to 2.4 uA). The ratio of the two currents is kept, so M6 stays three loads wide. The op-amp
+  loop now has 79.9 to 84.6 degrees.
+- **Two and three bias units in the op-amp start too slowly.** The Miller capacitor then slews on
+  0.8 uA, and start-up took 0.96 us at ss_cold and 0.88 us at tt, although the op-amp loop kept
+  77.4 degrees at worst. We kept four and six units.
+- **The cascode OTA's tail M14 went from three sinks to two** (W 3 to 2 um, nf 3 to 2, 1.2 to
+  0.8 uA), which frees 0.8 uA with the OTA's two output mirrors. The cascode loop's worst margin
+  rose from 72.9 to 74.5 degrees, and start-up at ss_cold fell from 0.70 to 0.64 us against the
+  three-sink OTA with the same op-amp. One sink gave 75.3 degrees but 0.74 us at ss_cold, so it was
+  not kept.
+
+The converter now draws 30.36 uA against 35.27 uA at tt and 0.5 V (28.01 and 33.23 uA at ss_cold
+and ff_hot), and the planted small-compensation fault still misses the phase margin row
+(36.4 degrees at ff_hot and 0.5 V).
+
+Results
+~~~~~~~
+
+Phase margins are given as op-amp loop / cascode loop, in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - landed
+     - now
+   * - supply current, tt, 0.5 V (uA)
+     - 144.68
+     - 135.27
+   * - supply current, tt, 0.1 V (uA)
+     - 102.24
+     - 92.83
+   * - phase margin, tt, 0.1 V
+     - 87.4 / 72.9
+     - 83.6 / 74.5
+   * - phase margin, tt, 0.5 V
+     - 86.7 / 77.5
+     - 81.9 / 78.3
+   * - phase margin, ss_cold, 0.1 V
+     - 90.0 / 76.9
+     - 84.6 / 78.6
+   * - phase margin, ss_cold, 0.5 V
+     - 89.8 / 81.2
+     - 83.5 / 82.0
+   * - phase margin, ff_hot, 0.1 V
+     - 85.3 / 76.3
+     - 82.4 / 75.0
+   * - phase margin, ff_hot, 0.5 V
+     - 83.8 / 74.7
+     - 79.9 / 75.2
+   * - start-up, tt / ss_cold / ff_hot (us)
+     - 0.304 / 0.419 / 0.190
+     - 0.590 / 0.637 / 0.457
+   * - mirror nonlinearity, tt / ss_cold / ff_hot (%)
+     - 0.0071 / 0.0003 / 0.0063
+     - 0.0072 / 0.0004 / 0.0042
+   * - trim code, tt / ss_cold / ff_hot
+     - 15 / 14 / 25
+     - 14 / 13 / 24
+   * - f0 error at the trim code, tt / ff_hot (%)
+     - 0.528 / 0.488
+     - 0.646 / 0.150
+   * - 1/f row of the error budget, tt / ss_cold / ff_hot (dB)
+     - 49.8 / 49.1 / 49.5
+     - 49.9 / 49.2 / 49.5
+   * - budget total, tt / ss_cold / ff_hot (dB)
+     - 48.8 / 41.9 / 46.7
+     - 49.0 / 41.9 / 46.8
+   * - tuning nonlinearity, tt / ss_cold / ff_hot (%)
+     - 0.223 / 0.853 / 0.395
+     - 0.215 / 0.852 / 0.392
+   * - deviation, tt / ss_cold / ff_hot (MHz)
+     - 20.62 / 17.09 / 19.38
+     - 20.64 / 17.15 / 19.37
+   * - gain drift, tt / ss_cold / ff_hot (%)
+     - 6.77 / 4.43 / 8.03
+     - 6.82 / 4.42 / 7.99
+   * - channel span at tt (count)
+     - 20.22
+     - 20.25
+   * - channel agreement at tt (count)
+     - 0.031
+     - 0.000
+
+The landed supply, loop, start-up and mirror figures are our own runs on the unchanged branch. The
+landed trim, f0, tuning, drift, channel and budget figures are those of the error budget and the
+README.
+With mismatch, the trim codes spread over 9 to 18 at tt and 18 to 28 at ff_hot, and the f0 error
+was at most 0.819 %.
+
+At the four crossings, the op-amp loop has 79.9 to 84.7 degrees and the cascode loop 75.1 to
+81.0 degrees, start-up takes 0.454 to 0.598 us (ss_passives_low the slowest), and the mirror
+nonlinearity is at most 0.0118 % (ff_passives_high).
+
+The runs are scratch folders ``supply/base_*`` (landed design), ``supply/bias_*`` (bias step),
+``supply/opamp46_*``, ``supply/opamp23_*`` and ``supply/ota1_*`` (variants), and ``supply/ota2_*``,
+``supply/final_*`` and ``supply/fault_small_compensation_loop`` (final design). Not run on the
+final design before the whole CI run: the channel bench at ss_cold and ff_hot, the model, loads, flow and
+logic benches, and the tuning bench at the crossings.
 
 V-to-I converter
 ----------------

@@ -314,6 +314,188 @@ while the same units run at a lower current, but that needs .noise. Not checked 
 any figure by simulation, the V-to-I converter at M = 1.0 and its loop, .noise of the skewed
 ring, the mismatch of the half copy against rho, kickback onto ictl, and the ss_cold start-up.
 
+Third review: ring stage and budgets
+------------------------------------
+
+With every part of the specification built, 14 of the 16 binding rows held at every corner on the
+extracted core, and the nonlinearity row (0.853 % at ss_cold, 0.395 % at ff_hot) and the sndr row
+(42.10 and 47.45 dB) did not. The plan's ring stage and budgets were revised around the stage whose
+two edges are timed by one path and a supply split read per block, and one reviewer who had no part
+in the revision checked it by reading the plan, the design failures and review, the ring schematic
+and the results, and by calculation. No simulation was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR26
+     - At rho = 1.5, the lowest ratio that held the forward mode, no node capacitance meets the
+       nonlinearity and deviation gates together. 12 fF and M = 1.0 give 0.343 % at tt, and 30 fF
+       with M = 1.4 give 0.221 % at tt, 0.231 % at ff_hot and 15.8 MHz at ss_cold. The level enters
+       with weight 1 - 1/rho = 0.33 there.
+     - serious
+     - The skewed stage is judged only near rho = 1.25, with a means of holding the forward mode
+       that does not rest on rho, and is otherwise recorded as an attempt.
+     - ring bench of candidate A at three corners and both crossings: run. The k-3 drive at
+       rho 1.25 held the second mode, and the kept means (an inverter on node k-2) gave 0.297 % at
+       ss_cold and 0.359 % at ff_hot with the recorded differences (design failures, sixth attempt)
+   * - DR27
+     - The skewed ring draws 3.0 to 3.3 ictl against 1.85 ictl for the built ring, so the
+       pre-enabled path costs 1.2 to 1.5 ictl. With the built charge per cycle the supply at code 31
+       reaches 185 to 196 uA, beyond what the bias, op-amp and OTA could free.
+     - serious
+     - The supply gate uses each candidate's measured ring current per ictl at code 31, with freed
+       current counted only once it is built.
+     - ring supply per ictl on copies of the ring bench at tt, code-31 current: run for both
+       candidates (149.0 uA for A, 239.1 uA for B against 147 uA). Supply bench at tt on the
+       channel as built: run in CI, with the freed current (design failures, supply)
+   * - DR28
+     - rho is set by the half copy MNC (1.41 um2) and the PMOS diode MPD (0.71 um2), whose mismatch
+       moves rho by 8 to 9 %, about the whole margin shown between rho 1.375 and 1.5. A seed in the
+       second mode runs at 56.7 MHz or at 110 to 175 MHz, beyond the counter's range, while the
+       startup row passes in either mode.
+     - serious
+     - Mode probes with MNC and MPD offset by 3 sigma either way, at the lowest operating current
+       and the startup bench's current, at every corner, and a startup bench that fails an
+       oscillation outside the forward mode.
+     - 42 mode probes of candidate A at three corners: run. Forward after the kick, the steps and
+       the 3 sigma offsets, but the ring rests after a supply ramp at tt and ss_cold. Four tt probes
+       of candidate B: run, forward. The startup bench's mode check: not built, since no candidate
+       passed
+   * - DR29
+     - The extracted channel read 0.924 of the ring bench's deviation at ss_cold (17.09 against
+       18.5 MHz), so a ring at a 17 MHz gate reads about 15.7 MHz in the channel.
+     - serious
+     - The deviation gate is at least 18.0 MHz on the ring bench at ss_cold, with M at most 1.4.
+     - ring bench at ss_cold: run for the built stage (16.95 MHz, itself short of the gate) and both
+       candidates (18.09 MHz for A at M = 1.27, 8.92 MHz for B)
+   * - DR30
+     - A stage at 0.2 % on the ring bench still misses 48 dB at ss_cold. The ring-to-channel
+       difference there (+0.085 %) turns 0.2 % into about 0.285 % and a total of 47.33 dB, and
+       holding 48 dB at 0.285 % needs about 50.1 dB of 1/f against 49.1 dB now.
+     - serious
+     - Nonlinearity gated on the ring bench plus the recorded ring-to-channel difference at each
+       corner, the 1/f row at 52 dB (53 dB at tt) from .noise, and the error budget's total at
+       least 48.5 dB at every corner.
+     - nonlinearity with the recorded differences (+0.007, +0.092, +0.150, +0.138 and +0.054 %):
+       run for both candidates. ``make budget`` on a candidate: not run, since both failed the
+       earlier gates. ``make budget`` on the built stage with the freed supply: run
+
+Claims checked and found sound in the same review: the DAC at code 31 (20.4 uA) and the mirror
+output (14 uA), the supply split against the measured 144.68 uA, 124 MHz at code 31, the cost of
+the pre-enabled path, the order of the DR21 weights, a 0.25 to 0.3 uA trim step over 31 codes,
+the 125 MHz ceiling (104.7 MHz at most), and the 0.1 % left for the V-to-I mirror and the drawn
+node at ss_cold and ff_hot. Not checked: .noise of the skewed ring, the V-to-I converter near
+M = 1.0, kickback onto ictl, the stage-to-stage spread of rho, the capacitance of drawn skewed
+tracks, gain drift and the CPU time of the mode probes. The reviewer's gm/I values are hand
+estimates.
+
+Review of candidate B (wide switches)
+-------------------------------------
+
+The second candidate of the last ring-stage round widens both switches of every stage four times
+(design failures, wide switches). It was checked before any ring simulation by a reviewer who had
+no part in it, by reading the proposal, its scratch netlist and its DC runs, the kit's model bins
+and the built stage's ring bench runs, and by calculation. No simulation was run for the review.
+The last column gives the runs made afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR31
+     - The curvature of each corner is taken from the DC model at 11, 16 and 21 uA, but the ring
+       bench sweeps the stage around its own 80 MHz current. For the built stage that is 16.0 to
+       26.2 uA at ss_cold, 18.0 to 29.1 uA at tt and 23.1 to 35.5 uA at ff_hot, and candidate B
+       needs 1.65 to 1.75 times as much (about 30 to 40 uA at ss_cold, 44 to 56 uA at ff_hot). Over
+       its own sweep the built ring's three-point sagitta is +1.29 % at ss_cold, +0.32 % at tt and
+       -0.38 % at ff_hot, and the 9-point fit leaves +0.19, +0.05 and -0.06 MHz at the centre. So
+       tt bends the same way as ss_cold, not as ff_hot. At 11, 16 and 21 uA the same ring reads
+       +1.26, -0.23 and -0.82 %. The model's +0.79, -0.39 and -0.38 % therefore has the wrong sign
+       at tt and understates ss_cold 1.6 times, and the ratios 0.96, 0.55 and 0.64 divide an
+       unsigned 9-point figure by a signed three-point one. The estimates of 0.06, 0.17 and 0.11 %
+       and the reason for four-fold over eight-fold width ("all three corners then bend the same
+       way") do not follow. The headroom line has the same fault. It quotes MND's gate (0.659 V)
+       and vpb (0.347 V) at 21 uA, while a square-law fit to the DC runs gives about 0.71 V and
+       0.25 V at 40 uA.
+     - moderate
+     - The verdict stands on the deviation row, but the attempt must not be recorded as curing the
+       sign change. Run the DC model at the candidate's own sweep currents (centre 80 MHz times the
+       charge per cycle, swing M x 0.2 V / R) and compare signed three-point sagittas of model and
+       ring at the same currents before any ratio is applied. Otherwise record the nonlinearity as
+       not estimated.
+     - ring bench at three corners and both crossings on candidate B, signed sagitta of its own
+       sweep: run. The sign is kept at every corner and the curvature falls about as the charge
+       per cycle rises (design failures, wide switches)
+   * - DR32
+     - The proposal keeps the 1/f row at 49.8, 49.1 and 49.5 dB because every bias device carries
+       the same ratio of ictl. The row compares the bias devices' noise current with the signal
+       current M x vin / R, which does not change, while ictl rises 1.65 times at ss_cold and 1.75
+       times at tt at the same device area. MNC and MPD, which set the row, then give 2.2 to 2.4 dB
+       more noise in strong inversion and up to twice that in weak inversion. At tt the row falls
+       to 47.4 dB or less. With the quantization row 4.8 dB lower (11.4 against 19.85 MHz of
+       deviation), the error budget's total is at most about 47.4 dB even with no nonlinearity,
+       against 48.8 dB for the built stage, the 48.5 dB gate and the specification's 48 dB.
+     - moderate
+     - None for this candidate, which already fails. The record should give the 1/f row as falling
+       by 2 to 5 dB, not unchanged, and note that a stage with more charge per cycle needs M and
+       the bias area raised with it to hold the row.
+     - .noise (error budget) on candidate B: not run, because it failed the nonlinearity and
+       deviation gates first
+   * - DR33
+     - The supply estimate scales ictl at code 31 by 1.6, the ratio at ss_cold. The supply row is
+       judged at tt, where the proposal's own figures (41.3 against 25.3 fF, 2.478 against 2.317 V
+       of charge per 5 C) give 1.75. The ring and buffer then draw about 118 uA and the rescaled
+       DAC 35.6 uA, so the supply reaches about 208 uA at code 31, not 195 uA, against 147 uA.
+     - minor
+     - None, since the row fails either way. Use the tt ratio in the recorded estimate.
+     - ring current per ictl on a copy of the ring bench at tt: run. The measured ratio is 2.18,
+       which gives 239 uA at code 31
+   * - DR34
+     - The proposal starts from "the 2 uA leakage of the built PMOS switch" and scales it to 8 uA.
+       The 2 uA in the design failures belongs to the wider 4/0.35 um switch (the tuning line met
+       zero frequency at +2.1 uA), and the candidate's own ff_hot DC runs give 0.61 to 0.63 uA for
+       the built 2/0.35 um switch and 1.82 to 1.98 uA for 8/0.35 um with the drain at vdda/2. By
+       width the record supports about 4 uA at ff_hot, so the trim shift is overstated about two
+       times.
+     - minor
+     - State the leakage from the 4/0.35 um record and the candidate's own DC runs, and read it on
+       the ring as the zero-frequency intercept of the charge line at 11, 16 and 21 uA.
+     - ring bench at ff_hot: run. The charge line meets zero frequency at +0.83 uA against
+       +1.00 uA for the built stage, so no leakage offset shows
+
+Claims checked and found sound: the scratch netlist differs from the built ring in the ten switch
+instances alone. Their junction areas and perimeters follow the kit's 0.29 um per finger with two drain and three source stripes,
+and both 2 um finger geometries fall into model bins, as the DC runs confirm. The added gate area
+is 3.0 um2, and the bins' oxide (4.148 nm NMOS, 4.23 nm PMOS) gives 8.3 and 8.2 fF/um2. The share
+of 0.6 seen over a swing was not confirmed, but the deviation verdict does not rest on it. With
+1 fF of junction added and no gate at all, 16.95 MHz x 262.3 fC / (5 x 26.4 fF x 2.116 V) is
+16.5 MHz, under the 18.0 MHz gate, and with 41 fF it is 10.2 MHz. The NMOS switch's overlap
+(0.24 fF/um per side in its bin) adds about 3 fF beyond the estimate, so 41 fF is if anything
+low. The same arithmetic puts tt and ff_hot near 11.4 and 11.1 MHz, below the specification's
+16 MHz. The node capacitances of 25.4, 25.3 and 26.8 fF follow from the built ring bench's charge
+at 16 uA and the model's charge per 5 C. The supply sum at the proposal's own ratio (195 uA) adds
+up, and DR33 only corrects the ratio. The stage stays one loop of five alike inverting stages, so
+the second-mode mechanism of the skewed stage (DR28) does not apply. The metastable midpoint's
+current is set by the starvers at about ictl per stage, so wider switches do not raise it.
+
+Not checked by the review: the share of gate capacitance over a swing, the switched channel charge of the
+wider switches at ff_hot, the crossings at passives low and at 1.98 V, mismatch of the wide
+switches, the replica-switch variants, start-up from a supply ramp, and the V-to-I output's margin
+at the candidate's currents (MND's gate near 0.71 V at 40 uA and ss_cold by extrapolation, against
+the 0.1 V margin found at the second review). The square-law extrapolations in DR31 and the
+inversion level behind DR32 are hand estimates.
+
 Departures from the plan
 ------------------------
 
@@ -322,6 +504,8 @@ These came out of the design work and have not been through a review of their ow
 - The current sources and the V-to-I mirror are pfet_01v8_lvt, because the plain device at long
   channel needs 1.18 to 1.28 V of source-gate voltage and leaves no headroom at ss_cold.
 - The bias makes vbpc as a resistor drop below vbp rather than from a separate 5 uA branch.
+- The reference current is 4.8 uA rather than 10 uA, with the bias diode and cascode scaled to
+  12 units, so vbp and the DAC's 0.40 uA units are unchanged and 5.2 uA of supply is freed.
 - The ring's PMOS switches are pfet_01v8_lvt 2/0.35 um. A plain pfet_01v8 switch of any width tried
   left the ring switch-limited at ss_cold, and a wider LVT switch leaked about 2 uA at ff_hot.
 - The ring's MIM is the 1 x 1 um minimum, because the drawn wiring adds 9.5 to 10.8 fF to each ring

@@ -45,10 +45,10 @@ identical with equal wiring, the buffer sits beside the ring, and every port is 
 
 | figure | value | run |
 |---|---|---|
-| area | 19,728 um2 | CI run at 81bae64 |
-| DRC errors (KLayout deck and Magic) | 0 | CI run at 81bae64 |
-| LVS | match, 74 devices and 11 ports | CI run at 81bae64 |
-| wiring capacitance, extracted | 1,650 fF | CI run at 81bae64 |
+| area | 19,728 um2 | CI run at edf0e4f |
+| DRC errors (KLayout deck and Magic) | 0 | CI run at edf0e4f |
+| LVS | match, 74 devices and 11 ports | CI run at edf0e4f |
+| wiring capacitance, extracted | 1,650 fF | CI run at edf0e4f |
 
 The drawn wiring adds 12.7 to 14.8 fF to each ring node, so the ring's MIM is the 1 x 1 um minimum
 and its schematic carries 14 fF of wire on each node. Magic writes each finger of a device as its own
@@ -62,8 +62,8 @@ slow and fast Liberty with a 5 % derate.
 
 ## Results
 
-All figures in this section come from one whole CI run, `.ci/run` on a clean clone on 2026-12-23
-(commit 81bae64), and the final run at 179e3ba gave every figure again unchanged, with the reports in `build/signoff/talvik/report.json` and
+All figures in this section come from one whole CI run, `.ci/run` on a clean clone with an empty
+HOME on 2026-12-23 (commit edf0e4f), with the reports in `build/signoff/talvik/report.json` and
 `build/signoff/core/report.json`. Every channel row simulates the drawn core from its extraction
 (capacitance only, fingers merged) with the bias and the V-to-I converter from their schematics,
 which the view column calls "extracted". The sndr and jitter rows come from the real-number model,
@@ -73,89 +73,112 @@ figures. `doc/datasheet.rst` gives the same table with the pins, conditions and 
 
 | row | limit | tt | ss_cold | ff_hot | view | met |
 |---|---|---|---|---|---|---|
-| conversion_typical, span of mean counts 0.1 to 0.5 V (count) | at least 15.625, tt | 20.22 | | | extracted | yes |
-| conversion (count) | at least 15.625 | 20.22 | 17.19 | 19.19 | extracted | yes |
-| agreement, model against transistors, worst of 0.1, 0.3, 0.5 V (count) | at most 0.15 | 0.031 | 0.031 | 0.031 | model and extracted | yes |
-| sndr, -6 dBFS 1 kHz tone in 31 Hz to 10 kHz (dB) | at least 48 | 49.73 | 42.10 | 47.45 | model | no, ss_cold and ff_hot |
-| sndr_stretch (dB) | at least 54, stretch | 49.73 | 42.10 | 47.45 | model | no |
-| jitter_snr (dB) | at least 70, stretch | 69.60 | 65.37 | 68.00 | model | no |
-| f0, error from 80 MHz at the best code (%) | at most 2 | 0.528 | 0.817 | 0.488 | extracted | yes |
-| trim code | | 15 | 14 | 25 | extracted | |
-| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.894 | 0.921 | 0.717 | extracted | yes |
-| trim codes of the 10 seeds | | 9 to 18 | 7 to 18 | 19 to 28 | extracted | |
-| deviation (MHz) | at least 16 | 20.62 | 17.09 | 19.38 | extracted | yes |
-| nonlinearity (% of span) | at most 0.3 | 0.223 | 0.853 | 0.395 | extracted | no, ss_cold and ff_hot |
-| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 6.77 | 4.43 | 8.03 | extracted | yes |
-| phase_margin, op-amp loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 86.7 | 89.8 | 83.8 | extracted | yes |
-| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 72.9 | 76.9 | 74.7 | extracted | yes |
-| startup (us) | at most 1 | 0.304 | 0.419 | 0.190 | extracted | yes |
-| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 144.68 | | | extracted | yes |
+| conversion_typical, span of mean counts 0.1 to 0.5 V (count) | at least 15.625, tt | 20.25 | | | extracted | yes |
+| conversion (count) | at least 15.625 | 20.25 | 17.25 | 19.13 | extracted | yes |
+| agreement, model against transistors, worst of 0.1, 0.3, 0.5 V (count) | at most 0.15 | 0.000 | 0.031 | 0.031 | model and extracted | yes |
+| sndr, -6 dBFS 1 kHz tone in 31 Hz to 10 kHz (dB) | at least 48 | 49.95 | 42.10 | 47.45 | model | no, ss_cold and ff_hot |
+| sndr_stretch (dB) | at least 54, stretch | 49.95 | 42.10 | 47.45 | model | no |
+| jitter_snr (dB) | at least 70, stretch | 69.33 | 64.54 | 67.90 | model | no |
+| f0, error from 80 MHz at the best code (%) | at most 2 | 0.646 | 0.418 | 0.150 | extracted | yes |
+| trim code | | 14 | 13 | 24 | extracted | |
+| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.819 | 0.798 | 0.591 | extracted | yes |
+| trim codes of the 10 seeds | | 9 to 18 | 7 to 18 | 18 to 28 | extracted | |
+| deviation (MHz) | at least 16 | 20.64 | 17.15 | 19.37 | extracted | yes |
+| nonlinearity (% of span) | at most 0.3 | 0.215 | 0.852 | 0.392 | extracted | no, ss_cold and ff_hot |
+| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 6.82 | 4.42 | 7.99 | extracted | yes |
+| phase_margin, op-amp loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 81.9 | 83.5 | 79.9 | extracted | yes |
+| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 74.5 | 78.6 | 75.0 | extracted | yes |
+| startup (us) | at most 1 | 0.590 | 0.637 | 0.457 | extracted | yes |
+| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 135.27 | | | extracted | yes |
 | logic_bench, failed checks | 0 | 0 | | | Icarus, clocked by the model | yes |
 | setup_slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 4.471 | | | OpenROAD flow | yes |
 | hold_slack (ns) | at least 0 | 0.117 | | | OpenROAD flow | yes |
 | route_violations | 0 | 0 | | | OpenROAD flow | yes |
-| core_f0, drawn core alone (%) | at most 2 | 0.219 | 0.551 | 0.135 | extracted (signoff's own) | yes |
+| core_f0, drawn core alone (%) | at most 2 | 0.951 | 0.683 | 0.493 | extracted (signoff's own) | yes |
 
 The loop bench gives two margins at each input, and signoff judges the smaller against the
 phase_margin row. We read the two loops apart from the bench's log. The core bench trims the drawn
-core with 8.40, 7.68 and 9.31 uA into iin at tt, ss_cold and ff_hot (codes 15, 14 and 25), and the
+core with 8.40, 7.68 and 9.31 uA into iin at tt, ss_cold and ff_hot (codes 15, 13 and 24), and the
 drawn core passed DRC, LVS and extraction in the same run. signoff caught three of the four planted
-faults (the op-amp's small compensation, the early valid flag and the floating ring capacitor).
+faults (the op-amp's small compensation, at 36.4 degrees, the early valid flag and the floating ring
+capacitor).
 
-Mean counts per sample over 32 valid samples at 0.1, 0.3 and 0.5 V were 29.09, 39.25 and 49.31 at
-tt, 30.53, 39.41 and 47.72 at ss_cold, and 29.78, 39.25 and 48.97 at ff_hot. The noiseless model,
+Mean counts per sample over 32 valid samples at 0.1, 0.3 and 0.5 V were 28.63, 38.81 and 48.88 at
+tt, 30.03, 38.91 and 47.28 at ss_cold, and 29.56, 39.00 and 48.69 at ff_hot. The noiseless model,
 fitted from the channel bench's own five tuning points, gave the same means within 0.031 count at
 every corner.
 
+The supply bench gives each block its own meter in the same deck, at code 31 and tt. The trim DAC's
+share is read from a copy of its schematic that shares the bias lines and sources its current into
+the ring's ictl voltage on a supply of its own, and the ring and buffer are the core's meter less
+that share. The total is the one source that feeds everything else.
+
+| block (uA) | vin 0.1 V | vin 0.5 V |
+|---|---|---|
+| reference and bias (4.8 uA reference) | 4.90 | 4.90 |
+| V-to-I converter (op-amp, cascode OTA, signal path, mirror output) | 11.24 | 30.36 |
+| trim DAC at code 31 (schematic copy) | 20.91 | 20.91 |
+| ring and buffer (extracted core less the DAC copy) | 50.09 | 70.62 |
+| the seven counter flops' own current | 5.69 | 8.47 |
+| total | 92.83 | 135.27 |
+
+The reference current is now 4.8 uA and the op-amp and cascode OTA run on less current, which
+freed 9.41 uA against the 144.68 uA of the earlier channel (10.10 and 35.27 uA for the first two
+blocks, `doc/design_failures.rst`, supply freed by design).
+
 The fourth planted fault draws the ring's copy MNC at a quarter of the diode instead of a half, so
-the PMOS starvers carry half of ictl. Fitted to that ring, the model reads 47.57 dB at tt, 43.59 dB
-at ss_cold and 46.12 dB at ff_hot (the fault's own run in the same CI run). signoff judges the
+the PMOS starvers carry half of ictl. Fitted to that ring, the model reads 47.55 dB at tt, 43.59 dB
+at ss_cold and 46.17 dB at ff_hot (the fault's own run in the same CI run). signoff judges the
 sndr row over every corner, and that row already fails at ss_cold without the fault, so it cannot
 count the fault as caught, and the fault stands in `signoff/pending` as a listed miss. The
 agreement row, which passes, compares the model with the transistors of the same circuit, so a
 circuit slip moves both alike, and a fault that reran the channel bench at three corners would add
 about 56 CPU minutes to CI.
 
-The V-to-I mirror's own nonlinearity, on the mirror bench with the schematic, was at most 0.020 %
-of span at the crossings against the 0.05 % allotted. No locked row uses that bench, so CI does not
+The V-to-I mirror's own nonlinearity, on the mirror bench with the schematic, was 0.0072, 0.0004
+and 0.0042 % of span at tt, ss_cold and ff_hot and at most 0.0118 % at the crossings against the
+0.05 % allotted (scratch runs on the present bias). No locked row uses that bench, so CI does not
 run it.
 
 Two binding rows are missed, and each stands in `signoff/pending` after its recorded attempts
 (`doc/design_failures.rst`):
 
-- The tuning nonlinearity is 0.853 % at ss_cold and 0.395 % at ff_hot. The ring's charge per cycle
+- The tuning nonlinearity is 0.852 % at ss_cold and 0.392 % at ff_hot. The ring's charge per cycle
   rises with ictl at ss_cold and falls with it at ff_hot, and the review of the ring stage showed
-  that no sizing of this stage holds both corners (DR15 in `doc/design_review.rst`). The 2.82 um2
-  unit that the 1/f noise needed moved ss_cold from 1.016 % and ff_hot from 0.310 %.
+  that no sizing of this stage holds both corners (DR15 in `doc/design_review.rst`). The last
+  round judged two more stages against a gate on the ring bench, and both failed it (design
+  failures, last ring-stage round). The skewed PMOS drive with its gate from an inverter on node
+  k-2 held the forward mode without resting on rho, but gave 0.297 % at ss_cold and 0.359 % at
+  ff_hot with the recorded ring-to-channel differences, needed 149.0 uA of supply and rested after
+  a supply ramp at tt and ss_cold. Switches four times wider halved the curvature at every corner
+  but kept its sign change and cut the deviation at ss_cold to 8.92 MHz.
 - The model's SNDR is 42.10 dB at ss_cold and 47.45 dB at ff_hot. The tuning nonlinearity sets
-  ss_cold, and the 1/f noise of the ring's bias units with the nonlinearity sets ff_hot. The
-  0.71 um2 unit gave 46.65, 40.31 and 46.11 dB, source degeneration of the bias units bent the
-  ss_cold tuning to 5.19 % on the ring bench, and the 2.82 um2 unit with a half copy, now built,
-  gives the figures above.
+  ss_cold, and the 1/f noise of the ring's bias units with the nonlinearity sets ff_hot.
 
 The error budget (`doc/error_budget.rst`, from `make budget` on the extracted core at all three
-corners) gives a total of 48.8, 41.9 and 46.7 dB at tt, ss_cold and ff_hot, close to the model
-(49.73, 42.10 and 47.45 dB). The control current's 1/f row is 49.8, 49.1 and 49.5 dB against
-targets of 53, 52 and 52 dB. Every noise figure is an estimate from .noise.
+corners, run on the present bias outside CI) gives a total of 49.0, 41.9 and 46.8 dB at tt,
+ss_cold and ff_hot, close to the model. The control current's 1/f row is 49.9, 49.2 and 49.5 dB
+against targets of 53, 52 and 52 dB. Every noise figure is an estimate from .noise.
 
 `make crossings` ran the loop, mirror, startup and tuning benches at the four crossings of the
-specification's ranges (`doc/crossings.rst`). Phase margin, start-up, the mirror and the 125 MHz
-ceiling (104.7 MHz at most, M = 1.4) hold at all four. The deviation falls to 13.90 MHz with ff
-devices and passives high at 105 C and 1.98 V, where code 31 reaches only 77.2 MHz, and the
-nonlinearity is 1.162 % with ss devices and passives low at -40 C and 1.62 V. Both cases stand in
-`signoff/pending`.
+specification's ranges on the earlier 10 uA bias (`doc/crossings.rst`). Phase margin, start-up,
+the mirror and the 125 MHz ceiling (104.7 MHz at most, M = 1.4) held at all four. The deviation
+falls to 13.90 MHz with ff devices and passives high at 105 C and 1.98 V, where code 31 reaches
+only 77.2 MHz, and the nonlinearity is 1.162 % with ss devices and passives low at -40 C and
+1.62 V. Both cases stand in `signoff/pending`. After the bias change the loop, mirror and startup
+benches were rerun at the four crossings by hand: 79.9 to 84.7 degrees in the op-amp loop, 75.1 to
+81.0 degrees in the cascode loop and 0.454 to 0.598 us of start-up. The tuning bench was not rerun
+there, and neither was `make crossings` as a whole.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
-the review findings, DR1 to DR25, with the run or test that covers each.
+the review findings, DR1 to DR34, with the run or test that covers each.
 
 ## Run time
 
 The final whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23, commit
-179e3ba, which differs from 81bae64 in documents, the plot script and its PNGs, and pending rows
-alone) took 121.6 CPU minutes (119.8 user and 1.8 system, from the shell's accounting of everything
-the script started) and 1047 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for
-core. The runs at ba73750 and 81bae64 took 119.9 and 127.1 CPU minutes and 1038 and 1113 s. At 120
-CPU minutes a 2-core machine needs about 60 minutes.
+edf0e4f) took 123.1 CPU minutes (121.3 user and 1.8 system, from the shell's accounting of everything
+the script started) and 1076 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for
+core. At 123 CPU minutes a 2-core machine needs about 62 minutes.
 
 One channel transient (36 samples, 18.6 us, the counter through d_cosim, seven whole flops on the
 buffer) takes about 6 CPU minutes on the drawn core with merged fingers, and the channel bench at
