@@ -193,7 +193,8 @@ corner's own trim, tuning sweep and .noise runs, and its noise is an estimate fr
 agreement row compares the noiseless model with the transistor runs of the channel bench.
 signoff's values file says "schematic" for these runs, because the bias and the V-to-I converter
 are simulated from their schematics. The view of the core comes from the project, and
-``doc/plots.py`` fails unless each extracted run's cells file holds the extracted core. Each cell is the worst figure at that corner, over the ten mismatch seeds, both inputs and
+``doc/plots.py`` fails unless each extracted run's cells file holds the extracted core. Each cell
+is the worst figure at that corner, over the ten mismatch seeds, both inputs and
 both loops where the row has them. Rows judged at tt alone leave the other corners empty.
 
 The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
@@ -422,7 +423,7 @@ converter are schematics only, so the area covers the drawn core alone. The figu
 supply bench at tt and from the DRC, LVS and extraction checks of ``build/signoff/core``, in the
 same run.
 
-The supply bench gives each block its own meter in the same deck. The trim DAC's share is read
+The supply bench of the same run gives each block its own meter in its deck. The trim DAC's share is read
 from a copy of its schematic that shares the bias lines and sources its current into the ring's
 ictl voltage on a supply of its own, and the ring and buffer are the core's meter less that share.
 

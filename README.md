@@ -137,7 +137,8 @@ about 56 CPU minutes to CI.
 
 The V-to-I mirror's own nonlinearity, on the mirror bench with the schematic, was 0.0072, 0.0004
 and 0.0042 % of span at tt, ss_cold and ff_hot and at most 0.0118 % at the crossings against the
-0.05 % allotted (scratch runs on the present bias). No locked row uses that bench, so CI does not
+0.05 % allotted (scratch runs `supply/opamp_mirror` and `supply/final_crossings` on the present
+bias, schematic). No locked row uses that bench, so CI does not
 run it.
 
 Two binding rows are missed, and each stands in `signoff/pending` after its recorded attempts
@@ -166,8 +167,9 @@ the mirror and the 125 MHz ceiling (104.7 MHz at most, M = 1.4) held at all four
 falls to 13.90 MHz with ff devices and passives high at 105 C and 1.98 V, where code 31 reaches
 only 77.2 MHz, and the nonlinearity is 1.162 % with ss devices and passives low at -40 C and
 1.62 V. Both cases stand in `signoff/pending`. After the bias change the loop, mirror and startup
-benches were rerun at the four crossings by hand: 79.9 to 84.7 degrees in the op-amp loop, 75.1 to
-81.0 degrees in the cascode loop and 0.454 to 0.598 us of start-up. The tuning bench was not rerun
+benches were rerun at the four crossings by hand (scratch run `supply/final_crossings`, extracted
+core): 79.9 to 84.7 degrees in the op-amp loop, 75.1 to 81.0 degrees in the cascode loop and 0.454
+to 0.598 us of start-up. The tuning bench was not rerun
 there, and neither was `make crossings` as a whole.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
