@@ -10,7 +10,7 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 LEAVES := talvik_bias talvik_v2i talvik_trim_dac talvik_ring talvik_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl model kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture flow plots
+.PHONY: all netlists rtl model kitcells test sim budget crossings ring signoff clean layout pex core core-extract core-picture input input-picture flow plots
 
 all: netlists rtl model kitcells layout pex
 
@@ -84,27 +84,38 @@ budget: all
 crossings: all
 	$(PYTHON) -m talvik.crossings doc/crossings.rst
 
-# DRAWN OSCILLATOR CORE
+# DRAWN CELLS
+# The oscillator core (trim DAC, ring, buffer) and the input block (bias, V-to-I converter) are
+# each drawn by one Magic script. Their GDS and extractions are generated, never committed.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_LEAVES := talvik_trim_dac talvik_ring talvik_buffer
+INPUT_LEAVES := talvik_bias talvik_v2i
 
-layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice
+layout: build/layout/talvik_core.gds build/lvs/talvik_core.spice build/layout/talvik_input.gds build/lvs/talvik_input.spice
 
-pex: build/pex/talvik_core.spice
+pex: build/pex/talvik_core.spice build/pex/talvik_input.spice
 
-# Magic's extraction with each drawn device's fingers merged into one instance, which the channel
-# benches simulate. It is generated, never committed.
-build/pex/talvik_core.spice: build/layout/talvik_core.gds build/lvs/talvik_core.spice layout/merge_parallel.py
-	signoff extract signoff/core.toml talvik_core
-	$(PYTHON) layout/merge_parallel.py build/extracted/talvik_core.spice $@
-
-build/layout/talvik_core.gds: layout/talvik_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@test -r $(MAGICRC) || { echo "no Magic setup at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
+# Magic's extraction with each drawn device's fingers merged into one instance, which the channel
+# benches simulate
+build/pex/talvik_core.spice: build/layout/talvik_core.gds build/lvs/talvik_core.spice layout/merge_parallel.py
+	signoff extract signoff/core.toml talvik_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/talvik_core.spice $@
+
+build/pex/talvik_input.spice: build/layout/talvik_input.gds build/lvs/talvik_input.spice layout/merge_parallel.py
+	signoff extract signoff/input.toml talvik_input
+	$(PYTHON) layout/merge_parallel.py build/extracted/talvik_input.spice $@
+
 # The wire estimates (ideal capacitors) stay in the simulated schematics but are not drawn devices
 build/lvs/talvik_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/talvik_core.spice
+	@mkdir -p build/lvs
+	cat $^ | grep -v -i '^c' > $@
+
+build/lvs/talvik_input.spice: $(INPUT_LEAVES:%=build/xschem/%.spice) spice/talvik_input.spice
 	@mkdir -p build/lvs
 	cat $^ | grep -v -i '^c' > $@
 
@@ -114,9 +125,15 @@ core-extract: all
 core: all
 	signoff run signoff/core.toml -j 2
 
-# doc/talvik_core.png is generated here and committed; the GDS never is
+input: all
+	signoff run signoff/input.toml -j 2
+
+# The pictures are generated here and committed; the GDS never is
 core-picture: build/layout/talvik_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/talvik_core.png
+
+input-picture: build/layout/talvik_input.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/talvik_input.png
 
 # DATASHEET PLOTS, from a finished run of signoff/talvik.toml
 RUN ?= build/signoff/talvik
