@@ -23,11 +23,24 @@ C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {cascode units, copies see the same Vsd} 760 -60 0 0 0.2 0.2 {}
 T {CASCODE GATE DROP} 300 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=R1A W=1 L=17.86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 200 0 0 {name=l9 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 300 170 0 1 {name=l10 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 300 230 0 1 {name=l11 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 300 230 0 1 {name=l11 sig_type=std_logic lab=r1_1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R1B W=1 L=17.86 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 380 200 0 0 {name=l21 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 400 170 0 1 {name=l22 sig_type=std_logic lab=r1_1}
+C {lab_pin.sym} 400 230 0 1 {name=l23 sig_type=std_logic lab=r1_2}
+C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=R1C W=1 L=17.86 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 200 0 0 {name=l24 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 500 170 0 1 {name=l25 sig_type=std_logic lab=r1_2}
+C {lab_pin.sym} 500 230 0 1 {name=l26 sig_type=std_logic lab=r1_3}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1D W=1 L=17.86 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 200 0 0 {name=l27 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 600 170 0 1 {name=l28 sig_type=std_logic lab=r1_3}
+C {lab_pin.sym} 600 230 0 1 {name=l29 sig_type=std_logic lab=ibias}
 T {drop sets the copies Vsd near 0.3 V} 360 140 0 0 0.2 0.2 {}
+T {four segments of 17.86 um, the 75 um of one with three more heads} 360 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=R2 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 200 0 0 {name=l12 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 170 0 1 {name=l13 sig_type=std_logic lab=ibias}

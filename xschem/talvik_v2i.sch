@@ -19,18 +19,19 @@ C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {tail, four bias units for 1.6 uA} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=16 L=2 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=first}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {n-well on vdda lifts the tail at 0.1 V} 760 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M3 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M3 W=16 L=2 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1080 0 0 0 {name=l10 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1120 30 0 1 {name=l11 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1120 0 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {32 um2 for offset and 1/f noise} 1160 -60 0 0 0.2 0.2 {}
+T {M2 and M3 in four fingers each, drawn ABBA} 1160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M4 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=first}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=first}
@@ -56,11 +57,16 @@ C {lab_pin.sym} 680 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 430 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 400 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {six bias units for 2.4 uA} 760 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R1A W=1 L=14.405 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 400 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 370 0 1 {name=l30 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1100 430 0 1 {name=l31 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 1100 430 0 1 {name=l31 sig_type=std_logic lab=r1_mid}
+C {sky130_fd_pr/res_high_po.sym} 1220 400 0 0 {name=R1B W=1 L=14.405 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 400 0 0 {name=l135 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 370 0 1 {name=l136 sig_type=std_logic lab=r1_mid}
+C {lab_pin.sym} 1220 430 0 1 {name=l137 sig_type=std_logic lab=zero}
 T {zero moved into the left half plane} 1160 340 0 0 0.2 0.2 {}
+T {two segments of 14.405 um, the 30 um of one with a second head} 1160 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l32 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1500 430 0 1 {name=l33 sig_type=std_logic lab=zero}
@@ -72,11 +78,6 @@ C {lab_pin.sym} 280 600 0 0 {name=l35 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 320 630 0 1 {name=l36 sig_type=std_logic lab=src}
 C {lab_pin.sym} 320 600 0 1 {name=l37 sig_type=std_logic lab=vssa}
 T {low Vgs leaves gate drive at ss_cold} 360 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 600 0 0 {name=R2 W=1 L=152.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 680 600 0 0 {name=l38 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 700 570 0 1 {name=l39 sig_type=std_logic lab=src}
-C {lab_pin.sym} 700 630 0 1 {name=l40 sig_type=std_logic lab=vssa}
-T {50 kohm sense} 760 540 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 300 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M9 W=150 L=2 nf=10 mult=1 ad=43.5 as=43.5 pd=305.8 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l41 sig_type=std_logic lab=vdda}
@@ -192,3 +193,37 @@ C {capa.sym} 1500 1800 0 0 {name=C6 m=1 value=5f}
 C {lab_pin.sym} 1500 1770 0 1 {name=l109 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 1500 1830 0 1 {name=l110 sig_type=std_logic lab=vssa}
 T {wire estimate} 1560 1740 0 0 0.2 0.2 {}
+T {SENSE RESISTOR} 300 1920 0 0 0.3 0.3 {}
+T {50 kohm sense, eight matched segments of 18.06 um for 152.8 um with seven more heads} 360 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2000 0 0 {name=R2A W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 2000 0 0 {name=l111 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 300 1970 0 1 {name=l112 sig_type=std_logic lab=src}
+C {lab_pin.sym} 300 2030 0 1 {name=l113 sig_type=std_logic lab=r2_1}
+C {sky130_fd_pr/res_high_po.sym} 420 2000 0 0 {name=R2B W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2000 0 0 {name=l114 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 1970 0 1 {name=l115 sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 420 2030 0 1 {name=l116 sig_type=std_logic lab=r2_2}
+C {sky130_fd_pr/res_high_po.sym} 540 2000 0 0 {name=R2C W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2000 0 0 {name=l117 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 540 1970 0 1 {name=l118 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 540 2030 0 1 {name=l119 sig_type=std_logic lab=r2_3}
+C {sky130_fd_pr/res_high_po.sym} 660 2000 0 0 {name=R2D W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 2000 0 0 {name=l120 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 660 1970 0 1 {name=l121 sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 660 2030 0 1 {name=l122 sig_type=std_logic lab=r2_4}
+C {sky130_fd_pr/res_high_po.sym} 780 2000 0 0 {name=R2E W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 760 2000 0 0 {name=l123 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 780 1970 0 1 {name=l124 sig_type=std_logic lab=r2_4}
+C {lab_pin.sym} 780 2030 0 1 {name=l125 sig_type=std_logic lab=r2_5}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=R2F W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 880 2000 0 0 {name=l126 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 900 1970 0 1 {name=l127 sig_type=std_logic lab=r2_5}
+C {lab_pin.sym} 900 2030 0 1 {name=l128 sig_type=std_logic lab=r2_6}
+C {sky130_fd_pr/res_high_po.sym} 1020 2000 0 0 {name=R2G W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2000 0 0 {name=l129 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1020 1970 0 1 {name=l130 sig_type=std_logic lab=r2_6}
+C {lab_pin.sym} 1020 2030 0 1 {name=l131 sig_type=std_logic lab=r2_7}
+C {sky130_fd_pr/res_high_po.sym} 1140 2000 0 0 {name=R2H W=1 L=18.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 2000 0 0 {name=l132 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1140 1970 0 1 {name=l133 sig_type=std_logic lab=r2_7}
+C {lab_pin.sym} 1140 2030 0 1 {name=l134 sig_type=std_logic lab=vssa}
