@@ -306,7 +306,7 @@ set edge(p) [expr {$channel + $track_pitch * 23 + 1.4}]
 set edge(c) $edge(p)
 set rail(n) -25.5
 set rail(p) -16.5
-set rail(c) -16.5
+set rail(c) -11.5
 proc track_y {net} { return [expr {$::channel + $::track_pitch * [dict get $::tracks $net]}] }
 
 # CASCODE AMPLIFIER
@@ -321,6 +321,7 @@ stack n nfetlvt 8 {first 2 first 2} {first vssa stage1}               ;# M4, M5
 stack n nfetlvt 24 {stage1 2} {vssa gate}                              ;# M6
 stack n nfetlvt 20 {gate 0.5} {src drain}                              ;# M8
 tie n
+set nmos_end [expr {$cursor(n) - 0.8}]
 
 # The input pair is ABBA by drain column, so each side has two fingers at each end and
 # two in the middle. Its end dummies have every terminal but the well on tail, since LVS
@@ -381,7 +382,19 @@ foreach {row x1 x2 tap contact} [list n $left $lower_end psd psc p $left [expr {
     ru mcon $row [expr {$x1 + 0.2}] [expr {$ur - 0.385}] [expr {$x2 - 0.2}] [expr {$ur - 0.215}]
     ru m1 $row $x1 [expr {$ur - 0.55}] $x2 [expr {$ur - 0.05}]
 }
-ru nwell p [expr {$left - 0.4}] [expr {$rail(p) - 0.9}] [expr {$well_end - 0.4}] 0.8
+
+# The 24 um NMOS and 15 um PMOS fingers reach further than 15 um from their rail, so each
+# row gets a second tap on the channel side, pinned to its track left of the devices.
+foreach {row x2 tap contact} [list n $nmos_end psd psc p [expr {$well_end - 0.8}] nsd nsc] {
+    ru $tap $row $left 0.9 $x2 1.5
+    ru $contact $row [expr {$left + 0.2}] 1.115 [expr {$x2 - 0.2}] 1.285
+    ru li $row $left 1.0 $x2 1.4
+    ru mcon $row [expr {$left + 0.2}] 1.115 [expr {$x2 - 0.2}] 1.285
+    ru m1 $row [expr {$left - 0.05}] 0.95 $x2 1.45
+    set px [grid_after $row [expr {$left - 0.05}]]
+    pin $railnet($row) $row $px 1.07
+}
+ru nwell p [expr {$left - 0.4}] [expr {$rail(p) - 0.9}] [expr {$well_end - 0.4}] 1.7
 ru nwell c [expr {$copy_start - 0.4}] [expr {$rail(c) - 0.9}] [expr {$copy_end + 0.4}] 0.8
 
 # CAPACITORS
@@ -426,7 +439,6 @@ foreach p $pins {
     r m2 [expr {$x - 0.15}] [expr {$py - $s * 0.05}] [expr {$x + 0.15}] [expr {$ty + $s * 0.2}]
     r via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
 }
-foreach net {vssa vdda} { set span($net) [list $left [lindex $span($net) 1]] }
 
 set stubs {}
 foreach p $pins {

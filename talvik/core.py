@@ -17,24 +17,38 @@ FREQUENCY_STOP = 0.8e-6
 
 
 def v2i_resistor(path=V2I_NETLIST):
-    """Model and size of the V2I's resistor from src to vssa, as its netlist has it."""
+    """Model, width and segment lengths of the V2I's resistor from src to vssa, as its netlist has it.
+
+    The resistor is drawn as segments in series, so the chain is followed from src through nodes
+    that join exactly two segments until it reaches vssa.
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError("missing %s (run make)" % path)
-    found = []
+    segments = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) < 5 or not fields[0].upper().startswith("XR"):
             continue
-        if "sky130_fd_pr__res_high_po" not in fields[4] or {fields[1], fields[2]} != {"src", "vssa"}:
+        if "sky130_fd_pr__res_high_po" not in fields[4]:
             continue
         sizes = dict(re.findall(r"\b([WL])=([0-9.eE+-]+)", line))
-        if set(sizes) != {"W", "L"}:
-            raise SimulationError("resistor %s in %s has no W and L" % (fields[0], path))
-        found.append((fields[4], float(sizes["W"]), float(sizes["L"])))
-    if len(found) != 1:
-        raise SimulationError("%d res_high_po from src to vssa in %s, one expected" % (len(found), path))
-    return found[0]
+        segments.append((fields[0], fields[1], fields[2], fields[4], sizes))
+
+    chain = []
+    node = "src"
+    while node != "vssa":
+        touching = [segment for segment in segments if node in segment[1:3] and segment not in chain]
+        if len(touching) != 1 or (node != "src" and sum(node in segment[1:3] for segment in segments) != 2):
+            raise SimulationError("no single res_high_po chain from src to vssa in %s (at %s)" % (path, node))
+        segment = touching[0]
+        if set(segment[4]) != {"W", "L"}:
+            raise SimulationError("resistor %s in %s has no W and L" % (segment[0], path))
+        chain.append(segment)
+        node = segment[2] if segment[1] == node else segment[1]
+    if len({(segment[3], segment[4]["W"]) for segment in chain}) != 1:
+        raise SimulationError("the segments from src to vssa in %s differ in model or width" % path)
+    return chain[0][3], float(chain[0][4]["W"]), tuple(float(segment[4]["L"]) for segment in chain)
 
 
 def ring_start_nodes(netlist):
@@ -62,7 +76,10 @@ def clock_loads(clock, ground="0", load="sky130_fd_sc_hd__dfxtp_1"):
 
 
 def testbench(vdd, code, resistor, start_nodes):
-    model, width, length = resistor
+    model, width, lengths = resistor
+    nodes = ["sense_r"] + ["sense_%d" % n for n in range(1, len(lengths))] + ["0"]
+    sense = ["xsense%d %s %s 0 %s W=%g L=%g mult=1 m=1" % (n + 1, nodes[n], nodes[n + 1], model, width, length)
+             for n, length in enumerate(lengths)]
     lines = [
         "* SUPPLY",
         "vsupply vdda 0 dc %g" % vdd,
@@ -75,7 +92,7 @@ def testbench(vdd, code, resistor, start_nodes):
         "* ZERO-INPUT V2I CURRENT THROUGH A FINITE SOURCE RESISTANCE",
         "vsense sense 0 dc %g" % ZERO_INPUT,
         "vmeter sense sense_r dc 0",
-        "xsense sense_r 0 0 %s W=%g L=%g mult=1 m=1" % (model, width, length),
+    ] + sense + [
         "fbench 0 iin vmeter %g" % MIRROR_RATIO,
         "rbench iin 0 %s" % SOURCE_RESISTANCE,
         "",
