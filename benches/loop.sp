@@ -10,8 +10,7 @@ VSOURCE source 0 {vin}
 RSOURCE source vin 10k
 
 * CIRCUIT UNDER TEST
-XBIAS vdda 0 ibias vbp vbpc talvik_bias
-XV2I vdda 0 vin fb src iout vbp vbpc talvik_v2i
+XINPUT vdda 0 vin fb src ibias iout vbp vbpc talvik_input
 
 * NEXT STAGE: OSCILLATOR CORE AT MID CODE
 rtrim_low trim_low 0 1k
@@ -23,9 +22,11 @@ XCORE vdda 0 vbp vbpc trim_low trim_low trim_low trim_low trim_high iout clk_vco
 VPROBE src fb DC 0 AC 1
 IPROBE 0 fb DC 0 AC 0
 * The cascode loop opens at the metal link R3 on the sense line. The probe source shorts the
-* link, so no current flows in it during the current injection that the formula reads.
-VSENSE xv2i.copy xv2i.sense DC 0 AC 0
-ISENSE 0 xv2i.sense DC 0 AC 0
+* link, so no current flows in it during the current injection that the formula reads. R3 is
+* drawn as an rmetal1 resistor, so copy and sense stay apart in the extracted block, where
+* signoff renames xinput.xv2i.copy to xinput.xv2i_copy.
+VSENSE xinput.xv2i.copy xinput.xv2i.sense DC 0 AC 0
+ISENSE 0 xinput.xv2i.sense DC 0 AC 0
 
 .control
 set num_threads=1
@@ -43,7 +44,7 @@ alter @iprobe[acmag] = 0
 * CASCODE LOOP, VOLTAGE THEN CURRENT INJECTION
 alter @vsense[acmag] = 1
 ac dec 20 10 1g
-let tv = -v(xv2i.copy)/v(xv2i.sense)
+let tv = -v(xinput.xv2i.copy)/v(xinput.xv2i.sense)
 alter @vsense[acmag] = 0
 alter @isense[acmag] = 1
 ac dec 20 10 1g
