@@ -25,10 +25,18 @@ VCOPY iout hold 0
 * Extraction renumbers the diode device, so the fit takes v(src) as its abscissa. The diode carries
 * the follower's current, v(src) over R2, and a best-fit line does not depend on the scale of its
 * abscissa. On the schematic at tt the diode's own current gave 0.00722 % of span and v(src)
-* 0.00720 %. The ratio needs the current, so a copy of R2 of its schematic size takes v(src) and
-* its current is the divisor. A drawn R2 that differs from that size moves mirror_ratio alike.
+* 0.00720 %. The ratio needs the current, so a copy of R2 as its schematic draws it, eight
+* segments of 1 by 18.06 um in series, takes v(src) and its current is the divisor. A drawn R2 that
+* differs from that copy moves mirror_ratio alike.
 ER2COPY r2_copy 0 loop 0 1
-XR2COPY r2_copy r2_meter 0 sky130_fd_pr__res_high_po W=1 L=152.8 mult=1 m=1
+XR2COPYA r2_copy r2_c1 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYB r2_c1 r2_c2 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYC r2_c2 r2_c3 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYD r2_c3 r2_c4 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYE r2_c4 r2_c5 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYF r2_c5 r2_c6 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYG r2_c6 r2_c7 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
+XR2COPYH r2_c7 r2_meter 0 sky130_fd_pr__res_high_po W=1 L=18.06 mult=1 m=1
 VR2COPY r2_meter 0 0
 
 .control

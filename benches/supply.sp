@@ -5,8 +5,7 @@
 
 * SUPPLY, ONE METER PER BLOCK
 vsupply vdda 0 dc {vdd}
-vbias_meter vdda vdda_bias dc 0
-vv2i_meter vdda vdda_v2i dc 0
+vinput_meter vdda vdda_input dc 0
 vcore_meter vdda vdda_core dc 0
 vflop_meter vdda vdda_flop dc 0
 
@@ -27,13 +26,13 @@ rtrim3 trim_drive trim3 1k
 rtrim4 trim_drive trim4 1k
 
 * CHANNEL
-* The blocks and wire estimates of talvik_channel, each block on its own supply meter
-xbias vdda_bias 0 ibias vbp vbpc talvik_bias
-xv2i vdda_v2i 0 vin feedback feedback isig vbp vbpc talvik_v2i
+* The cells and wire estimates of talvik_channel, each drawn cell on its own supply meter
+xinput vdda_input 0 vin feedback feedback ibias isig vbp vbpc talvik_input
 xcore vdda_core 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 isig clk_vco talvik_core
-cwire_vbp vbp 0 15f
-cwire_vbpc vbpc 0 15f
-cwire_isig isig 0 10f
+cwire_vbp vbp 0 10f
+cwire_vbpc vbpc 0 9f
+cwire_isig isig 0 3f
+cwire_feedback feedback 0 1.5f
 
 * TRIM DAC REPLICA
 * The extracted core has one vdda, so the DAC's share is read from a copy of its schematic that
@@ -59,26 +58,23 @@ xload7 clk_vco 0 0 0 vdda_flop vdda_flop unused7 sky130_fd_sc_hd__dfxtp_1
 .ic v(xcore.ring_out)=0
 
 .control
-save v(clk_vco) i(vsupply) i(vbias_meter) i(vv2i_meter) i(vcore_meter) i(vflop_meter) i(vdac_meter) v(vdda)
+save v(clk_vco) i(vsupply) i(vinput_meter) i(vcore_meter) i(vflop_meter) i(vdac_meter) v(vdda)
 tran 0.1n 1u
 let half = v(vdda)[0] / 2
 meas tran t_first when v(clk_vco)=half rise=10
 meas tran t_last when v(clk_vco)=half rise=40
 meas tran i_average avg i(vsupply) from=$&t_first to=$&t_last
-meas tran i_bias avg i(vbias_meter) from=$&t_first to=$&t_last
-meas tran i_v2i avg i(vv2i_meter) from=$&t_first to=$&t_last
+meas tran i_input avg i(vinput_meter) from=$&t_first to=$&t_last
 meas tran i_core avg i(vcore_meter) from=$&t_first to=$&t_last
 meas tran i_flop avg i(vflop_meter) from=$&t_first to=$&t_last
 meas tran i_dac avg i(vdac_meter) from=$&t_first to=$&t_last
 let idd_ua = -i_average * 1e6
-let bias_ua = i_bias * 1e6
-let v2i_ua = i_v2i * 1e6
+let input_ua = i_input * 1e6
 let dac_ua = i_dac * 1e6
 let ring_buffer_ua = (i_core - i_dac) * 1e6
 let flops_ua = i_flop * 1e6
 print idd_ua
-print bias_ua
-print v2i_ua
+print input_ua
 print dac_ua
 print ring_buffer_ua
 print flops_ua

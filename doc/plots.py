@@ -24,11 +24,11 @@ COLOURS = {"tt": "#1f4e79", "ss_cold": "#2e8b57", "ff_hot": "#c0392b"}
 TUNING_PNG = "talvik_tuning.png"
 SPECTRUM_PNG = "talvik_spectrum.png"
 DPI = 100
-EXTRACTED = "talvik_core, extracted by"
+DRAWN = ("talvik_input", "talvik_core")
 NONLINEARITY = re.compile(r"^nonlinearity_pct = (\d+\.\d+)$", re.M)
 
 # Where each row's figure comes from. signoff labels every bench run "schematic", so the view is
-# kept here, and rows on the extracted core are checked against their runs' cells files.
+# kept here, and rows on the extracted cells are checked against their runs' cells files.
 VIEWS = {
     "conversion_typical": "extracted",
     "conversion": "extracted",
@@ -112,13 +112,17 @@ def corner_of(where):
 
 
 def cells_view(folder, bench):
-    """'extracted' when every run of the bench simulated the extracted core, else 'schematic'."""
+    """'extracted' when every run of the bench simulated both drawn cells from their extractions,
+    'schematic' when none did, and an error for a mix."""
     cells = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise PlotError("no cells file under %s" % (Path(folder) / "spec" / bench))
-    if all(EXTRACTED in path.read_text() for path in cells):
+    marks = {("%s, extracted by" % cell) in path.read_text() for path in cells for cell in DRAWN}
+    if marks == {True}:
         return "extracted"
-    return "schematic"
+    if marks == {False}:
+        return "schematic"
+    raise PlotError("the runs of bench %s mix extracted and schematic cells" % bench)
 
 
 # TUNING CURVE
@@ -160,7 +164,7 @@ def plot_tuning(folder, output):
     upper.axhline(80.0, color="grey", linewidth=0.5, linestyle=":")
     upper.set_ylabel("frequency (MHz)")
     upper.legend(fontsize=7, loc="upper left", title="corner, trim code, nonlinearity", title_fontsize=7)
-    upper.set_title("Tuning at each corner, %s core\nrun %s, tuning bench" % (view, run_label(folder)),
+    upper.set_title("Tuning at each corner, %s cells\nrun %s, tuning bench" % (view, run_label(folder)),
                     fontsize=9)
     lower.axhline(limit, color="grey", linewidth=0.8, linestyle="--", label="limit, %g %% either way" % limit)
     lower.axhline(-limit, color="grey", linewidth=0.8, linestyle="--")
@@ -297,7 +301,7 @@ def table(folder):
         view = VIEWS[row["name"]]
         figures = [(corner_of(where), value) for each, where, value, _ in values if each == row["name"]]
         if figures and view == "extracted" and cells_view(folder, row["figure"].split(".")[0]) != "extracted":
-            raise PlotError("row %s was not simulated on the extracted core" % row["name"])
+            raise PlotError("row %s was not simulated on the extracted cells" % row["name"])
         pick = min if "min" in row else max
         cells = []
         for corner in CORNERS:

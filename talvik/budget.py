@@ -30,9 +30,13 @@ PMOS_GATE = {"schematic": "xchannel.xcore.xring.vpb", "extracted": "xchannel.xco
 # Stage 0's starvers, by the gate net they share with the diodes
 STARVER_GATES = {"n": "ictl", "p": "vpb"}
 
-# Sensor resistor, op-amp, follower and the 50 kohm sense resistor
-INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.xchannel\.xv2i\.")
-SENSE_RESISTOR = re.compile(r"^r\.xchannel\.xv2i\.x\w+\.rbody$")
+# Sensor resistor and every device of the input block (bias, op-amp, follower, 50 kohm)
+# The extracted input block is flat, so its bias cannot be told from its V-to-I converter by name.
+INPUT = "talvik_input"
+INPUT_PATH = "xchannel.xinput"
+INPUT_NETWORK = re.compile(r"^r\.?sensor$|^[mr]\.%s\." % re.escape(INPUT_PATH))
+SENSE_MODEL = "sky130_fd_pr__res_high_po"
+SENSE_ENDS = ("src", "vssa")
 PART = re.compile(r"(_thermal|[._]1overf|\.id|\.rd|\.rs|\.rg|\.rb(db|pb|pd|ps|sb)|\.ig[bds])$")
 
 # Each starver sets one edge in ten, independently of the others
@@ -134,6 +138,103 @@ def noise_run(corner, folder, code, output, extra="", name=None):
     return parse_noise(run(deck(corner, "* Talvik control-current noise", body), folder, name), name)
 
 
+def subcircuits(text):
+    """Ports and element lines of every subcircuit in a netlist, by lower-case name."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        fields = line.lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1:
+            current = fields[1]
+            found[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0].startswith(".ends"):
+            current = None
+        elif current is not None:
+            found[current][1].append(fields)
+    return found
+
+
+def resistors(cells, model=SENSE_MODEL, cell=INPUT):
+    """Ports of a subcircuit and every resistor of one model in it, nested subcircuits flattened.
+
+    Each resistor is (instance path, end, end), with the nets named in the subcircuit's own terms
+    and a nested subcircuit's inner nets prefixed by its path.
+    """
+    circuits = subcircuits(Path(cells).read_text())
+    if cell not in circuits:
+        raise SimulationError("%s holds no %s subcircuit" % (cells, cell))
+    found = []
+
+    def walk(name, path, nets):
+        for fields in circuits[name][1]:
+            if not fields[0].startswith("x"):
+                continue
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise SimulationError("unreadable instance %s in %s" % (fields[0], name))
+            kind, nodes = nodes[-1], [nets.get(node, ".".join(path + [node])) for node in nodes[:-1]]
+            instance = path + [fields[0]]
+            if kind == model:
+                found.append((".".join(instance), nodes[0], nodes[1]))
+            elif kind in circuits:
+                ports = circuits[kind][0]
+                if len(ports) != len(nodes):
+                    raise SimulationError("%s has %d nets for the %d ports of %s" % (fields[0], len(nodes), len(ports), kind))
+                walk(kind, instance, dict(zip(ports, nodes)))
+
+    ports = circuits[cell][0]
+    walk(cell, [], {port: port for port in ports})
+    return ports, found
+
+
+def sense_resistor(cells):
+    """Noise entries of the sense resistor: the res_high_po segments in series from src to vssa.
+
+    The extraction renumbers devices, so the segments are found by model and nets in the cells
+    that the run simulated, and named as ngspice names their bodies under the channel.
+    """
+    start, end = SENSE_ENDS
+    ports, segments = resistors(cells)
+    if start not in ports or end not in ports:
+        raise SimulationError("%s in %s has no %s or %s port" % (INPUT, cells, start, end))
+    chains = []
+
+    def follow(net, used, seen):
+        for index, (_, first, second) in enumerate(segments):
+            if index in used or net not in (first, second):
+                continue
+            other = second if net == first else first
+            if other == end:
+                chains.append(used + [index])
+            elif other not in seen and other not in ports:
+                follow(other, used + [index], seen | {other})
+
+    follow(start, [], {start})
+    if len(chains) != 1:
+        raise SimulationError("%d chains of %s from %s to %s in %s %s, one expected"
+                              % (len(chains), SENSE_MODEL, start, end, INPUT, cells))
+    return ["r.%s.%s.rbody" % (INPUT_PATH, segments[index][0]) for index in chains[0]]
+
+
+def input_view(cells):
+    """Schematic when the cells hold the V-to-I converter's own subcircuit, extracted when they
+    hold a flat input block with its nets, and an error otherwise."""
+    text = Path(cells).read_text()
+    if re.search(r"^\.subckt talvik_v2i\s", text, re.M | re.I):
+        return "schematic"
+    if re.search(r"^\.subckt %s\s" % INPUT, text, re.M | re.I) and re.search(r"\sxv2i_\w+\s", text):
+        return "extracted"
+    raise SimulationError("%s holds neither the talvik_v2i subcircuit nor an extracted %s with xv2i_ nets"
+                          % (cells, INPUT))
+
+
 def core_view(cells):
     """Schematic when the cells hold the ring's own subcircuit, extracted when they hold a flat
     core with the ring's bias net, and an error otherwise."""
@@ -195,11 +296,12 @@ def noise_jobs(corner, folder, code, view):
             lambda: replica(corner, folder, code, "p", view)]
 
 
-def noise_estimate(results, name):
+def noise_estimate(results, name, sense):
     """Flicker, thermal, input-network and starver parts in V rms at the input, from the runs of noise_jobs."""
     nmos, pmos, *stages = results
-    if not any(SENSE_RESISTOR.match(key) and value > 0 for key, value in nmos.items()):
-        raise SimulationError("no poly resistor of the V-to-I converter shows noise at %s" % name)
+    quiet = [key for key in sense if not nmos.get(key, 0.0) > 0]
+    if not sense or quiet:
+        raise SimulationError("sense resistor segments show no noise at %s: %s" % (name, ", ".join(quiet) or "none found"))
 
     # The bias nodes each set half of every period, so their coherent noise is averaged
     nmos_flicker, nmos_thermal = split(nmos)
@@ -218,7 +320,8 @@ def corner_budget(run_folder, name):
     slope = np.polyfit(inputs, frequencies, 1)[0] / measure.SAMPLE_RATE
     folder = Path(run_folder) / "budget"
     view = core_view(corner.netlist)
-    noise = noise_estimate(parallel(lambda job: job(), noise_jobs(corner, folder, code, view)), name)
+    sense = sense_resistor(corner.netlist)
+    noise = noise_estimate(parallel(lambda job: job(), noise_jobs(corner, folder, code, view)), name, sense)
     flicker, thermal, network = noise["flicker"], noise["thermal"], noise["network"]
 
     signal = FULL_SCALE * TONE / math.sqrt(2)
@@ -232,7 +335,7 @@ def corner_budget(run_folder, name):
     }
     rows["total"] = power_sum_db([rows[key] for key in list(rows)[:4]])
     return {"code": code, "rows": rows, "nonlinearity_pct": measure.nonlinearity_pct(inputs, frequencies),
-            "folder": folder, "view": view}
+            "folder": folder, "view": (input_view(corner.netlist), view)}
 
 
 BASIS = {
@@ -240,7 +343,7 @@ BASIS = {
     "tuning nonlinearity": "harmonics of a cubic fitted to the nine tuning points",
     "1/f noise of the control current": "estimate from .noise, every device of the ictl path and the starvers",
     "thermal noise and edge jitter": "estimate from .noise, the same devices",
-    "input network": "estimate from .noise, sensor resistor and V-to-I converter (inside the two rows above)",
+    "input network": "estimate from .noise, sensor resistor, bias and V-to-I converter (inside the two rows above)",
     "starvers alone": "estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)",
     "total": "power sum of the first four rows",
 }
@@ -254,16 +357,19 @@ def main(tuning_folder, output):
     return 0
 
 
+# By the views of the input block and the core
 VIEWS = {
-    "schematic": "Every block is simulated from its schematic.",
-    "extracted": "The oscillator core is simulated from its extraction, and the bias and the V-to-I converter from their schematics.",
+    ("schematic", "schematic"): "Every block is simulated from its schematic.",
+    ("schematic", "extracted"): "The oscillator core is simulated from its extraction, and the bias and the V-to-I converter from their schematics.",
+    ("extracted", "schematic"): "The input block is simulated from its extraction, and the oscillator core from its schematics.",
+    ("extracted", "extracted"): "The input block (bias and V-to-I converter) and the oscillator core are simulated from their extractions.",
 }
 
 
 def write(output, results, worst, folder):
     views = {result["view"] for result in results.values()}
     if len(views) != 1:
-        raise SimulationError("the corners mix views: %s" % ", ".join(sorted(views)))
+        raise SimulationError("the corners mix views: %s" % ", ".join(" and ".join(view) for view in sorted(views)))
     views = views.pop()
     lines = [
         "Error budget",

@@ -108,14 +108,24 @@ def trims(folder):
     return found
 
 
+DRAWN = ("talvik_input", "talvik_core")
+
+
 def view(folder):
-    cells = Path(folder) / "spec" / "tuning" / CROSSINGS[0]["name"] / "cells.spice"
-    if not cells.is_file():
-        raise RuntimeError("no %s" % cells)
-    if "talvik_core, extracted by" in cells.read_text():
-        return ("The oscillator core is simulated from its extraction, and the bias and the V-to-I "
-                "converter from their schematics.")
-    return "The figures come from the schematics."
+    """How the drawn cells were simulated, from the cells of every crossing's tuning run."""
+    marks = set()
+    for crossing in CROSSINGS:
+        cells = Path(folder) / "spec" / "tuning" / crossing["name"] / "cells.spice"
+        if not cells.is_file():
+            raise RuntimeError("no %s" % cells)
+        text = cells.read_text()
+        marks |= {("%s, extracted by" % cell) in text for cell in DRAWN}
+    if marks == {True}:
+        return ("The input block (bias and V-to-I converter) and the oscillator core are simulated from "
+                "their extractions.")
+    if marks == {False}:
+        return "The figures come from the schematics."
+    raise RuntimeError("the crossing runs in %s mix extracted and schematic cells" % folder)
 
 
 def write(output, rows, folder, status):
@@ -144,8 +154,8 @@ def write(output, rows, folder, status):
                   "     - %g" % crossing["temp"], "     - %s" % crossing["res"], "     - %s" % crossing["about"]]
     lines += ["", "Every figure, as signoff judged it against the specification's rows. The ceiling row is the",
               "counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the",
-              "V-to-I mirror. signoff's status column says \"on the schematic\" because the bias and the V-to-I",
-              "converter are simulated from their schematics, while the core is simulated from its extraction.", "", ".. list-table::", "   :header-rows: 1", ""]
+              "V-to-I mirror. signoff's status column says \"on the schematic\" for every bench run, whatever",
+              "the cells, so the view above is read from the runs' cells files.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
     lines += ["", "Every value that the benches printed for those rows, by crossing. The trim code and the",

@@ -55,9 +55,9 @@ def test_split_separates_flicker_from_thermal_by_device():
               "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt": 5.0,
               "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt.1overf": 4.0,
               "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt.id": 3.0,
-              "r.xchannel.xv2i.xr2.rbody": 2.0,
-              "r.xchannel.xv2i.xr2.rbody_1overf": 0.0,
-              "r.xchannel.xv2i.xr2.rbody_thermal": 2.0}
+              "r.xchannel.xinput.x10.rbody": 2.0,
+              "r.xchannel.xinput.x10.rbody_1overf": 0.0,
+              "r.xchannel.xinput.x10.rbody_thermal": 2.0}
     flicker, thermal = budget.split(totals)
     assert flicker == pytest.approx(4.0)
     assert thermal == pytest.approx(math.hypot(3.0, 2.0))
@@ -107,3 +107,90 @@ def test_core_view_follows_the_netlist(tmp_path):
     cells.write_text(".subckt talvik_core vdda vssa iin out\nX3 vssa iin vpb vssa nfet w=1 l=1\n.ends\n")
     with pytest.raises(SimulationError, match="neither"):
         budget.core_view(cells)
+
+
+# Input block as the LVS source gives it: the sense resistor in three segments, inside xv2i
+SCHEMATIC_INPUT = """.subckt talvik_bias vdda vssa ibias vbp vbpc
+XR1 ibias vbp vssa sky130_fd_pr__res_high_po W=1 L=75 mult=1 m=1
+.ends
+.subckt talvik_v2i vdda vssa vin fb src iout vbp vbpc
+XR1A zero stage1 vssa sky130_fd_pr__res_high_po W=1 L=14.405 mult=1 m=1
+XR2A src r2_1 vssa sky130_fd_pr__res_high_po W=1 L=50 mult=1 m=1
+XR2B r2_1 r2_2 vssa sky130_fd_pr__res_high_po W=1 L=50
++ mult=1 m=1
+XR2C vssa r2_2 vssa sky130_fd_pr__res_high_po W=1 L=50 mult=1 m=1
+XM8 drain gate src vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1
+.ends
+.subckt talvik_input vdda vssa vin fb src ibias iout vbp vbpc
+xbias vdda vssa ibias vbp vbpc talvik_bias
+xv2i vdda vssa vin fb src iout vbp vbpc talvik_v2i
+.ends
+"""
+
+# The same block extracted: flat, renumbered, with shorted dummies and ends in either order
+EXTRACTED_INPUT = """* talvik_input, extracted by the project
+.subckt talvik_input vdda vssa vin fb src ibias iout vbp vbpc
+X6 vssa vssa vssa sky130_fd_pr__res_high_po w=1 l=50
+X9 ibias net_58 vssa sky130_fd_pr__res_high_po w=1 l=17.86
+X10 src net_40 vssa sky130_fd_pr__res_high_po w=1 l=50
+X48 net_42 net_40 vssa sky130_fd_pr__res_high_po w=1 l=50
+X63 vssa net_42 vssa sky130_fd_pr__res_high_po w=1 l=50
+X69 src src vssa sky130_fd_pr__res_high_po w=1 l=50
+X83 xv2i_drain xv2i_gate src vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+C0 src vssa 3.1f
+.ends
+"""
+
+
+def test_sense_resistor_in_the_schematic(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SCHEMATIC_INPUT)
+    assert budget.sense_resistor(cells) == ["r.xchannel.xinput.xv2i.xr2a.rbody", "r.xchannel.xinput.xv2i.xr2b.rbody",
+                                            "r.xchannel.xinput.xv2i.xr2c.rbody"]
+    assert budget.input_view(cells) == "schematic"
+
+
+def test_sense_resistor_in_the_extraction(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(EXTRACTED_INPUT)
+    assert budget.sense_resistor(cells) == ["r.xchannel.xinput.x10.rbody", "r.xchannel.xinput.x48.rbody",
+                                            "r.xchannel.xinput.x63.rbody"]
+
+
+def test_sense_resistor_needs_one_chain(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(EXTRACTED_INPUT.replace("X63 vssa net_42", "X63 vbp net_42"))
+    with pytest.raises(SimulationError, match="0 chains"):
+        budget.sense_resistor(cells)
+    cells.write_text(EXTRACTED_INPUT.replace("X6 vssa vssa vssa", "X6 src vssa vssa"))
+    with pytest.raises(SimulationError, match="2 chains"):
+        budget.sense_resistor(cells)
+    cells.write_text(EXTRACTED_INPUT.replace("talvik_input", "talvik_other"))
+    with pytest.raises(SimulationError, match="no talvik_input"):
+        budget.sense_resistor(cells)
+
+
+def test_input_view_follows_the_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(EXTRACTED_INPUT.replace("X83 xv2i_drain xv2i_gate", "X83 drain gate"))
+    with pytest.raises(SimulationError, match="neither"):
+        budget.input_view(cells)
+    cells.write_text(EXTRACTED_INPUT)
+    assert budget.input_view(cells) == "extracted"
+
+
+def test_every_sense_segment_must_show_noise():
+    sense = ["r.xchannel.xinput.x10.rbody", "r.xchannel.xinput.x48.rbody"]
+    device = "m.xchannel.xcore.xring.xmnd.msky130_fd_pr__nfet_01v8_lvt"
+    nmos = {"": 5.0, device: 3.0, sense[0]: 1.0, sense[1]: 1.0, "r.xchannel.xinput.x6.rbody": 0.0, "rsensor": 0.5}
+    pmos = {"": 4.0, device: 2.0}
+    stage = (1.0, 2.0)
+    result = budget.noise_estimate([nmos, pmos, stage, stage], "tt", sense)
+    assert result["network"] == pytest.approx(math.sqrt(1.0 + 1.0 + 0.25))
+    assert result["starvers"] == pytest.approx(math.hypot(*[math.sqrt(2 * 5 * (part / 10) ** 2) for part in stage]))
+    with pytest.raises(SimulationError, match="x48"):
+        budget.noise_estimate([dict(nmos, **{sense[1]: 0.0}), pmos, stage, stage], "tt", sense)
+    with pytest.raises(SimulationError, match="x10"):
+        budget.noise_estimate([{key: value for key, value in nmos.items() if key != sense[0]}, pmos, stage, stage], "tt", sense)
+    with pytest.raises(SimulationError, match="none found"):
+        budget.noise_estimate([nmos, pmos, stage, stage], "tt", [])

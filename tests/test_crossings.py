@@ -41,3 +41,37 @@ def test_trims_read_each_crossing_and_fail_on_a_missing_one(tmp_path):
     (tmp_path / "spec" / "tuning" / crossings.CROSSINGS[2]["name"] / "command.log").write_text("trim_code = 4\n")
     with pytest.raises(RuntimeError, match="0.3 V frequency"):
         crossings.trims(tmp_path)
+
+
+def write_cells(folder, texts):
+    for crossing, text in zip(crossings.CROSSINGS, texts):
+        run = folder / "spec" / "tuning" / crossing["name"]
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(text)
+
+
+EXTRACTED = "* talvik_input, extracted by the project\n* talvik_core, extracted by the project\n"
+SCHEMATIC = "* talvik_input\n* talvik_core\n"
+CORE_ONLY = "* talvik_input\n* talvik_core, extracted by the project\n"
+
+
+def test_view_names_both_cells_extracted_or_neither(tmp_path):
+    write_cells(tmp_path / "a", [EXTRACTED] * 4)
+    assert "input block" in crossings.view(tmp_path / "a") and "extractions" in crossings.view(tmp_path / "a")
+    write_cells(tmp_path / "b", [SCHEMATIC] * 4)
+    assert "schematics" in crossings.view(tmp_path / "b")
+
+
+# One crossing apart from the others, in both orders, and the core alone extracted
+@pytest.mark.parametrize("texts", [[EXTRACTED, EXTRACTED, EXTRACTED, SCHEMATIC],
+                                   [SCHEMATIC, EXTRACTED, EXTRACTED, EXTRACTED], [CORE_ONLY] * 4])
+def test_view_fails_on_mixed_cells(tmp_path, texts):
+    write_cells(tmp_path, texts)
+    with pytest.raises(RuntimeError, match="mix"):
+        crossings.view(tmp_path)
+
+
+def test_view_fails_without_cells(tmp_path):
+    write_cells(tmp_path, [EXTRACTED] * 3)
+    with pytest.raises(RuntimeError, match="no "):
+        crossings.view(tmp_path)

@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "doc" / "plots.py"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 INPUTS = np.linspace(0.1, 0.5, 9)
+EXTRACTED_CELLS = ("* The cells of bench tuning\n* talvik_input, extracted by the project\n"
+                   "* talvik_core, extracted by the project\n")
+SCHEMATIC_CELLS = "* The cells of bench tuning\n* talvik_input\n* talvik_core\n"
+CORE_ONLY_CELLS = "* The cells of bench tuning\n* talvik_input\n* talvik_core, extracted by the project\n"
 
 
 def plots(*arguments):
@@ -35,7 +40,7 @@ def synthetic_run(folder, sndr):
         run = spec / "tuning" / corner
         run.mkdir(parents=True)
         (run / "command.log").write_text(tuning_log(0.1 * (number - 1)))
-        (run / "cells.spice").write_text("* The cells of bench tuning\n* talvik_core, extracted by the project\n")
+        (run / "cells.spice").write_text(EXTRACTED_CELLS)
     rows = ["sndr,%s,%g,dB,schematic" % item for item in sndr.items()]
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
     worst = min(sndr, key=sndr.get)
@@ -122,3 +127,39 @@ def test_details_fail_without_trim_logs(tmp_path):
     result = plots(folder, "--details")
     assert result.returncode != 0
     assert "trim" in result.stderr
+
+
+def plots_module():
+    spec = importlib.util.spec_from_file_location("plots", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_runs(folder, *texts):
+    for number, text in enumerate(texts):
+        run = folder / "spec" / "tuning" / CORNERS[number]
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(text)
+    return folder
+
+
+def test_view_is_extracted_only_when_both_cells_are(tmp_path):
+    module = plots_module()
+    assert module.cells_view(bench_runs(tmp_path / "a", EXTRACTED_CELLS, EXTRACTED_CELLS), "tuning") == "extracted"
+    assert module.cells_view(bench_runs(tmp_path / "b", SCHEMATIC_CELLS, SCHEMATIC_CELLS), "tuning") == "schematic"
+
+
+# The extracted core beside the schematic input block, and one corner apart from the others, in both orders
+@pytest.mark.parametrize("texts", [(CORE_ONLY_CELLS,), (EXTRACTED_CELLS, SCHEMATIC_CELLS),
+                                   (SCHEMATIC_CELLS, EXTRACTED_CELLS)])
+def test_mixed_views_fail(tmp_path, texts):
+    module = plots_module()
+    with pytest.raises(module.PlotError, match="mix"):
+        module.cells_view(bench_runs(tmp_path, *texts), "tuning")
+
+
+def test_view_without_cells_fails(tmp_path):
+    module = plots_module()
+    with pytest.raises(module.PlotError, match="no cells file"):
+        module.cells_view(tmp_path, "tuning")
