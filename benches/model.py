@@ -14,6 +14,7 @@ def main():
     folder = work_folder()
     code, measured = trim(corner, folder)
     view = budget.core_view(corner.netlist)
+    sense = budget.sense_resistor(corner.netlist)
 
     # TUNING POINTS AND NOISE RUNS
     points = [vin for vin in TUNING_INPUTS if abs(vin - model.ZERO_INPUT) > 1e-9]
@@ -22,7 +23,7 @@ def main():
     results = parallel(lambda job: job(), jobs)
     frequencies = dict(zip(points, results[:len(points)]))
     frequencies[model.ZERO_INPUT] = measured[code]
-    noise = budget.noise_estimate(results[len(points):], corner.name)
+    noise = budget.noise_estimate(results[len(points):], corner.name, sense)
     inputs = sorted(frequencies)
     for vin in inputs:
         print("vin %.2f V: %.3f MHz" % (vin, frequencies[vin] / 1e6))
@@ -33,8 +34,9 @@ def main():
     fit = model.with_noise(fit, noise["flicker"], noise["thermal"])
     print("model fit at %s: %s" % (corner.name, fit.describe()))
     print("noise is an estimate from .noise at 0.3 V and code %d, input-referred over %g Hz to %g kHz: "
-          "1/f %.3f uV rms, thermal %.3f uV rms (%s core)"
-          % (code, spectrum.BAND[0], spectrum.BAND[1] / 1e3, noise["flicker"] * 1e6, noise["thermal"] * 1e6, view))
+          "1/f %.3f uV rms, thermal %.3f uV rms (%s input block, %s core)"
+          % (code, spectrum.BAND[0], spectrum.BAND[1] / 1e3, noise["flicker"] * 1e6, noise["thermal"] * 1e6,
+             budget.input_view(corner.netlist), view))
 
     # RECORDS WITH AND WITHOUT THE WHITE PART
     vvp = model.build(folder, fit)
