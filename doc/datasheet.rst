@@ -184,16 +184,17 @@ corners, so the code is found on every part.
 Performance
 -----------
 
-We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit edf0e4f
-on 2026-12-23, with the reports in ``build/signoff/talvik`` and ``build/signoff/core``. The channel
-rows simulate the drawn core from its extraction (capacitance only, fingers merged) with the bias
-and the V-to-I converter from their schematics, which the view column calls extracted. The sndr,
-sndr_stretch and jitter_snr rows come from the real-number model fitted at each corner to that
-corner's own trim, tuning sweep and .noise runs, and its noise is an estimate from .noise. The
-agreement row compares the noiseless model with the transistor runs of the channel bench.
-signoff's values file says "schematic" for these runs, because the bias and the V-to-I converter
-are simulated from their schematics. The view of the core comes from the project, and
-``doc/plots.py`` fails unless each extracted run's cells file holds the extracted core. Each cell
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 9afde01
+on 2026-12-23, with the reports in ``build/signoff/talvik``, ``build/signoff/core`` and
+``build/signoff/input``. The channel rows simulate both drawn cells, the input block (bias and
+V-to-I converter) and the oscillator core, from their extractions (capacitance only, fingers
+merged), which the view column calls extracted. The sndr, sndr_stretch and jitter_snr rows come
+from the real-number model fitted at each corner to that corner's own trim, tuning sweep and
+.noise runs, and its noise is an estimate from .noise. The agreement row compares the noiseless
+model with the transistor runs of the channel bench. signoff's values file says "schematic" for
+the startup and supply runs, because they load the buffer with the kit's flop cells, which have no
+layout here. The views of the drawn cells come from the project, and ``doc/plots.py`` fails unless
+each extracted run's cells file holds the extracted cells. Each cell
 is the worst figure at that corner, over the ten mismatch seeds, both inputs and
 both loops where the row has them. Rows judged at tt alone leave the other corners empty.
 
@@ -211,21 +212,21 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - met
    * - conversion_typical
      - at least 15.625 count
-     - 20.25
+     - 20.28
      -
      -
      - extracted
      - yes
    * - conversion
      - at least 15.625 count
-     - 20.25
-     - 17.25
-     - 19.12
+     - 20.28
+     - 17.22
+     - 19.25
      - extracted
      - yes
    * - agreement
      - at most 0.15 count
-     - 0
+     - 0.0312
      - 0.0312
      - 0.0312
      - model and extracted
@@ -260,72 +261,72 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - sndr
      - at least 48 dB
-     - 49.95
-     - 42.1
-     - 47.45
+     - 49.92
+     - 42.09
+     - 47.59
      - model
      - no
    * - sndr_stretch
      - at least 54 dB
-     - 49.95
-     - 42.1
-     - 47.45
+     - 49.92
+     - 42.09
+     - 47.59
      - model
      - no, stretch
    * - jitter_snr
      - at least 70 dB
-     - 69.33
-     - 64.54
-     - 67.9
+     - 69.16
+     - 63.82
+     - 67.8
      - model
      - no, stretch
    * - f0
      - at most 2 %
-     - 0.6462
-     - 0.4179
-     - 0.1498
+     - 0.579
+     - 0.7813
+     - 0.6383
      - extracted
      - yes
    * - f0_mismatch
      - at most 2 %
-     - 0.8191
-     - 0.7978
-     - 0.5912
+     - 0.9874
+     - 0.6768
+     - 0.7946
      - extracted
      - yes
    * - deviation
      - at least 16 MHz
-     - 20.64
-     - 17.15
-     - 19.37
+     - 20.65
+     - 17.1
+     - 19.43
      - extracted
      - yes
    * - nonlinearity
      - at most 0.3 %
-     - 0.2152
-     - 0.8519
-     - 0.3921
+     - 0.2147
+     - 0.85
+     - 0.386
      - extracted
      - no
    * - gain_drift
      - at most 15 %
-     - 6.824
-     - 4.424
-     - 7.988
+     - 6.647
+     - 4.241
+     - 7.762
      - extracted
      - yes
    * - phase_margin
      - at least 55 deg
-     - 74.52
-     - 78.56
-     - 75.03
+     - 73.48
+     - 77.1
+     - 74.53
      - extracted
      - yes
    * - startup
      - at most 1 us
-     - 0.5902
-     - 0.6372
-     - 0.4572
+     - 0.5671
+     - 0.6143
+     - 0.468
      - extracted
      - yes
    * - supply_current
@@ -351,32 +352,33 @@ from the trim code above.
    * - trim code
      - 14
      - 13
-     - 24
+     - 25
    * - trim codes of the seeds
-     - 9 to 18 (10 seeds)
-     - 7 to 18 (10 seeds)
-     - 18 to 28 (10 seeds)
+     - 9 to 20 (10 seeds)
+     - 7 to 19 (10 seeds)
+     - 19 to 30 (10 seeds)
    * - mean count at 0.1, 0.3, 0.5 V
-     - 28.6250, 38.8125, 48.8750
-     - 30.0312, 38.9062, 47.2812
-     - 29.5625, 39.0000, 48.6875
+     - 28.6250, 38.8438, 48.9062
+     - 30.5000, 39.3750, 47.7188
+     - 29.8125, 39.3125, 49.0625
    * - calibration gain (count/V) and offset (count) at 27 C
-     - 50.753, 23.548
-     - 42.308, 26.432
-     - 58.348, 21.581
+     - 50.794, 23.562
+     - 42.393, 26.175
+     - 58.379, 21.942
    * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
-     - 81.9
-     - 83.5
-     - 79.9
+     - 81.6
+     - 83.2
+     - 79.6
    * - cascode amplifier loop margin, worst of 0.1 and 0.5 V (deg)
+     - 73.5
+     - 77.1
      - 74.5
-     - 78.6
-     - 75.0
 
 The drawn core alone, trimmed from a bench current equal to the V-to-I converter's zero-input
 output, is judged in ``build/signoff/core`` of the same run
 (``python3 doc/plots.py build/signoff/core --table``). The view there is signoff's own extraction
-of the drawn core.
+of the drawn core, and the reference bias that feeds it is that bench's current source, from its
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -390,9 +392,32 @@ of the drawn core.
      - met
    * - core_f0
      - at most 2 %
-     - 0.951
-     - 0.6827
-     - 0.4933
+     - 0.9169
+     - 0.6793
+     - 0.4287
+     - extracted
+     - yes
+
+The drawn input block alone is judged in ``build/signoff/input`` of the same run
+(``python3 doc/plots.py build/signoff/input --table``): the op-amp loop of signoff's own extraction,
+Tian's probe between fb and src, with iout into an nfet_01v8_lvt diode of the ring's MND size held
+at each corner's zero-input ictl, the worst of 0.1 and 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - view
+     - met
+   * - input_phase_margin
+     - at least 55 deg
+     - 81.59
+     - 83.16
+     - 79.58
      - extracted
      - yes
 
@@ -406,26 +431,38 @@ Supply current and area
      - value
      - condition
    * - analog supply current
-     - 135.27 uA
+     - 135.25 uA
      - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
    * - analog supply current
-     - 92.83 uA
+     - 92.82 uA
      - tt, vin 0.1 V, code 31
+   * - area of the drawn input block (bias and V-to-I converter)
+     - 18,157 um2
+     - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 44 devices and 9 ports
    * - area of the drawn core (trim DAC, ring, buffer)
      - 19,728 um2
      - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 74 devices and 11 ports
+   * - analog area of the channel
+     - 37,885 um2
+     - the two drawn cells; the routes between them are not drawn
+   * - wiring capacitance of the drawn input block
+     - 1,204 fF
+     - extraction, capacitance only
    * - wiring capacitance of the drawn core
      - 1,650 fF
      - extraction, capacitance only
 
-Code 31 with the top input is the most current the channel draws. The bias and the V-to-I
-converter are schematics only, so the area covers the drawn core alone. The figures come from the
-supply bench at tt and from the DRC, LVS and extraction checks of ``build/signoff/core``, in the
-same run.
+Code 31 with the top input is the most current the channel draws. The channel netlist places the
+input block 5 um left of the core and carries 10, 9, 3 and 1.5 fF of metal 3 for the routes on
+vbp, vbpc, the signal current and the fb-to-src join. The figures come from the supply bench at tt
+and from the DRC, LVS and extraction checks of ``build/signoff/input`` and ``build/signoff/core``,
+in the same run.
 
-The supply bench of the same run gives each block its own meter in its deck. The trim DAC's share is read
-from a copy of its schematic that shares the bias lines and sources its current into the ring's
+The supply bench of the same run gives each block its own meter in its deck. The trim DAC's share is
+read from a copy of its schematic that shares the bias lines and sources its current into the ring's
 ictl voltage on a supply of its own, and the ring and buffer are the core's meter less that share.
+The input block is one drawn cell with one supply pin, so its reference bias and V-to-I converter
+share one meter.
 
 .. list-table::
    :header-rows: 1
@@ -433,24 +470,21 @@ ictl voltage on a supply of its own, and the ring and buffer are the core's mete
    * - block, tt, code 31 (uA)
      - vin 0.1 V
      - vin 0.5 V
-   * - reference and bias (4.8 uA reference)
-     - 4.90
-     - 4.90
-   * - V-to-I converter
-     - 11.24
-     - 30.36
+   * - input block: reference and bias (4.8 uA reference) and V-to-I converter (extracted)
+     - 16.14
+     - 35.29
    * - trim DAC (schematic copy)
-     - 20.91
-     - 20.91
+     - 20.92
+     - 20.92
    * - ring and buffer (extracted core less the DAC copy)
-     - 50.09
-     - 70.62
+     - 50.11
+     - 70.63
    * - the seven counter flops' own current
-     - 5.69
-     - 8.47
+     - 5.65
+     - 8.42
    * - total
-     - 92.83
-     - 135.27
+     - 92.82
+     - 135.25
 
 Curves
 ------
@@ -458,12 +492,12 @@ Curves
 .. figure:: talvik_tuning.png
 
    Frequency against vin at each corner after trim, with each corner's best-fit line, and the
-   distance from that line in % of span against the 0.3 % limit. Extracted core, tuning bench of
-   the CI run above (``build/signoff/talvik``), drawn by ``make plots``.
+   distance from that line in % of span against the 0.3 % limit. Extracted input block and core,
+   tuning bench of the CI run above (``build/signoff/talvik``), drawn by ``make plots``.
 
 .. figure:: talvik_spectrum.png
 
-   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.1 dB), 65,536 samples of
+   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.09 dB), 65,536 samples of
    the -6 dBFS, 1 kHz tone with a Blackman-Harris window, in dB against the tone, with the band
    edges at 31 Hz and 10 kHz. Model fitted at ss_cold in the CI run above, drawn by ``make plots``.
    The second harmonic comes from the tuning curvature and the rise at low frequency from the 1/f
@@ -475,14 +509,22 @@ Curves
    draws, which is the layout of the CI run above. The DAC's common-centroid row and its trim
    switches are on the left, and the ring and the buffer on the right.
 
+.. figure:: talvik_input.png
+
+   The drawn input block, written by ``make input-picture`` from the layout that
+   ``layout/talvik_input.tcl`` draws, which is the layout of the CI run above. The PMOS row runs
+   along the top (the cascode OTA's loads, the ABBA input pair, the bias units, and on the right the
+   interdigitated mirror and the cascode M11 in its own well), the metal-3 channel below it, and
+   the NMOS row, the resistor segments and the four MIMs at the bottom.
+
 Unmet rows
 ----------
 
 Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
 run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing, and both miss at every
-corner (49.95, 42.10 and 47.45 dB against 54 dB, and 69.33, 64.54 and 67.90 dB against 70 dB).
+corner (49.92, 42.09 and 47.59 dB against 54 dB, and 69.16, 63.82 and 67.80 dB against 70 dB).
 
-- **nonlinearity** is 0.852 % at ss_cold and 0.392 % at ff_hot against 0.3 %, and 0.215 % at tt.
+- **nonlinearity** is 0.850 % at ss_cold and 0.386 % at ff_hot against 0.3 %, and 0.215 % at tt.
   The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
   attempts and the review of the ring stage showed that no sizing of this stage holds both
   corners, because the curvature changes sign between them (DR15). A last round judged two more
@@ -491,29 +533,33 @@ corner (49.95, 42.10 and 47.45 dB against 54 dB, and 69.33, 64.54 and 67.90 dB a
   at ff_hot with the recorded ring-to-channel differences, needed about 149 uA of supply and
   rested after a supply ramp at tt and ss_cold. Switches four times wider kept the sign change and
   cut the deviation at ss_cold to 8.92 MHz (*Design failures*, last ring-stage round).
-- **sndr** is 42.10 dB at ss_cold and 47.45 dB at ff_hot against 48 dB, and 49.95 dB at tt (model).
+- **sndr** is 42.09 dB at ss_cold and 47.59 dB at ff_hot against 48 dB, and 49.92 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source
   degeneration, and the 2.82 um2 unit with a half copy now built) are in *Design failures*.
 
-The planted fault that must move a figure of the model (the ring's copy drawn at a quarter of the
-diode) lowers the model's SNDR from 49.95 to 47.55 dB at tt and from 47.45 to 46.17 dB at ff_hot,
-and raises it to 43.59 dB at ss_cold. signoff judges the sndr row over every corner, and that row
+Of the five planted faults, signoff caught four in the same run: the op-amp's small compensation,
+drawn and netlisted alike (31.6 degrees at ff_hot and 0.5 V), the early valid flag, the floating
+ring capacitor, and one output column too many in the drawn V-to-I mirror (LVS). The planted fault
+that must move a figure of the model (the ring's copy drawn at a quarter of the
+diode) lowers the model's SNDR from 49.92 to 47.53 dB at tt and from 47.59 to 46.16 dB at ff_hot,
+and raises it to 43.39 dB at ss_cold. signoff judges the sndr row over every corner, and that row
 already fails at ss_cold without the fault, so it cannot count the fault as caught. The fault
 stays in CI as a listed miss.
 
 The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:
 
-- The error budget (``make budget`` on the extracted core at the three corners with the present
-  bias, noise estimated from .noise, run outside CI) gives a total of 49.0, 41.9 and 46.8 dB at
-  tt, ss_cold and ff_hot. The control current's 1/f row is 49.9, 49.2 and 49.5 dB against targets
-  of 53, 52 and 52 dB.
+- The error budget (``make budget`` on both extracted cells at the three corners, noise estimated
+  from .noise, run outside CI on the clean clone of 9afde01) gives a total of 49.0, 41.9 and
+  46.9 dB at tt, ss_cold and ff_hot. The control current's 1/f row is 49.9, 49.1 and 49.5 dB
+  against targets of 53, 52 and 52 dB.
 - At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.90 MHz
   against 16 MHz and code 31 reaches only 77.20 MHz. At ss devices, -40 C and 1.62 V with passives
   low, the nonlinearity is 1.162 %, and at ss devices, -40 C and 1.98 V it is 0.313 %. These come
-  from ``make crossings`` on the extracted core with the earlier 10 uA bias, which runs outside CI
-  and was not rerun after the bias change. The ring stage, which sets both, did not change.
+  from ``make crossings`` on the extracted core with the earlier 10 uA bias and the schematic input
+  block, which runs outside CI and was not rerun after the bias change or on the drawn input
+  block. The ring stage, which sets both, did not change.
 
 Further detail
 --------------

@@ -801,6 +801,84 @@ match of 74 devices and 11 ports (``core_drawn_final``). Every run folder is und
   wiring adds 9.5 to 10.8 fF and the MIM is already the minimum. The second is the stage
   curvature of the nonlinearity row. Neither is mended, and both stand in the pending list.
 
+Drawn input block
+-----------------
+
+The bias and the V-to-I converter are drawn as one cell, talvik_input, by ``layout/talvik_input.tcl``,
+and every channel row now simulates its extraction beside the core's. The figures below compare the
+whole CI run at edf0e4f (schematic input block) with the whole CI run at 9afde01 (drawn input block);
+runs outside CI are named where they are used.
+
+- **Long resistors and single-finger pair devices could not be drawn matched.** The reference
+  resistor was one 75 um res_high_po, the compensation zero one of 30 um and the sense resistor one
+  of 152.8 um, and the op-amp's input devices were single 16/2 um fingers. The schematics now hold
+  what the script draws: the reference as four segments of 17.86 um, the zero as two of 14.405 um
+  and the sense resistor as eight of 18.06 um with a dummy at each end, each shorter in sum because
+  every segment adds its two heads, and M2 and M3 in four fingers each, placed ABBA by drain column.
+- **The first DRC found fingers too far from a tap.** The 24 um NMOS fingers of M6 and the 15 um
+  PMOS fingers of the mirror reached more than 15 um from the rail taps on the far side of each
+  row. Each row now has a second tap on the channel side, and the cascode M11's rail was moved
+  nearer to its fingers. DRC is then clean with the KLayout deck and Magic.
+- **The benches named the two schematic instances.** The loop, mirror and supply decks probed
+  ``xv2i.copy`` and friends and metered ``xbias`` and ``xv2i`` apart. They now instantiate
+  talvik_input once and probe ``xinput.xv2i.*``, and the supply bench meters the block on its one
+  supply pin (16.14 and 35.29 uA at 0.1 and 0.5 V, against 16.14 and 35.26 uA for the two
+  schematic meters together at edf0e4f).
+- **The extraction renumbers devices, so probes by device name found nothing.** The mirror bench
+  read the diode current from M9's own probe, and the noise estimate found the sense resistor's
+  noise by its schematic names. The mirror fit now takes v(src) as its abscissa (on the schematic
+  at tt the diode current gave 0.00722 % and v(src) 0.00720 %), and the noise estimate finds the
+  sense resistor's segments by model and nets in the netlist that the run holds. The core bench,
+  which copies the sense resistor for its zero-input current, follows the chain of segments from
+  src to vssa in the schematic.
+- **The mirror bench divided by a single-piece copy of R2.** Its ratio came from a copy of the
+  sense resistor drawn as one 152.8 um piece, while the schematic and layout hold eight segments
+  with their heads, so the divisor was not the current in R2. The copy is now the same eight
+  segments. On the extracted block the mirror gave 0.0072, 0.00017 and 0.0036 % of span at tt,
+  ss_cold and ff_hot against 0.05 %, with ratios 1.4007, 1.3983 and 1.4024
+  (``signoff sim signoff/talvik.toml mirror`` on the clean clone of 9afde01).
+- **The small-compensation fault patched only the schematic.** With the block drawn, the channel
+  benches simulate the extraction, which kept the full MIM, and LVS would no longer match. The
+  patch now shrinks the compensation MIM in both the schematic and the layout script, and the
+  fault's build draws and extracts. signoff caught it at 31.6 degrees at ff_hot and 0.5 V.
+- **The model bench crashed at every corner, and CI was green.** The noise estimate gained an
+  argument, the sense resistor's segments, and the model bench still called it without them. In
+  the whole CI run at 6ce2d33 the sndr, sndr_stretch and jitter_snr rows and the quarter-copy fault
+  gave no figure, but signoff counts a pending row as open whether its bench gave a figure or
+  crashed, so the run ended SIGNOFF OPEN with exit 0. The bench now passes the segments, a unit test
+  runs the bench with stand-in simulations on both extractions, and ``.ci/run`` fails when any item
+  of the three reports gave no figure. The whole CI was then run a second time, at 9afde01.
+- **The datasheet table of the core's own run failed.** ``doc/plots.py`` asked every run to hold
+  both drawn cells from their extractions, and the core bench holds the core alone. It now judges
+  the drawn cells that each run holds and fails on a run that holds neither.
+
+Every row that held at edf0e4f still holds at 9afde01. The rows that moved are below. The trim code
+at ff_hot moved from 24 to 25, and the f0 error moves within one trim step with it. The runs were
+not split to show how much of each change comes from the drawn wiring and how much from the
+segmented resistors.
+
+  ===================================  ======================  ======================
+  row                                  edf0e4f                 9afde01
+  ===================================  ======================  ======================
+  f0 (%)                               0.646, 0.418, 0.150     0.579, 0.781, 0.638
+  f0_mismatch (%)                      0.819, 0.798, 0.591     0.987, 0.677, 0.795
+  deviation (MHz)                      20.64, 17.15, 19.37     20.65, 17.10, 19.43
+  nonlinearity (%)                     0.215, 0.852, 0.392     0.215, 0.850, 0.386
+  gain_drift (%)                       6.82, 4.42, 7.99        6.65, 4.24, 7.76
+  op-amp loop margin (deg)             81.9, 83.5, 79.9        81.6, 83.2, 79.6
+  cascode loop margin (deg)            74.5, 78.6, 75.0        73.5, 77.1, 74.5
+  startup (us)                         0.590, 0.637, 0.457     0.567, 0.614, 0.468
+  sndr, model (dB)                     49.95, 42.10, 47.45     49.92, 42.09, 47.59
+  jitter_snr, model (dB)               69.33, 64.54, 67.90     69.16, 63.82, 67.80
+  supply_current at tt (uA)            135.27                  135.25
+  core_f0 (%)                          0.951, 0.683, 0.493     0.917, 0.679, 0.429
+  ===================================  ======================  ======================
+
+Each cell gives tt, ss_cold and ff_hot. The core bench takes the reference bias from its schematic
+as its current source and copies the segmented sense resistor for its zero-input current, so
+core_f0 moved with those two schematics (code 14 at tt, from 15); which of the two moved it was not
+run apart.
+
 Trim DAC
 --------
 

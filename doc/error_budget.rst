@@ -4,7 +4,7 @@ Error budget
 We set each error term against the -6 dBFS, 1 kHz tone in the 10 kHz band (31 Hz to 10 kHz), as
 an SNR in dB. ``make budget`` made the figures from the tuning bench at each corner in
 ``build/signoff/budget/spec/tuning`` and from .noise runs at 0.3 V at the trimmed code in each corner's ``budget`` folder.
-The oscillator core is simulated from its extraction, and the bias and the V-to-I converter from their schematics.
+The input block (bias and V-to-I converter) and the oscillator core are simulated from their extractions.
 ngspice has no periodic noise analysis, so every noise row is an estimate from .noise with
 the ring held at its operating point. The two ring bias nodes each set half of every period, so
 their coherent noise is averaged. The starvers are taken from a DC replica of one starver of each
@@ -21,48 +21,48 @@ polarity, each starver setting one edge in ten independently.
    * - trim code
      - 14
      - 13
-     - 24
+     - 25
      - trim procedure
    * - nonlinearity (% of span)
-     - 0.216
-     - 0.853
-     - 0.392
+     - 0.215
+     - 0.851
+     - 0.384
      - tuning bench, best-fit line over nine points
    * - quantization
      - 77.0
      - 75.6
-     - 76.5
+     - 76.6
      - first-order shaping of a one-count step, tuning bench gain
    * - tuning nonlinearity
      - 56.2
-     - 42.8
-     - 50.1
+     - 42.9
+     - 50.4
      - harmonics of a cubic fitted to the nine tuning points
    * - 1/f noise of the control current
      - 49.9
-     - 49.2
+     - 49.1
      - 49.5
      - estimate from .noise, every device of the ictl path and the starvers
    * - thermal noise and edge jitter
      - 70.3
-     - 65.6
+     - 65.3
      - 69.3
      - estimate from .noise, the same devices
    * - input network
-     - 72.0
-     - 72.2
-     - 71.7
-     - estimate from .noise, sensor resistor and V-to-I converter (inside the two rows above)
+     - 70.7
+     - 70.7
+     - 70.1
+     - estimate from .noise, sensor resistor, bias and V-to-I converter (inside the two rows above)
    * - starvers alone
      - 64.4
-     - 63.2
+     - 63.1
      - 64.4
      - estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)
    * - total
      - 49.0
      - 41.9
-     - 46.8
+     - 46.9
      - power sum of the first four rows
 
 The worst corner is ss_cold, where the total is 41.9 dB against the specification's 48 dB, so the
-budget does not hold there. The 1/f row at ss_cold is 49.2 dB against the 52 dB target, short by 2.8 dB.
+budget does not hold there. The 1/f row at ss_cold is 49.1 dB against the 52 dB target, short by 2.9 dB.

@@ -49,6 +49,7 @@ VIEWS = {
     "startup": "extracted",
     "supply_current": "extracted",
     "core_f0": "extracted",
+    "input_phase_margin": "extracted",
 }
 
 
@@ -112,12 +113,21 @@ def corner_of(where):
 
 
 def cells_view(folder, bench):
-    """'extracted' when every run of the bench simulated both drawn cells from their extractions,
-    'schematic' when none did, and an error for a mix."""
+    """'extracted' when every run of the bench simulated each drawn cell that it holds from its
+    extraction, 'schematic' when none did, and an error for a mix or a run that holds neither.
+
+    The channel's runs hold both cells; the drawn core's own bench holds the core alone.
+    """
     cells = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise PlotError("no cells file under %s" % (Path(folder) / "spec" / bench))
-    marks = {("%s, extracted by" % cell) in path.read_text() for path in cells for cell in DRAWN}
+    marks = set()
+    for path in cells:
+        text = path.read_text()
+        held = [cell for cell in DRAWN if re.search(r"^(\.subckt|\*) %s\b" % cell, text, re.M | re.I)]
+        if not held:
+            raise PlotError("%s holds neither %s" % (path, " nor ".join(DRAWN)))
+        marks |= {("%s, extracted by" % cell) in text for cell in held}
     if marks == {True}:
         return "extracted"
     if marks == {False}:

@@ -159,6 +159,16 @@ def test_mixed_views_fail(tmp_path, texts):
         module.cells_view(bench_runs(tmp_path, *texts), "tuning")
 
 
+def test_view_of_a_bench_that_holds_one_drawn_cell(tmp_path):
+    module = plots_module()
+    core_alone = "* The cells of bench core\n* talvik_core, extracted by Magic\n.subckt talvik_core vdda vssa\n"
+    assert module.cells_view(bench_runs(tmp_path / "a", core_alone, core_alone), "tuning") == "extracted"
+    input_alone = "* The cells of bench input\n.subckt talvik_input vdda vssa\nxbias vdda vssa talvik_bias\n"
+    assert module.cells_view(bench_runs(tmp_path / "b", input_alone), "tuning") == "schematic"
+    with pytest.raises(module.PlotError, match="holds neither"):
+        module.cells_view(bench_runs(tmp_path / "c", core_alone, "* The cells of bench tuning\n"), "tuning")
+
+
 def test_view_without_cells_fails(tmp_path):
     module = plots_module()
     with pytest.raises(module.PlotError, match="no cells file"):
