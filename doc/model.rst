@@ -127,8 +127,8 @@ ran at all three corners (``build/signoff/model_tt``, ``model_ss_cold`` and ``mo
 channel bench at tt only (``build/signoff/model_channel_tt``). In the whole CI run at commit 81bae64
 the model gave 49.73, 42.10 and 47.45 dB of SNDR and 69.60, 65.37 and 68.00 dB of jitter SNR, and
 count_error was 0.031 at every corner. The tuning windows above zero input were shortened between
-the two, which moves the SNDR by up to 0.02 dB. In the whole CI run at commit edf0e4f, with the 4.8
-uA reference and the lower-current op-amp, the model gave 49.95, 42.10 and 47.45 dB of SNDR and
+the two, which moves the SNDR by up to 0.02 dB. In the whole CI run at commit edf0e4f, with the
+4.8 uA reference and the lower-current op-amp, the model gave 49.95, 42.10 and 47.45 dB of SNDR and
 69.33, 64.54 and 67.90 dB of jitter SNR, and count_error was 0.000, 0.031 and 0.031 at tt, ss_cold
 and ff_hot. In the whole CI run at commit 9afde01, with the input block drawn and both cells
 simulated from their extractions, the model gave 49.92, 42.09 and 47.59 dB of SNDR and 69.16, 63.82
