@@ -17,14 +17,13 @@ sys.path.insert(0, str(ROOT))
 
 from talvik import measure, spectrum  # noqa: E402
 from talvik.budget import read_tuning  # noqa: E402
-from talvik.ngspice import SimulationError  # noqa: E402
+from talvik.ngspice import SimulationError, drawn_view  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e79", "ss_cold": "#2e8b57", "ff_hot": "#c0392b"}
 TUNING_PNG = "talvik_tuning.png"
 SPECTRUM_PNG = "talvik_spectrum.png"
 DPI = 100
-DRAWN = ("talvik_input", "talvik_core")
 NONLINEARITY = re.compile(r"^nonlinearity_pct = (\d+\.\d+)$", re.M)
 
 # Where each row's figure comes from. signoff labels every bench run "schematic", so the view is
@@ -113,26 +112,14 @@ def corner_of(where):
 
 
 def cells_view(folder, bench):
-    """'extracted' when every run of the bench simulated each drawn cell that it holds from its
-    extraction, 'schematic' when none did, and an error for a mix or a run that holds neither.
-
-    The channel's runs hold both cells; the drawn core's own bench holds the core alone.
-    """
+    """The view of the drawn cells in every run of the bench (talvik.ngspice.drawn_view)."""
     cells = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise PlotError("no cells file under %s" % (Path(folder) / "spec" / bench))
-    marks = set()
-    for path in cells:
-        text = path.read_text()
-        held = [cell for cell in DRAWN if re.search(r"^(\.subckt|\*) %s\b" % cell, text, re.M | re.I)]
-        if not held:
-            raise PlotError("%s holds neither %s" % (path, " nor ".join(DRAWN)))
-        marks |= {("%s, extracted by" % cell) in text for cell in held}
-    if marks == {True}:
-        return "extracted"
-    if marks == {False}:
-        return "schematic"
-    raise PlotError("the runs of bench %s mix extracted and schematic cells" % bench)
+    try:
+        return drawn_view(cells)
+    except SimulationError as error:
+        raise PlotError("bench %s: %s" % (bench, error)) from None
 
 
 # TUNING CURVE

@@ -5,7 +5,7 @@ import tomllib
 from datetime import date
 from pathlib import Path
 
-from .ngspice import ROOT
+from .ngspice import ROOT, drawn_view
 
 # The corners that the specification's ranges allow beyond the three sign-off corners
 CROSSINGS = [
@@ -108,24 +108,16 @@ def trims(folder):
     return found
 
 
-DRAWN = ("talvik_input", "talvik_core")
-
-
 def view(folder):
     """How the drawn cells were simulated, from the cells of every crossing's tuning run."""
-    marks = set()
-    for crossing in CROSSINGS:
-        cells = Path(folder) / "spec" / "tuning" / crossing["name"] / "cells.spice"
-        if not cells.is_file():
-            raise RuntimeError("no %s" % cells)
-        text = cells.read_text()
-        marks |= {("%s, extracted by" % cell) in text for cell in DRAWN}
-    if marks == {True}:
+    cells = [Path(folder) / "spec" / "tuning" / crossing["name"] / "cells.spice" for crossing in CROSSINGS]
+    for path in cells:
+        if not path.is_file():
+            raise RuntimeError("no %s" % path)
+    if drawn_view(cells) == "extracted":
         return ("The input block (bias and V-to-I converter) and the oscillator core are simulated from "
                 "their extractions.")
-    if marks == {False}:
-        return "The figures come from the schematics."
-    raise RuntimeError("the crossing runs in %s mix extracted and schematic cells" % folder)
+    return "The figures come from the schematics."
 
 
 def write(output, rows, folder, status):

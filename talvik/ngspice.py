@@ -122,6 +122,30 @@ def read_table(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+# The project's drawn cells, and the mark that an extraction leaves in a run's cells file
+DRAWN = ("talvik_input", "talvik_core")
+
+
+def drawn_view(cells_files):
+    """'extracted' when every run simulated each drawn cell that its cells file holds from an
+    extraction, 'schematic' when none did, and an error for a mix or a file that holds neither.
+
+    The channel's runs hold both cells; the drawn core's own bench holds the core alone.
+    """
+    marks = set()
+    for path in cells_files:
+        text = Path(path).read_text()
+        held = [cell for cell in DRAWN if re.search(r"^(\.subckt|\*) %s\b" % cell, text, re.M | re.I)]
+        if not held:
+            raise SimulationError("%s holds neither %s" % (path, " nor ".join(DRAWN)))
+        marks |= {("%s, extracted by" % cell) in text for cell in held}
+    if marks == {True}:
+        return "extracted"
+    if marks == {False}:
+        return "schematic"
+    raise SimulationError("the runs mix extracted and schematic cells: %s" % ", ".join(map(str, cells_files)))
+
+
 def parallel(function, arguments, jobs=None):
     """Map over independent simulations, each one ngspice process of one thread."""
     jobs = jobs or int(os.environ.get("TALVIK_JOBS", "3"))
