@@ -19,6 +19,13 @@ RESET_RELEASE = 1.0e-6
 FIRST_SAMPLE = 1.1e-6
 SAMPLES = 36
 TUNING_INPUTS = np.linspace(0.1, 0.5, 9)
+REFERENCE = 4.8e-6
+
+# Start-up from a supply ramp at the lowest input. A run that is not steady by its end is
+# repeated four times longer, so a slow start still gets a figure.
+STARTUP_INPUT = 0.1
+STARTUP_RISE = 100e-9
+STARTUP_STOPS = (1.2e-6, 4.8e-6)
 
 
 def ring_start(netlist):
@@ -26,27 +33,32 @@ def ring_start(netlist):
     return tuple("xchannel." + node for node in ring_start_nodes(netlist))
 
 
-def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1"):
+def testbench(vdd, vin, code, small_signal=False, load="sky130_fd_sc_hd__dfxtp_1", rise=None):
     """Channel with its bench sources and its counter load.
 
     The load is the counter's seven flops, or with load=CLOCK_LOAD only their clock-net
     transistors, which frequency runs may use (they give the same frequency within 0.05 %).
+    With a rise time the supply, the reference and the high trim pins ramp up together from 0.
     """
+    if rise is None:
+        supply, reference = "dc %g" % vdd, "dc %g" % REFERENCE
+    else:
+        supply, reference = "pwl(0 0 %g %g)" % (rise, vdd), "pwl(0 0 %g %g)" % (rise, REFERENCE)
     lines = [
         "* SUPPLY",
-        "vsupply vdda 0 dc %g" % vdd,
+        "vsupply vdda 0 %s" % supply,
         "",
         "* SENSOR BEHIND 10 KOHM",
         "vsensor sensor 0 dc %g%s" % (vin, " ac 1" if small_signal else ""),
         "rsensor sensor vin 10k",
         "",
         "* REFERENCE CURRENT WITH FINITE OUTPUT RESISTANCE",
-        "iref ibias 0 dc 4.8u",
+        "iref ibias 0 %s" % reference,
         "rref ibias 0 10meg",
         "",
         "* TRIM CODE",
     ]
-    lines += trim_drives(vdd, code)
+    lines += trim_drives(vdd, code, rise)
     lines += [
         "",
         "xchannel vdda 0 vin ibias trim0 trim1 trim2 trim3 trim4 clk_vco talvik_channel",
@@ -209,3 +221,43 @@ def trim(corner, folder, vdd=None, temp=None):
         return values
 
     return trim_search(measure_codes)
+
+
+def _ramp(corner, folder, code, stop):
+    name = "startup_code%02d_%gus" % (code, stop * 1e6)
+    # Every source starts at 0 V, so the operating point is skipped and every node starts from ground
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "save v(clk_vco)",
+        "tran 0.1n %g uic" % stop,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata %s.txt v(clk_vco)" % name,
+        ".endc",
+    ]) + "\n"
+    text = ("* Talvik start-up from a supply ramp\n" + corner.header_text()
+            + ".include %s\n" % corner.netlist + project_includes()
+            + testbench(corner.vdd, STARTUP_INPUT, code, rise=STARTUP_RISE) + control + ".end\n")
+    run(text, folder, name)
+    table = read_table(Path(folder) / (name + ".txt"))
+    return table["time"], table["v(clk_vco)"]
+
+
+def startup(corner, folder, code):
+    """Start-up time at one trim code from a supply ramp, the steady frequency it is held to, and
+    whether the ring reached it.
+
+    The steady frequency comes from a run that starts at its operating point with the same
+    sources, so a ring whose frequency still creeps at the end of the ramp run is not read as
+    steady. A ring that is not steady by the end of the longest run gets that run's length, which
+    is then a lower bound.
+    """
+    steady = oscillator_frequency(corner, folder, STARTUP_INPUT, code)
+    for stop in STARTUP_STOPS:
+        time, clock = _ramp(corner, folder, code, stop)
+        try:
+            return measure.startup_time(time, clock, corner.vdd / 2, period=1.0 / steady), steady, True
+        except measure.MeasurementError:
+            continue
+    return stop, steady, False

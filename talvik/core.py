@@ -59,12 +59,14 @@ def ring_start_nodes(netlist):
     return "xcore.ring_out", "xcore.xring.n1"
 
 
-def trim_drives(vdd, code):
-    """Trim pins driven to the code's levels through 1 kohm."""
+def trim_drives(vdd, code, rise=None):
+    """Trim pins driven to the code's levels through 1 kohm. With a rise time, a high pin rises
+    from 0 V with the supply."""
     lines = []
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines += ["vtrim%d trim%d_drive 0 dc %g" % (bit, bit, level),
+        source = "dc %g" % level if rise is None or level == 0 else "pwl(0 0 %g %g)" % (rise, level)
+        lines += ["vtrim%d trim%d_drive 0 %s" % (bit, bit, source),
                   "rtrim%d trim%d_drive trim%d 1k" % (bit, bit, bit)]
     return lines
 

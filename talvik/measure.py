@@ -121,15 +121,35 @@ def deviation(f_low, f_centre, f_high):
     return min(f_high - f_centre, f_centre - f_low)
 
 
-def startup_time(time, value, level, tolerance=0.05, last=10):
-    """Time of the first rising crossing from which every period is within tolerance of the final one."""
+def startup_time(time, value, level, period=None, tolerance=0.05, last=10):
+    """Time of the first rising crossing from which every period is within tolerance of the steady one.
+
+    The steady period is the given one, from a run that started at its operating point, or else
+    the median of the last periods of this run. At least `last` periods must follow that crossing.
+    """
     edges = crossings(time, value, level)
     if edges.size < last + 2:
         raise MeasurementError("%d rising crossings, no steady oscillation" % edges.size)
     periods = np.diff(edges)
-    final = np.median(periods[-last:])
-    off = np.nonzero(np.abs(periods / final - 1.0) > tolerance)[0]
+    if period is None:
+        steady = np.median(periods[-last:])
+    elif np.isfinite(period) and period > 0:
+        steady = period
+    else:
+        raise MeasurementError("steady period %r is not a positive time" % (period,))
+    off = np.nonzero(np.abs(periods / steady - 1.0) > tolerance)[0]
     first = 0 if off.size == 0 else off[-1] + 1
     if periods.size - first < last:
         raise MeasurementError("oscillation not steady by the end of the run")
     return edges[first]
+
+
+def slowest(figures):
+    """The condition with the largest figure and that figure, from a mapping of figures by condition."""
+    if not figures:
+        raise MeasurementError("no figures to compare")
+    for condition, figure in figures.items():
+        if not np.isfinite(figure):
+            raise MeasurementError("condition %s gave %r" % (condition, figure))
+    condition = max(figures, key=lambda each: figures[each])
+    return condition, figures[condition]

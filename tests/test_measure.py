@@ -164,6 +164,48 @@ def test_startup_waits_for_steady_periods():
     assert measure.startup_time(time, value, 0.9) == pytest.approx(0.2e-6, abs=13e-9)
 
 
+def chirp(frequency, stop, step=20e-12, amplitude=1.8):
+    """Square wave whose frequency follows a function of time."""
+    time = np.arange(0.0, stop, step)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency(time[1:]) + frequency(time[:-1])) * step)))
+    return time, np.where(phase % 1.0 < 0.5, amplitude, 0.0)
+
+
+def test_startup_held_to_a_given_steady_period():
+    # 80 MHz short of 20 % that decays with 0.3 us: the period is within 5 % of 12.5 ns once the
+    # shortfall is under 1 - 1 / 1.05, from 0.3 us x ln(0.2 x 21)
+    time, value = chirp(lambda t: 80e6 * (1 - 0.2 * np.exp(-t / 0.3e-6)), 2.0e-6)
+    found = measure.startup_time(time, value, 0.9, period=1 / 80e6)
+    assert found == pytest.approx(0.3e-6 * np.log(4.2), abs=15e-9)
+
+
+def test_startup_of_a_creeping_frequency_fails_against_its_steady_period():
+    # Still 10 % low at the end of the run: the run's own last periods would read it as steady
+    time, value = chirp(lambda t: 80e6 * (0.86 + 0.04 * t / 1.6e-6), 1.6e-6)
+    assert measure.startup_time(time, value, 0.9) < 0.1e-6
+    with pytest.raises(MeasurementError, match="not steady"):
+        measure.startup_time(time, value, 0.9, period=1 / 80e6)
+
+
+def test_startup_refuses_a_steady_period_that_is_no_time():
+    time, value = square(80e6, 1.0e-6)
+    for period in (0.0, -12.5e-9, float("nan")):
+        with pytest.raises(MeasurementError, match="positive time"):
+            measure.startup_time(time, value, 0.9, period=period)
+
+
+def test_slowest_condition_in_either_order():
+    assert measure.slowest({0: 0.64e-6, 13: 2.31e-6, 31: 1.2e-6}) == (13, 2.31e-6)
+    assert measure.slowest({31: 1.2e-6, 13: 2.31e-6, 0: 0.64e-6}) == (13, 2.31e-6)
+
+
+def test_slowest_refuses_no_figures_or_a_missing_one():
+    with pytest.raises(MeasurementError):
+        measure.slowest({})
+    with pytest.raises(MeasurementError, match="code"):
+        measure.slowest({"code 0": 0.6e-6, "code 31": float("nan")})
+
+
 def test_startup_without_oscillation_fails():
     time = np.linspace(0, 1e-6, 1000)
     with pytest.raises(MeasurementError, match="no steady oscillation"):
