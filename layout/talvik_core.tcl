@@ -259,13 +259,13 @@ proc column {} {
 # less than that of adjacent stages, which swing nearly opposite.
 set tracks {
     vssa 0 vdda 1 iin 2
-    vbp 3 vbpc 4 base 5 gate0 6 gate1 7 gate2 8 gate3 9 gate4 10
+    vbp 3 vbpc 4 base 5 steer0 6 steer1 7 steer2 8 steer3 9 steer4 10
     node0 11 node1 12 node2 13 node3 14 node4 15
     trim0 16 trim1 17 trim2 18 trim3 19 trim4 20
-    trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25
+    trim0_b 21 trim1_b 22 trim2_b 23 trim3_b 24 trim4_b 25 dump 26
     x1 0 out 1 n1 0 n3 1 ring_out 3 n2 4 n4 5 vpb 6 x2 6
 }
-set dac_tracks 26
+set dac_tracks 27
 set ring_tracks 7
 set track_pitch 0.8
 set wmax 2.4
@@ -289,17 +289,21 @@ foreach unit $order {
     switch -- $unit {
         D { stack p pfetlvt 2.4 {vdda 5 vdda 0.5} {vdda vdda vdda} }
         B { stack p pfetlvt 2.4 {vbp 5 vbpc 0.5} {vdda base iin} }
-        default { stack p pfetlvt 2.4 [list gate$unit 5 vbpc 0.5] [list vdda node$unit iin] }
+        default { stack p pfetlvt 2.4 {vbp 5 vbpc 0.5} [list vdda node$unit steer$unit] }
     }
 }
 
 # TRIM SWITCHES
+# W per finger and fingers of each bit's two steering switches, as in the schematic
+set steer_switch {{0.42 1} {0.84 1} {1.68 1} {1.68 1} {1.68 2}}
 for {set bit 0} {$bit < 5} {incr bit} {
-    mos p {pfetlvt 0.42 2} 1 trim${bit}_b vbp gate$bit
-    mos p {pfet 0.42 0.5} 1 trim$bit gate$bit vdda
+    lassign [lindex $steer_switch $bit] w fingers
     mos p {pfet 0.84 0.15} 1 trim$bit trim${bit}_b vdda
     mos n {nfet 0.42 0.15} 1 trim$bit trim${bit}_b vssa
+    mos n [list nfetlvt $w 0.15] $fingers trim$bit steer$bit iin
+    mos n [list nfetlvt $w 0.15] $fingers trim${bit}_b steer$bit dump
 }
+mos n {nfetlvt 0.42 0.42} 8 dump dump vssa
 tie p
 tie n
 set dac_end $cursor(dac)
