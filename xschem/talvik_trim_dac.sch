@@ -35,7 +35,7 @@ C {lab_pin.sym} 1120 30 0 1 {name=l173 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1120 0 0 1 {name=l174 sig_type=std_logic lab=vssa}
 T {half the ring's diode, so the dump stays within 50 mV of ictl at codes 0 and 13 and a cascode's drain barely moves when its bit is steered} 1160 -60 0 0 0.2 0.2 {}
 T {BIT 0} 300 180 0 0 0.3 0.3 {}
-T {Every unit stays on vbp and its current is steered below the cascode, because a gate switched to vbp through a pass device took microseconds to settle after a supply ramp at ss_cold} 300 100 0 0 0.2 0.2 {}
+T {Every unit stays on vbp and its current is steered below the cascode, so neither a code change nor a supply ramp waits for a unit gate to settle} 300 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M10 W=2.4 L=5 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 200 0 0 {name=l10 sig_type=std_logic lab=vbp}
