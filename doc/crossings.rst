@@ -3,8 +3,8 @@ Crossings
 
 We ran each block's shortest bench once at the corners that the specification's supply,
 temperature and process ranges allow beyond the three sign-off corners. ``make crossings``
-made this page on 2026-12-23 from ``signoff sim`` of the benches loop, mirror, startup, tuning in ``build/crossings/run``.
-The oscillator core is simulated from its extraction, and the bias and the V-to-I converter from their schematics. The runs are not part of CI.
+made this page on 2026-12-24 from ``signoff sim`` of the benches loop, mirror, startup, tuning in ``build/crossings/run``.
+The input block (bias and V-to-I converter) and the oscillator core are simulated from their extractions. The runs are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +42,8 @@ The oscillator core is simulated from its extraction, and the bias and the V-to-
 
 Every figure, as signoff judged it against the specification's rows. The ceiling row is the
 counter's range with margin, and the mirror row is the share of the nonlinearity allotted to the
-V-to-I mirror. signoff's status column says "on the schematic" because the bias and the V-to-I
-converter are simulated from their schematics, while the core is simulated from its extraction.
+V-to-I mirror. signoff's status column says "on the schematic" for every bench run, whatever
+the cells, so the view above is read from the runs' cells files.
 
 .. list-table::
    :header-rows: 1
@@ -58,52 +58,52 @@ converter are simulated from their schematics, while the core is simulated from 
      - Status
    * - frequency deviation for 0.2 V either side of 0.3 V, the smaller side
      - at least 16
-     - 13.903
+     - 13.955
      - MHz
      - ff_passives_high
-     - 13.903
-     - 24.812
-     - missed on the schematic
+     - 13.955
+     - 24.87
+     - missed
    * - tuning curve from its best-fit line over 0.1 to 0.5 V, of the span
      - at most 0.3
-     - 1.162
+     - 1.154
      - %
      - ss_passives_low
-     - 0.1558
-     - 1.162
-     - missed on the schematic
-   * - op-amp loop through the follower and 50 kohm, at both ends of the input range
+     - 0.1516
+     - 1.154
+     - missed
+   * - op-amp loop through the follower and 50 kohm, and the mirror cascode amplifier's loop, the worst of both at both ends of the input range
      - at least 55
-     - 74.192
+     - 75.041
      - deg
-     - ss_passives_low vin=0.1
-     - 74.192
-     - 90.153
-     - met on the schematic
+     - ff_hot_low_supply vin=0.1
+     - 75.041
+     - 84.342
+     - met
    * - supply rise to steady oscillation at the buffer output
      - at most 1
-     - 0.3989
+     - 0.7367
      - us
      - ss_passives_low
-     - 0.2003
-     - 0.3989
-     - met on the schematic
+     - 0.6507
+     - 0.7367
+     - met
    * - highest frequency of the tuning sweep after trim
      - at most 125
-     - 104.71
+     - 104.65
      - MHz
      - ff_hot_low_supply
-     - 91.359
-     - 104.71
-     - met on the schematic
+     - 91.508
+     - 104.65
+     - met
    * - V-to-I mirror's copy current from its best-fit line, of the span (the share allotted to it)
      - at most 0.05
-     - 0.020225
+     - 0.013302
      - %
      - ff_passives_high
-     - 0.00062797
-     - 0.020225
-     - met on the schematic
+     - 0.00015216
+     - 0.013302
+     - met
 
 Every value that the benches printed for those rows, by crossing. The trim code and the
 zero-input frequency come from the tuning bench's own trim.
@@ -117,163 +117,163 @@ zero-input frequency come from the tuning bench's own trim.
      - unit
    * - trim code, 0.3 V frequency
      - ss_cold_high_supply
-     - 21, 79.970
+     - 20, 80.428
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_hot_low_supply
-     - 10, 79.766
+     - 10, 79.649
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_passives_high
-     - 31, 77.198
+     - 31, 77.294
      - code, MHz
    * - trim code, 0.3 V frequency
      - ss_passives_low
-     - 4, 80.254
+     - 3, 79.713
      - code, MHz
    * - deviation
      - ss_cold_high_supply
-     - 16.7318
+     - 16.7195
      - MHz
    * - deviation
      - ff_hot_low_supply
-     - 24.8123
+     - 24.8702
      - MHz
    * - deviation
      - ff_passives_high
-     - 13.903
+     - 13.9553
      - MHz
    * - deviation
      - ss_passives_low
-     - 24.2345
+     - 24.2291
      - MHz
    * - nonlinearity
      - ss_cold_high_supply
-     - 0.313
+     - 0.3095
      - %
    * - nonlinearity
      - ff_hot_low_supply
-     - 0.1558
+     - 0.1516
      - %
    * - nonlinearity
      - ff_passives_high
-     - 0.2929
+     - 0.2895
      - %
    * - nonlinearity
      - ss_passives_low
-     - 1.162
+     - 1.154
      - %
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 90.152590619
+     - 84.342021919
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 75.409905588
+     - 75.639218349
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 90.116544113
+     - 83.127449173
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 79.740954009
+     - 79.241987268
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 85.43551103
+     - 82.537319358
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 75.891333604
+     - 75.040777944
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 83.818161272
+     - 79.670755245
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 75.301480824
+     - 75.186602326
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 88.204047496
+     - 84.118360164
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 83.205568769
+     - 80.201899764
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 87.671236017
+     - 82.067310879
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 78.324159021
+     - 77.203929988
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 86.139520372
+     - 81.968823846
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 74.192211025
+     - 75.180478723
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 85.334807935
+     - 80.313785856
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 78.918199396
+     - 79.078718071
      - deg
    * - startup
      - ss_cold_high_supply
-     - 0.3895
+     - 0.7246
      - us
    * - startup
      - ff_hot_low_supply
-     - 0.2318
+     - 0.6623
      - us
    * - startup
      - ff_passives_high
-     - 0.2003
+     - 0.6507
      - us
    * - startup
      - ss_passives_low
-     - 0.3989
+     - 0.7367
      - us
    * - ceiling
      - ss_cold_high_supply
-     - 96.7022
+     - 97.1471
      - MHz
    * - ceiling
      - ff_hot_low_supply
-     - 104.7127
+     - 104.6456
      - MHz
    * - ceiling
      - ff_passives_high
-     - 91.3591
+     - 91.5079
      - MHz
    * - ceiling
      - ss_passives_low
-     - 104.4881
+     - 103.9416
      - MHz
    * - mirror
      - ss_cold_high_supply
-     - 0.0043729364993
+     - 0.0042004013745
      - %
    * - mirror
      - ff_hot_low_supply
-     - 0.0076964458684
+     - 0.0028121585873
      - %
    * - mirror
      - ff_passives_high
-     - 0.020224681449
+     - 0.013302146411
      - %
    * - mirror
      - ss_passives_low
-     - 0.00062797058647
+     - 0.00015216409334
      - %
 
 signoff sim exited 1.

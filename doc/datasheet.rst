@@ -12,7 +12,9 @@ Operation
 
 The V-to-I converter forces the input voltage across a 50 kohm res_high_po and copies that current
 through a PMOS mirror of ratio 1.4 into the ring's control node (ictl). The trim DAC adds 20 base
-units and the trim code's units of 0.40 uA to the same node. The five-stage current-starved ring
+units and the trim code's units of 0.40 uA to the same node. Every unit runs at every code, and
+each bit's units are steered below their cascodes to ictl or to a dump diode, so a code change or a
+supply ramp never waits for a unit's gate to settle. The five-stage current-starved ring
 runs near 80 MHz at zero input (0.3 V) and faster as ictl rises, and a level-restoring buffer
 delivers its output as clk_vco.
 

@@ -914,6 +914,45 @@ Trim DAC
   The levers are supply current freed in the bias, op-amp or buffer, less 80 MHz current at ff_hot
   (the LVT switches leak about 2 uA at 105 C), or a DAC current that rises toward ff_hot.
 
+- **Selected units started slowly at ss_cold.** Each switched unit's gate reached vbp through a
+  pfet_01v8_lvt pass device of 0.42/2 um with its gate at 0 V and its body on vdda. At ss_cold vbp
+  sits near 0.80 V, so that device had little more than its threshold of drive, and a selected
+  unit's gate (1.5 pF in bit 4) settled over microseconds after a supply ramp. The start-up bench
+  ran code 0 alone, where no unit is selected, and took the steady period from its own last
+  periods, so CI passed. The bench now trims, ramps the supply at codes 0, 31 and the trimmed
+  code, and holds each run to a run from its operating point. On the old DAC at ss_cold it gave
+  0.614 us at code 0, 3.053 us at code 13 (the trimmed code) and code 31 still 7.7 % short of
+  88.08 MHz after 4.8 us (``startup_switched_ss_cold``). Every unit's gate now stays on vbp, and
+  each bit's cascodes drain into a node of its own (steer0 to steer4) that two nfet_01v8_lvt
+  switches pass to iout or to a dump diode (nfet_01v8_lvt 3.36/0.42 um, nf 8, half the ring's
+  diode, so the dump sits within 50 mV of ictl at codes 0 and 13). The same bench then gave 0.737,
+  0.801 and 0.612 us at tt, ss_cold and ff_hot, the worst of the three codes, with codes 0, 0 and
+  25 the slowest (``startup_steered``). The first steered layout met DRC and LVS, so this fix is
+  the first attempt.
+- **Bits 1 and 2 needed wider switches than their current suggests.** At ss_cold and the highest
+  ictl (code 31, 0.5 V), 0.42 and 0.84 um switches for bits 1 and 2 dropped 14 and 10 mV on the
+  corner's own models, and 34 and 43 mV on the kit's binned ss models. The switches are 0.42,
+  0.84, 1.68, 1.68 and 3.36 um (nf 2) for bits 0 to 4 at L 0.15 um, which keeps every on drop under
+  about 18 mV on either model set. On the extracted core each steered unit equals a base unit
+  within 0.02 % at ss_cold and ff_hot, whether it goes to iout or the dump, and the off switches
+  leak at most 0.24 nA (DC checks ``dac_runs/dc_check``).
+- **vbp carries every unit gate, so code 0 starts later.** With all 51 unit gates on vbp at every
+  code, start-up at code 0 went from 0.567, 0.614 and 0.468 us to 0.737, 0.801 and 0.601 us at
+  tt, ss_cold and ff_hot. It is now the slowest code at tt and ss_cold and leaves 0.2 us of
+  margin at ss_cold.
+- **The steered DAC moves the tuning curvature a little.** On the tuning bench with both drawn
+  cells the nonlinearity is 0.2157, 0.8483 and 0.3896 % at tt, ss_cold and ff_hot against 0.850
+  and 0.386 % at ss_cold and ff_hot with the switched DAC (``tuning_steered``, ``tuning_switched``)
+  and 0.215 % at tt in the CI run at 9afde01, so ff_hot is
+  0.004 points worse and ss_cold 0.002 points better. The difference held with a 0.07 ns largest
+  step (0.3932 against 0.3892 % at ff_hot), which itself moves the figure by 0.003 points. The DAC's
+  DC output at code 25 and ff_hot is 2.8 nA lower than before and flat within 0.08 nA over 0.35 to
+  0.75 V of ictl (``dac_dc``), so the change is not a static one. The steered layout took about
+  137 fF of wiring off the ictl node, but 140 fF added back to ground made both corners worse
+  (0.3935 and 0.8545 %), and 11 fF from ictl to vbpc or 3 pF on vbp changed nothing
+  (``tuning_steered_c140``, ``tuning_steered_vbpc11``, ``tuning_steered_vbp3p``). The cause was
+  not found.
+
 Supply freed by design
 ----------------------
 

@@ -496,6 +496,38 @@ at the candidate's currents (MND's gate near 0.71 V at 40 uA and ss_cold by extr
 the 0.1 V margin found at the second review). The square-law extrapolations in DR31 and the
 inversion level behind DR32 are hand estimates.
 
+Fourth review: start-up and the ring's headroom
+-----------------------------------------------
+
+With both analog cells drawn, reviewers who had no part in the work read the landed netlists,
+layouts and benches, reran the CI's own start-up deck at other trim codes, and analysed the ring's
+remaining curvature by calculation and by transients of the schematic ring on a rail of its own.
+Their findings on the linearized mode concern a part that is not built and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR35
+     - Start-up was judged at code 0. Selected DAC gates settled through a weak pass
+       device, so ss_cold took 3.05 us at code 13.
+     - serious
+     - Gates stay on vbp, drains are steered.
+     - startup bench at three codes, every corner
+   * - DR36
+     - The ring alone on a rail of its own gives a sagitta of +1.56, +1.04 and +0.60 % at ss,
+       -40 C and 1.62, 1.80 and 1.98 V, and -0.05, -0.39 and -0.48 % at ff and 105 C. Zero
+       curvature at ss and -40 C needs about 2.1 to 2.3 V, beyond the specification's supply.
+     - serious for the out-of-reach claim
+     - The nonlinearity and sndr rows stand out of reach with this analysis and three attempt
+       records (ring stage sizing, skewed PMOS drive, wide ring switches).
+     - review runs of the schematic ring on its own rail; not rerun by the project
+
 Departures from the plan
 ------------------------
 

@@ -24,9 +24,9 @@ polarity, each starver setting one edge in ten independently.
      - 25
      - trim procedure
    * - nonlinearity (% of span)
-     - 0.215
-     - 0.851
-     - 0.384
+     - 0.216
+     - 0.849
+     - 0.390
      - tuning bench, best-fit line over nine points
    * - quantization
      - 77.0
@@ -36,7 +36,7 @@ polarity, each starver setting one edge in ten independently.
    * - tuning nonlinearity
      - 56.2
      - 42.9
-     - 50.4
+     - 50.2
      - harmonics of a cubic fitted to the nine tuning points
    * - 1/f noise of the control current
      - 49.9
@@ -44,13 +44,13 @@ polarity, each starver setting one edge in ten independently.
      - 49.5
      - estimate from .noise, every device of the ictl path and the starvers
    * - thermal noise and edge jitter
-     - 70.3
-     - 65.3
-     - 69.3
+     - 70.6
+     - 70.9
+     - 69.6
      - estimate from .noise, the same devices
    * - input network
      - 70.7
-     - 70.7
+     - 70.6
      - 70.1
      - estimate from .noise, sensor resistor, bias and V-to-I converter (inside the two rows above)
    * - starvers alone
@@ -61,7 +61,7 @@ polarity, each starver setting one edge in ten independently.
    * - total
      - 49.0
      - 41.9
-     - 46.9
+     - 46.8
      - power sum of the first four rows
 
 The worst corner is ss_cold, where the total is 41.9 dB against the specification's 48 dB, so the

@@ -23,7 +23,7 @@ and 3.4).
 |---|---|---|---|
 | talvik_bias | xschem | vdda vssa ibias vbp vbpc | cascode PMOS bias from a 4.8 uA reference sunk at ibias |
 | talvik_v2i | xschem | vdda vssa vin fb src iout vbp vbpc | two-stage Miller op-amp, LVT follower onto 50 kohm res_high_po, PMOS mirror (ratio 1.4) with a simple diode side and an output cascode whose gate an OTA drives so the output drain follows the diode drain |
-| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA, 20 always on, 1/2/4/8/16 switched |
+| talvik_trim_dac | xschem | vdda vssa vbp vbpc trim0..trim4 iout | cascoded PMOS units of 0.40 uA on vbp at every code, 20 always on to iout and 1/2/4/8/16 steered below their cascodes to iout or to a dump diode by trim0..trim4 |
 | talvik_ring | xschem | vdda vssa ictl out | five current-starved stages: nfet_01v8_lvt diode of 2.82 um2, a copy of half its size into a PMOS diode of half a starver, starvers of the diodes' units, LVT switches, 1 x 1 um MIM on every node |
 | talvik_buffer | xschem | vdda vssa in out | three-inverter level restorer driving the counter clock |
 | talvik_input | Magic layout (`layout/talvik_input.tcl`) over a SPICE level (`spice/talvik_input.spice`) | vdda vssa vin fb src ibias iout vbp vbpc | bias and V2I as one drawn cell; fb and src stay apart so that a bench can open the op-amp loop there. The two schematics are its LVS source |
@@ -197,19 +197,18 @@ corners, run on the clean clone of 9afde01 after the CI run) gives a total of 49
 and 49.5 dB against targets of 53, 52 and 52 dB. Every noise figure is an estimate from .noise.
 
 `make crossings` ran the loop, mirror, startup and tuning benches at the four crossings of the
-specification's ranges on the earlier 10 uA bias, with the bias and the V-to-I converter from their
-schematics (`doc/crossings.rst`). Phase margin, start-up, the mirror and the 125 MHz ceiling
-(104.7 MHz at most, M = 1.4) held at all four. The deviation falls to 13.90 MHz with ff devices and
-passives high at 105 C and 1.98 V, where code 31 reaches only 77.2 MHz, and the nonlinearity is
-1.162 % with ss devices and passives low at -40 C and 1.62 V. Both cases stand in
-`signoff/pending`. After the bias change the loop, mirror and startup benches were rerun at the
-four crossings by hand (scratch run `supply/final_crossings`, extracted core, schematic input
-block): 79.9 to 84.7 degrees in the op-amp loop, 75.1 to 81.0 degrees in the cascode loop and
-0.454 to 0.598 us of start-up. No bench was rerun at the crossings on the drawn input block, and
-`make crossings` as a whole was not rerun after the bias change.
+specification's ranges on 2026-12-24, with both drawn cells extracted and the steered trim DAC
+(`doc/crossings.rst`). The op-amp loop kept 79.7 to 84.3 degrees and the cascode loop 75.0 to
+80.2 degrees, the mirror's own nonlinearity was at most 0.0133 % (ff_passives_high), and the top
+of the tuning sweep stayed at 104.65 MHz or below (M = 1.4). Start-up, the worst of code 0, code 31
+and the trimmed code, took 0.725, 0.662, 0.651 and 0.737 us at ss_cold_high_supply,
+ff_hot_low_supply, ff_passives_high and ss_passives_low. The deviation falls to 13.96 MHz with ff
+devices and passives high at 105 C and 1.98 V, where the trim ends at code 31 with 77.29 MHz, and
+the nonlinearity is 1.154 % with ss devices and passives low at -40 C and 1.62 V and 0.310 % with
+ss devices at -40 C and 1.98 V. These cases stand in `signoff/pending`.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
-the review findings, DR1 to DR34, with the run or test that covers each.
+the review findings, DR1 to DR36, with the run or test that covers each.
 
 ## Run time
 
@@ -280,10 +279,10 @@ every part not built yet listed in `signoff/pending`, which CI prints.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every bench but the start-up bench starts the ring from an initial condition, frequency is taken
+Every run but the start-up bench's ramps starts the ring from an initial condition, frequency is taken
 from interpolated crossings over at least 30 whole periods after 0.1 us, and each ngspice run uses
 one thread with a 0.1 ns largest step. The buffer output is loaded by seven
-sky130_fd_sc_hd__dfxtp_1 cells in the channel bench, and by their clock-net transistors alone in the
+sky130_fd_sc_hd__dfxtp_1 cells in the channel bench and the start-up ramps, and by their clock-net transistors alone in the
 frequency runs, which read the same frequency within 0.005 % at every corner.
 
 Every channel row simulates both drawn cells, talvik_input and talvik_core, from the project's
@@ -302,7 +301,7 @@ fails when any item of the three reports gave no figure.
 | tuning | trim, then nine DC points from 0.1 to 0.5 V; deviation and best-fit nonlinearity |
 | drift | trim and two-point calibration (0.15 and 0.45 V) at 27 C and 1.8 V, gain at -40 and 105 C |
 | trim | codes 0 and 31 predict the code for 80 MHz at 0.3 V, then it and its neighbour on the side of the prediction are measured, one code more while 80 MHz lies beyond the pair |
-| startup | 100 ns supply and reference ramp, code 0, 0.1 V, no initial condition |
+| startup | trim, then a 100 ns ramp of supply, reference and high trim pins at 0.1 V with no initial condition, at code 0, code 31 and the trimmed code; each code's time to within 5 % of the frequency of a run from its operating point, the worst code as the figure |
 | supply | analog supply current at code 31 over whole periods, reference included |
 | loop | Tian's probe between fb and src (op-amp loop) and in the cascode amplifier's loop, the input block loaded by the oscillator core |
 | input | the drawn input block alone: Tian's probe between fb and src, iout into an nfet_01v8_lvt diode of the ring's MND size held at each corner's zero-input ictl, at 0.1 and 0.5 V (signoff/input.toml) |
