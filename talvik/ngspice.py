@@ -1,12 +1,9 @@
-import fcntl
 import os
 import sys
-import time
 import warnings
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -81,39 +78,6 @@ def project_includes():
     return "".join(".include %s\n" % path for path in files)
 
 
-@contextmanager
-def simulation_slot():
-    """Hold one of TALVIK_SLOTS slots, shared through lock files in TALVIK_SLOT_DIR by every bench
-    of a run, for as long as one simulation runs. Without TALVIK_SLOTS nothing is held.
-
-    A whole sign-off run starts several benches at once and each bench several simulations, which
-    can put three processes on every core. Each process then takes about a quarter more CPU time
-    than with one a core, so CI holds the simulations to one a core.
-    """
-    count = os.environ.get("TALVIK_SLOTS")
-    if not count:
-        yield
-        return
-    if not count.isdigit() or int(count) < 1:
-        raise SimulationError("TALVIK_SLOTS must be a whole number of at least 1, not %r" % count)
-    folder = Path(os.environ.get("TALVIK_SLOT_DIR") or ROOT / "build" / "slots")
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(int(count)):
-            handle = open(folder / ("slot%d" % index), "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                handle.close()
-            return
-        time.sleep(0.2)
-
-
 def run(deck, folder, name):
     """Run one deck in batch mode, one thread, and fail on any error in its log."""
     folder = Path(folder)
@@ -127,10 +91,9 @@ def run(deck, folder, name):
     if not env.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
         env["SPICE_USERINIT_DIR"] = str(folder)
-    with simulation_slot():
-        result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
-                                cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name],
+                            cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     bad = [line for line in (log + result.stdout).splitlines()
            if FATAL.match(line.strip()) and not TIME_REVERSAL.match(line.strip())]

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from talvik import ngspice
 from talvik.ngspice import ROOT, SimulationError, read_table, run
 
 RC_DECK = """* rc charging
@@ -66,51 +65,3 @@ def test_bench_outside_signoff_exits_nonzero(bench, tmp_path):
                             env=env, capture_output=True, text=True)
     assert result.returncode == 1
     assert "not run by signoff" in result.stderr
-
-
-# SIMULATION SLOTS
-
-def test_without_slots_nothing_is_held(monkeypatch, tmp_path):
-    monkeypatch.delenv("TALVIK_SLOTS", raising=False)
-    monkeypatch.setenv("TALVIK_SLOT_DIR", str(tmp_path))
-    with ngspice.simulation_slot():
-        assert list(tmp_path.iterdir()) == []
-
-
-def test_a_held_slot_waits_until_it_is_free(monkeypatch, tmp_path):
-    import fcntl
-    import threading
-
-    monkeypatch.setenv("TALVIK_SLOTS", "1")
-    monkeypatch.setenv("TALVIK_SLOT_DIR", str(tmp_path))
-    held = open(tmp_path / "slot0", "a")
-    fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    entered = threading.Event()
-
-    def waiter():
-        with ngspice.simulation_slot():
-            entered.set()
-
-    thread = threading.Thread(target=waiter)
-    thread.start()
-    assert not entered.wait(0.6)
-    held.close()
-    assert entered.wait(5)
-    thread.join()
-
-
-def test_two_slots_let_two_simulations_run_together(monkeypatch, tmp_path):
-    monkeypatch.setenv("TALVIK_SLOTS", "2")
-    monkeypatch.setenv("TALVIK_SLOT_DIR", str(tmp_path))
-    with ngspice.simulation_slot():
-        with ngspice.simulation_slot():
-            assert sorted(path.name for path in tmp_path.iterdir()) == ["slot0", "slot1"]
-
-
-def test_a_garbled_slot_count_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("TALVIK_SLOT_DIR", str(tmp_path))
-    for count in ("0", "eight", "-2"):
-        monkeypatch.setenv("TALVIK_SLOTS", count)
-        with pytest.raises(SimulationError, match="TALVIK_SLOTS"):
-            with ngspice.simulation_slot():
-                pass
