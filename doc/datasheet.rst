@@ -180,14 +180,15 @@ Every part is trimmed once and calibrated once, at 27 C and 1.8 V:
 The drift bench follows these steps at 27 C and 1.8 V and then holds the code and coefficients at
 -40 and 105 C, where the gain_drift row judges the gain against its 27 C value. The f0 rows run
 the same search at each corner's own supply and temperature, to show that some code reaches 80 MHz
-there. The ten mismatch seeds of the CI run below chose codes from 7 to 28 over the three
-corners, so the code is found on every part.
+there. The ten mismatch seeds of the CI run below chose codes from 4 to 31 over the three
+corners. One seed at ff_hot ended at code 31, the top of the range, 0.365 % below 80 MHz
+(79.708 MHz).
 
 Performance
 -----------
 
-We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit 9afde01
-on 2026-12-23, with the reports in ``build/signoff/talvik``, ``build/signoff/core`` and
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit ba88496
+on 2026-12-24, with the reports in ``build/signoff/talvik``, ``build/signoff/core`` and
 ``build/signoff/input``. The channel rows simulate both drawn cells, the input block (bias and
 V-to-I converter) and the oscillator core, from their extractions (capacitance only, fingers
 merged), which the view column calls extracted. The sndr, sndr_stretch and jitter_snr rows come
@@ -223,7 +224,7 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - at least 15.625 count
      - 20.28
      - 17.22
-     - 19.25
+     - 19.22
      - extracted
      - yes
    * - agreement
@@ -263,58 +264,58 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - sndr
      - at least 48 dB
-     - 49.92
-     - 42.09
-     - 47.59
+     - 49.9
+     - 42.11
+     - 47.55
      - model
      - no
    * - sndr_stretch
      - at least 54 dB
-     - 49.92
-     - 42.09
-     - 47.59
+     - 49.9
+     - 42.11
+     - 47.55
      - model
      - no, stretch
    * - jitter_snr
      - at least 70 dB
-     - 69.16
-     - 63.82
-     - 67.8
+     - 68.73
+     - 68.8
+     - 67.95
      - model
      - no, stretch
    * - f0
      - at most 2 %
-     - 0.579
-     - 0.7813
-     - 0.6383
+     - 0.5786
+     - 0.7874
+     - 0.6149
      - extracted
      - yes
    * - f0_mismatch
      - at most 2 %
-     - 0.9874
-     - 0.6768
-     - 0.7946
+     - 0.8939
+     - 0.9763
+     - 0.5421
      - extracted
      - yes
    * - deviation
      - at least 16 MHz
      - 20.65
-     - 17.1
-     - 19.43
+     - 17.09
+     - 19.42
      - extracted
      - yes
    * - nonlinearity
      - at most 0.3 %
-     - 0.2147
-     - 0.85
-     - 0.386
+     - 0.2157
+     - 0.8483
+     - 0.3896
      - extracted
      - no
    * - gain_drift
      - at most 15 %
-     - 6.647
-     - 4.241
-     - 7.762
+     - 6.645
+     - 4.239
+     - 7.763
      - extracted
      - yes
    * - phase_margin
@@ -326,9 +327,9 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - startup
      - at most 1 us
-     - 0.5671
-     - 0.6143
-     - 0.468
+     - 0.7373
+     - 0.8012
+     - 0.6116
      - extracted
      - yes
    * - supply_current
@@ -356,17 +357,17 @@ from the trim code above.
      - 13
      - 25
    * - trim codes of the seeds
-     - 9 to 20 (10 seeds)
-     - 7 to 19 (10 seeds)
-     - 19 to 30 (10 seeds)
+     - 6 to 21 (10 seeds)
+     - 4 to 20 (10 seeds)
+     - 16 to 31 (10 seeds)
    * - mean count at 0.1, 0.3, 0.5 V
      - 28.6250, 38.8438, 48.9062
      - 30.5000, 39.3750, 47.7188
-     - 29.8125, 39.3125, 49.0625
+     - 29.8125, 39.3125, 49.0312
    * - calibration gain (count/V) and offset (count) at 27 C
-     - 50.794, 23.562
-     - 42.393, 26.175
-     - 58.379, 21.942
+     - 50.799, 23.560
+     - 42.392, 26.174
+     - 58.382, 21.940
    * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
      - 81.6
      - 83.2
@@ -394,9 +395,9 @@ schematic.
      - met
    * - core_f0
      - at most 2 %
-     - 0.9169
-     - 0.6793
-     - 0.4287
+     - 0.9166
+     - 0.6712
+     - 0.4288
      - extracted
      - yes
 
@@ -433,25 +434,25 @@ Supply current and area
      - value
      - condition
    * - analog supply current
-     - 135.25 uA
+     - 135.29 uA
      - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
    * - analog supply current
-     - 92.82 uA
+     - 92.83 uA
      - tt, vin 0.1 V, code 31
    * - area of the drawn input block (bias and V-to-I converter)
      - 18,157 um2
      - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 44 devices and 9 ports
    * - area of the drawn core (trim DAC, ring, buffer)
-     - 19,728 um2
-     - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 74 devices and 11 ports
+     - 20,419 um2
+     - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 75 devices and 11 ports
    * - analog area of the channel
-     - 37,885 um2
+     - 38,577 um2
      - the two drawn cells; the routes between them are not drawn
    * - wiring capacitance of the drawn input block
      - 1,204 fF
      - extraction, capacitance only
    * - wiring capacitance of the drawn core
-     - 1,650 fF
+     - 1,687 fF
      - extraction, capacitance only
 
 Code 31 with the top input is the most current the channel draws. The channel netlist places the
@@ -480,13 +481,13 @@ share one meter.
      - 20.92
    * - ring and buffer (extracted core less the DAC copy)
      - 50.11
-     - 70.63
+     - 70.66
    * - the seven counter flops' own current
-     - 5.65
+     - 5.66
      - 8.42
    * - total
-     - 92.82
-     - 135.25
+     - 92.83
+     - 135.29
 
 Curves
 ------
@@ -499,7 +500,7 @@ Curves
 
 .. figure:: talvik_spectrum.png
 
-   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.09 dB), 65,536 samples of
+   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.11 dB), 65,536 samples of
    the -6 dBFS, 1 kHz tone with a Blackman-Harris window, in dB against the tone, with the band
    edges at 31 Hz and 10 kHz. Model fitted at ss_cold in the CI run above, drawn by ``make plots``.
    The second harmonic comes from the tuning curvature and the rise at low frequency from the 1/f
@@ -524,9 +525,9 @@ Unmet rows
 
 Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
 run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing, and both miss at every
-corner (49.92, 42.09 and 47.59 dB against 54 dB, and 69.16, 63.82 and 67.80 dB against 70 dB).
+corner (49.90, 42.11 and 47.55 dB against 54 dB, and 68.73, 68.80 and 67.95 dB against 70 dB).
 
-- **nonlinearity** is 0.850 % at ss_cold and 0.386 % at ff_hot against 0.3 %, and 0.215 % at tt.
+- **nonlinearity** is 0.848 % at ss_cold and 0.390 % at ff_hot against 0.3 %, and 0.216 % at tt.
   The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
   attempts and the review of the ring stage showed that no sizing of this stage holds both
   corners, because the curvature changes sign between them (DR15). A last round judged two more
@@ -535,17 +536,17 @@ corner (49.92, 42.09 and 47.59 dB against 54 dB, and 69.16, 63.82 and 67.80 dB a
   at ff_hot with the recorded ring-to-channel differences, needed about 149 uA of supply and
   rested after a supply ramp at tt and ss_cold. Switches four times wider kept the sign change and
   cut the deviation at ss_cold to 8.92 MHz (*Design failures*, last ring-stage round).
-- **sndr** is 42.09 dB at ss_cold and 47.59 dB at ff_hot against 48 dB, and 49.92 dB at tt (model).
+- **sndr** is 42.11 dB at ss_cold and 47.55 dB at ff_hot against 48 dB, and 49.90 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source
   degeneration, and the 2.82 um2 unit with a half copy now built) are in *Design failures*.
 
 Of the five planted faults, signoff caught four in the same run: the op-amp's small compensation,
-drawn and netlisted alike (31.6 degrees at ff_hot and 0.5 V), the early valid flag, the floating
+drawn and netlisted alike (31.5 degrees at ff_hot and 0.5 V), the early valid flag, the floating
 ring capacitor, and one output column too many in the drawn V-to-I mirror (LVS). The planted fault
 that must move a figure of the model (the ring's copy drawn at a quarter of the
-diode) lowers the model's SNDR from 49.92 to 47.53 dB at tt and from 47.59 to 46.16 dB at ff_hot,
-and raises it to 43.39 dB at ss_cold. signoff judges the sndr row over every corner, and that row
+diode) lowers the model's SNDR from 49.90 to 47.53 dB at tt and from 47.55 to 46.14 dB at ff_hot,
+and raises it to 43.52 dB at ss_cold. signoff judges the sndr row over every corner, and that row
 already fails at ss_cold without the fault, so it cannot count the fault as caught. The fault
 stays in CI as a listed miss.
 
@@ -553,20 +554,20 @@ The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:
 
 - The error budget (``make budget`` on both extracted cells at the three corners, noise estimated
-  from .noise, run outside CI on the clean clone of 9afde01) gives a total of 49.0, 41.9 and
-  46.9 dB at tt, ss_cold and ff_hot. The control current's 1/f row is 49.9, 49.1 and 49.5 dB
+  from .noise, run outside CI at ba88496) gives a total of 49.0, 41.9 and 46.8 dB at tt, ss_cold
+  and ff_hot. The control current's 1/f row is 49.9, 49.1 and 49.5 dB
   against targets of 53, 52 and 52 dB.
-- At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.90 MHz
-  against 16 MHz and code 31 reaches only 77.20 MHz. At ss devices, -40 C and 1.62 V with passives
-  low, the nonlinearity is 1.162 %, and at ss devices, -40 C and 1.98 V it is 0.313 %. These come
-  from ``make crossings`` on the extracted core with the earlier 10 uA bias and the schematic input
-  block, which runs outside CI and was not rerun after the bias change or on the drawn input
-  block. The ring stage, which sets both, did not change.
+- At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.96 MHz
+  against 16 MHz and code 31 reaches only 77.29 MHz. At ss devices, -40 C and 1.62 V with passives
+  low, the nonlinearity is 1.154 %, and at ss devices, -40 C and 1.98 V it is 0.310 %. These come
+  from ``make crossings`` on 2026-12-24 with both drawn cells extracted, which runs outside CI. At
+  the same four crossings start-up, the worst of code 0, code 31 and the trimmed code, took 0.651
+  to 0.737 us, the op-amp loop kept 79.7 degrees and the cascode loop 75.0 degrees at least.
 
 Further detail
 --------------
 
 The error terms are set out in *Error budget* (``doc/error_budget.rst``), the runs beyond the
-sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR34 in
+sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR36 in
 *Design review* (``doc/design_review.rst``) and every failure met, with its cause and fix, in
 *Design failures* (``doc/design_failures.rst``).

@@ -950,8 +950,14 @@ Trim DAC
   0.75 V of ictl (``dac_dc``), so the change is not a static one. The steered layout took about
   137 fF of wiring off the ictl node, but 140 fF added back to ground made both corners worse
   (0.3935 and 0.8545 %), and 11 fF from ictl to vbpc or 3 pF on vbp changed nothing
-  (``tuning_steered_c140``, ``tuning_steered_vbpc11``, ``tuning_steered_vbp3p``). The cause was
-  not found.
+  (``tuning_steered_c140``, ``tuning_steered_vbpc11``, ``tuning_steered_vbp3p``). With the
+  switches of the selected bits (0, 3 and 4 at code 25) replaced by 1 ohm in a copy of the
+  extraction, ff_hot read 0.3883 % (``short_ff``, outside signoff, against 0.3896 % from the same
+  script on the unchanged copy), so their on resistance accounts for about a third of the change.
+  The rest was not traced. In the CI run at ba88496 the model's SNDR moved with it, 49.90, 42.11
+  and 47.55 dB against 49.92, 42.09 and 47.59 dB, while the jitter-limited SNR at ss_cold rose
+  from 63.82 to 68.80 dB. We read that rise as the noise of the old pass devices, whose weak
+  channels fed the selected units' gates at ss_cold, but no run separated it.
 
 Supply freed by design
 ----------------------
@@ -1114,6 +1120,12 @@ Benches
 - **The planned 0.4 us trim window was too short.** After 0.1 us of settling it holds only 24
   periods at 80 MHz, fewer than the 30 whole periods that every frequency measurement needs, and
   about 15 at code 0. Every frequency run now lasts 0.8 us, which holds 30 periods down to 43 MHz.
+- **Holding CI to one simulation a core raised its wall time and not its CPU time.** The whole
+  CI at ba88496 took 184.2 CPU minutes and 1584 s with a load of 12 to 17 on 8 cores, and a
+  0.56 us frequency run took 11.0 s of CPU alone against 15.4 s with sixteen copies at once. With
+  every bench's ngspice runs sharing one lock-file slot a core (45a5c93), the same simulations gave
+  identical figures in 227.7 CPU minutes and 2065 s, because one channel transient waited for a
+  slot until about 17 minutes into the run and then ran alone. The slots were reverted.
 - **uic charged ictl from 0 V in the ring sweeps.** The runs then measured the bias start-up rather
   than the ring. Frequency runs use .ic on two ring nodes without uic, and only the start-up bench
   uses uic.

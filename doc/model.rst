@@ -132,8 +132,10 @@ the two, which moves the SNDR by up to 0.02 dB. In the whole CI run at commit ed
 69.33, 64.54 and 67.90 dB of jitter SNR, and count_error was 0.000, 0.031 and 0.031 at tt, ss_cold
 and ff_hot. In the whole CI run at commit 9afde01, with the input block drawn and both cells
 simulated from their extractions, the model gave 49.92, 42.09 and 47.59 dB of SNDR and 69.16, 63.82
-and 67.80 dB of jitter SNR, and count_error was 0.031 at every corner. The table below was not rerun
-on the drawn input block.
+and 67.80 dB of jitter SNR, and count_error was 0.031 at every corner. In the whole CI run at commit
+ba88496, with the steered trim DAC, it gave 49.90, 42.11 and 47.55 dB of SNDR and 68.73, 68.80 and
+67.95 dB of jitter SNR, and count_error was 0.031 at every corner. The table below was not rerun on
+the drawn input block.
 
 .. list-table::
    :header-rows: 1
