@@ -106,24 +106,32 @@ def tuning_point(corner, folder, vin, code, trimmed):
     return oscillator_frequency(corner, folder, vin, code, expected=trimmed if vin > 0.3 else None)
 
 
-def _clock(corner, folder, name, vin, code, vdd, temp, stop, load):
+def _clock_control(name, stop, tran_flags=""):
+    """Control block of a transient that writes the buffer output to NAME.txt."""
     # The 0.1 ns largest step is kept because a 1 ns one read 1.35 % low at 80 MHz
-    control = "\n".join([
-        ".options klu",
+    return "\n".join([
         ".control",
         "set num_threads=1",
         "save v(clk_vco)",
-        "tran 0.1n %g" % stop,
+        "tran 0.1n %g%s" % (stop, tran_flags),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata %s.txt v(clk_vco)" % name,
         ".endc",
     ]) + "\n"
-    text = deck(corner, "* Talvik oscillator frequency", testbench(vdd, vin, code, load=load) + control,
-                vdd=vdd, temp=temp)
+
+
+def _clock_run(text, folder, name):
     run(text, folder, name)
     table = read_table(Path(folder) / (name + ".txt"))
     return table["time"], table["v(clk_vco)"]
+
+
+def _clock(corner, folder, name, vin, code, vdd, temp, stop, load):
+    control = ".options klu\n" + _clock_control(name, stop)
+    text = deck(corner, "* Talvik oscillator frequency", testbench(vdd, vin, code, load=load) + control,
+                vdd=vdd, temp=temp)
+    return _clock_run(text, folder, name)
 
 
 def counter_harness(vvp=COUNTER_VVP, harness=COUNTER_HARNESS):
@@ -226,22 +234,11 @@ def trim(corner, folder, vdd=None, temp=None):
 def _ramp(corner, folder, code, stop):
     name = "startup_code%02d_%gus" % (code, stop * 1e6)
     # Every source starts at 0 V, so the operating point is skipped and every node starts from ground
-    control = "\n".join([
-        ".control",
-        "set num_threads=1",
-        "save v(clk_vco)",
-        "tran 0.1n %g uic" % stop,
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata %s.txt v(clk_vco)" % name,
-        ".endc",
-    ]) + "\n"
+    control = _clock_control(name, stop, " uic")
     text = ("* Talvik start-up from a supply ramp\n" + corner.header_text()
             + ".include %s\n" % corner.netlist + project_includes()
             + testbench(corner.vdd, STARTUP_INPUT, code, rise=STARTUP_RISE) + control + ".end\n")
-    run(text, folder, name)
-    table = read_table(Path(folder) / (name + ".txt"))
-    return table["time"], table["v(clk_vco)"]
+    return _clock_run(text, folder, name)
 
 
 def startup(corner, folder, code):
