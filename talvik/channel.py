@@ -21,9 +21,10 @@ SAMPLES = 36
 TUNING_INPUTS = np.linspace(0.1, 0.5, 9)
 REFERENCE = 4.8e-6
 
-# Start-up from a supply ramp at the lowest input. A run that is not steady by its end is
-# repeated four times longer, so a slow start still gets a figure.
-STARTUP_INPUT = 0.1
+# Start-up from a supply ramp at both ends of the input: the ring is slowest at the lowest input,
+# and the op-amp's output has furthest to rise at the highest. A run that is not steady by its end
+# is repeated four times longer, so a slow start still gets a figure.
+STARTUP_INPUTS = (0.1, 0.5)
 STARTUP_RISE = 100e-9
 STARTUP_STOPS = (1.2e-6, 4.8e-6)
 
@@ -231,18 +232,18 @@ def trim(corner, folder, vdd=None, temp=None):
     return trim_search(measure_codes)
 
 
-def _ramp(corner, folder, code, stop):
-    name = "startup_code%02d_%gus" % (code, stop * 1e6)
+def _ramp(corner, folder, vin, code, stop):
+    name = "startup_vin%.3f_code%02d_%gus" % (vin, code, stop * 1e6)
     # Every source starts at 0 V, so the operating point is skipped and every node starts from ground
     control = _clock_control(name, stop, " uic")
     text = ("* Talvik start-up from a supply ramp\n" + corner.header_text()
             + ".include %s\n" % corner.netlist + project_includes()
-            + testbench(corner.vdd, STARTUP_INPUT, code, rise=STARTUP_RISE) + control + ".end\n")
+            + testbench(corner.vdd, vin, code, rise=STARTUP_RISE) + control + ".end\n")
     return _clock_run(text, folder, name)
 
 
-def startup(corner, folder, code):
-    """Start-up time at one trim code from a supply ramp, the steady frequency it is held to, and
+def startup(corner, folder, vin, code):
+    """Start-up time at one input and trim code from a supply ramp, the steady frequency it is held to, and
     whether the ring reached it.
 
     The steady frequency comes from a run that starts at its operating point with the same
@@ -250,9 +251,9 @@ def startup(corner, folder, code):
     steady. A ring that is not steady by the end of the longest run gets that run's length, which
     is then a lower bound.
     """
-    steady = oscillator_frequency(corner, folder, STARTUP_INPUT, code)
+    steady = oscillator_frequency(corner, folder, vin, code)
     for stop in STARTUP_STOPS:
-        time, clock = _ramp(corner, folder, code, stop)
+        time, clock = _ramp(corner, folder, vin, code, stop)
         try:
             return measure.startup_time(time, clock, corner.vdd / 2, period=1.0 / steady), steady, True
         except measure.MeasurementError:
