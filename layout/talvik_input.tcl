@@ -10,7 +10,7 @@ set reference_length 17.86            ;# bias R1, four segments
 set zero_length 14.405                ;# v2i R1, two segments
 set drop_length 20                    ;# bias R2
 set mims {
-    gate zero 32 32
+    gate zero 22.6 22.6
     drain vssa 22 22
     cascode vdda 10 10
     vbpc vdda 10 10
@@ -329,9 +329,10 @@ set nmos_end [expr {$cursor(n) - 0.8}]
 units p $pair_unit tail {first stage1 stage1 first} {first fb stage1 vin} tail
 
 # BIAS UNITS
-# Every 2.4/5 unit on vbp is one row: the reference diode's 12 (top), the tail's 4 and the
-# second stage's 6, interleaved about the middle. M12 is a single finger, so it stands apart.
-units p $bias_unit vdda {top tail top gate top gate top gate top tail top} {top vbp tail vbp gate vbp} vdda
+# Every 2.4/5 unit on vbp is one row: the reference diode's 12 (top), the tail's 8 and the
+# second stage's 12, mirrored about the middle. M12 is a single finger, so it stands apart.
+units p $bias_unit vdda {top gate tail top gate tail gate top top gate tail gate top tail gate top} \
+    {top vbp tail vbp gate vbp} vdda
 mos p $bias_unit 1 vbp nbias vdda                                   ;# M12
 mos p $bias_cascode 12 vbpc vbp top                                            ;# bias M2
 tie p

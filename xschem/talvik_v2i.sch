@@ -13,12 +13,12 @@ C {opin.sym} 0 -100 0 0 {name=p6 lab=iout}
 C {ipin.sym} 0 -80 0 0 {name=p7 lab=vbp}
 C {ipin.sym} 0 -60 0 0 {name=p8 lab=vbpc}
 T {INPUT STAGE} 300 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=9.6 L=5 nf=4 mult=1 ad=2.784 as=2.784 pd=21.52 ps=21.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M1 W=19.2 L=5 nf=8 mult=1 ad=5.568 as=5.568 pd=43.04 ps=43.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {tail, four bias units for 1.6 uA} 360 -60 0 0 0.2 0.2 {}
+T {tail, eight bias units for 3.2 uA: slews the Miller capacitor at 3 V/us after power-up} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M2 W=16 L=2 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=fb}
@@ -51,12 +51,12 @@ C {lab_pin.sym} 280 400 0 0 {name=l22 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 320 430 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 320 400 0 1 {name=l24 sig_type=std_logic lab=vssa}
 T {three loads wide, no systematic offset} 360 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7 W=14.4 L=5 nf=6 mult=1 ad=4.176 as=4.176 pd=32.28 ps=32.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M7 W=28.8 L=5 nf=12 mult=1 ad=8.352 as=8.352 pd=64.56 ps=64.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 400 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 430 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 400 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {six bias units for 2.4 uA} 760 340 0 0 0.2 0.2 {}
+T {twelve bias units for 4.8 uA, three times the tail's half} 760 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=R1A W=1 L=14.405 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 400 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 370 0 1 {name=l30 sig_type=std_logic lab=stage1}
@@ -67,10 +67,10 @@ C {lab_pin.sym} 1220 370 0 1 {name=l136 sig_type=std_logic lab=r1_mid}
 C {lab_pin.sym} 1220 430 0 1 {name=l137 sig_type=std_logic lab=zero}
 T {zero moved into the left half plane} 1160 340 0 0 0.2 0.2 {}
 T {two segments of 14.405 um, the 30 um of one with a second head} 1160 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C1 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 1 {name=l32 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1500 430 0 1 {name=l33 sig_type=std_logic lab=zero}
-T {2 pF Miller capacitor} 1560 340 0 0 0.2 0.2 {}
+T {1 pF Miller capacitor, small enough to slew with the bias} 1560 340 0 0 0.2 0.2 {}
 T {FOLLOWER AND SENSE RESISTOR} 300 580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M8 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l34 sig_type=std_logic lab=drain}
