@@ -62,51 +62,52 @@ the cells, so the view above is read from the runs' cells files.
      - MHz
      - ff_passives_high
      - 13.955
-     - 24.87
+     - 24.869
      - missed
    * - tuning curve from its best-fit line over 0.1 to 0.5 V, of the span
      - at most 0.3
-     - 1.154
+     - 1.1536
      - %
      - ss_passives_low
-     - 0.1516
-     - 1.154
+     - 0.1542
+     - 1.1536
      - missed
    * - op-amp loop through the follower and 50 kohm, and the mirror cascode amplifier's loop, the worst of both at both ends of the input range
      - at least 55
-     - 75.041
+     - 75.706
      - deg
-     - ff_hot_low_supply vin=0.1
-     - 75.041
-     - 84.342
+     - ss_passives_low vin=0.1
+     - 75.706
+     - 86.168
      - met
    * - supply rise to steady oscillation at the buffer output
      - at most 1
-     - 0.7367
+     - 0.7576
      - us
-     - ss_passives_low
-     - 0.6507
-     - 0.7367
+     - ss_cold_high_supply
+     - 0.6433
+     - 0.7576
      - met
    * - highest frequency of the tuning sweep after trim
      - at most 125
      - 104.65
      - MHz
      - ff_hot_low_supply
-     - 91.508
+     - 91.509
      - 104.65
      - met
    * - V-to-I mirror's copy current from its best-fit line, of the span (the share allotted to it)
      - at most 0.05
-     - 0.013302
+     - 0.013296
      - %
      - ff_passives_high
-     - 0.00015216
-     - 0.013302
+     - 0.00015215
+     - 0.013296
      - met
 
 Every value that the benches printed for those rows, by crossing. The trim code and the
-zero-input frequency come from the tuning bench's own trim.
+zero-input frequency come from the tuning bench's own trim. Each start-up value is the worst of
+0.1 and 0.5 V of input at code 0, code 31 and the trimmed code.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +118,11 @@ zero-input frequency come from the tuning bench's own trim.
      - unit
    * - trim code, 0.3 V frequency
      - ss_cold_high_supply
-     - 20, 80.428
+     - 20, 80.429
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_hot_low_supply
-     - 10, 79.649
+     - 10, 79.650
      - code, MHz
    * - trim code, 0.3 V frequency
      - ff_passives_high
@@ -129,151 +130,151 @@ zero-input frequency come from the tuning bench's own trim.
      - code, MHz
    * - trim code, 0.3 V frequency
      - ss_passives_low
-     - 3, 79.713
+     - 3, 79.715
      - code, MHz
    * - deviation
      - ss_cold_high_supply
-     - 16.7195
+     - 16.7204
      - MHz
    * - deviation
      - ff_hot_low_supply
-     - 24.8702
+     - 24.8693
      - MHz
    * - deviation
      - ff_passives_high
-     - 13.9553
+     - 13.9551
      - MHz
    * - deviation
      - ss_passives_low
-     - 24.2291
+     - 24.2301
      - MHz
    * - nonlinearity
      - ss_cold_high_supply
-     - 0.3095
+     - 0.3098
      - %
    * - nonlinearity
      - ff_hot_low_supply
-     - 0.1516
+     - 0.1542
      - %
    * - nonlinearity
      - ff_passives_high
-     - 0.2895
+     - 0.2907
      - %
    * - nonlinearity
      - ss_passives_low
-     - 1.154
+     - 1.1536
      - %
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 84.342021919
+     - 86.16765622
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.1
-     - 75.639218349
+     - 75.990355836
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 83.127449173
+     - 85.769562342
      - deg
    * - phase_margin
      - ss_cold_high_supply vin=0.5
-     - 79.241987268
+     - 79.649141256
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 82.537319358
+     - 81.870975524
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.1
-     - 75.040777944
+     - 75.732458819
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 79.670755245
+     - 79.016175674
      - deg
    * - phase_margin
      - ff_hot_low_supply vin=0.5
-     - 75.186602326
+     - 75.868110381
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 84.118360164
+     - 84.944523613
      - deg
    * - phase_margin
      - ff_passives_high vin=0.1
-     - 80.201899764
+     - 80.706424864
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 82.067310879
+     - 83.682044882
      - deg
    * - phase_margin
      - ff_passives_high vin=0.5
-     - 77.203929988
+     - 77.698705305
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 81.968823846
+     - 81.4393359
      - deg
    * - phase_margin
      - ss_passives_low vin=0.1
-     - 75.180478723
+     - 75.70596494
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 80.313785856
+     - 80.127456125
      - deg
    * - phase_margin
      - ss_passives_low vin=0.5
-     - 79.078718071
+     - 79.612074121
      - deg
    * - startup
      - ss_cold_high_supply
-     - 0.7246
+     - 0.7576
      - us
    * - startup
      - ff_hot_low_supply
-     - 0.6623
+     - 0.6586
      - us
    * - startup
      - ff_passives_high
-     - 0.6507
+     - 0.6433
      - us
    * - startup
      - ss_passives_low
-     - 0.7367
+     - 0.7471
      - us
    * - ceiling
      - ss_cold_high_supply
-     - 97.1471
+     - 97.1497
      - MHz
    * - ceiling
      - ff_hot_low_supply
-     - 104.6456
+     - 104.6494
      - MHz
    * - ceiling
      - ff_passives_high
-     - 91.5079
+     - 91.5092
      - MHz
    * - ceiling
      - ss_passives_low
-     - 103.9416
+     - 103.945
      - MHz
    * - mirror
      - ss_cold_high_supply
-     - 0.0042004013745
+     - 0.0042000945575
      - %
    * - mirror
      - ff_hot_low_supply
-     - 0.0028121585873
+     - 0.0028108782313
      - %
    * - mirror
      - ff_passives_high
-     - 0.013302146411
+     - 0.013295664671
      - %
    * - mirror
      - ss_passives_low
-     - 0.00015216409334
+     - 0.00015215403589
      - %
 
 signoff sim exited 1.

@@ -24,8 +24,8 @@ polarity, each starver setting one edge in ten independently.
      - 25
      - trim procedure
    * - nonlinearity (% of span)
-     - 0.216
-     - 0.849
+     - 0.217
+     - 0.851
      - 0.390
      - tuning bench, best-fit line over nine points
    * - quantization
@@ -34,8 +34,8 @@ polarity, each starver setting one edge in ten independently.
      - 76.6
      - first-order shaping of a one-count step, tuning bench gain
    * - tuning nonlinearity
-     - 56.2
-     - 42.9
+     - 56.1
+     - 42.8
      - 50.2
      - harmonics of a cubic fitted to the nine tuning points
    * - 1/f noise of the control current
@@ -44,14 +44,14 @@ polarity, each starver setting one edge in ten independently.
      - 49.5
      - estimate from .noise, every device of the ictl path and the starvers
    * - thermal noise and edge jitter
-     - 70.6
-     - 70.9
-     - 69.6
+     - 70.8
+     - 71.0
+     - 69.8
      - estimate from .noise, the same devices
    * - input network
+     - 70.8
      - 70.7
-     - 70.6
-     - 70.1
+     - 70.2
      - estimate from .noise, sensor resistor, bias and V-to-I converter (inside the two rows above)
    * - starvers alone
      - 64.4
@@ -59,7 +59,7 @@ polarity, each starver setting one edge in ten independently.
      - 64.4
      - estimate from .noise of one starver's DC replica, ten independent edges (inside the two rows above)
    * - total
-     - 49.0
+     - 48.9
      - 41.9
      - 46.8
      - power sum of the first four rows

@@ -151,7 +151,8 @@ def write(output, rows, folder, status):
     for row in rows:
         lines += ["   * - %s" % row[0]] + ["     - %s" % cell for cell in row[1:]]
     lines += ["", "Every value that the benches printed for those rows, by crossing. The trim code and the",
-              "zero-input frequency come from the tuning bench's own trim.", "", ".. list-table::",
+              "zero-input frequency come from the tuning bench's own trim. Each start-up value is the worst of",
+              "0.1 and 0.5 V of input at code 0, code 31 and the trimmed code.", "", ".. list-table::",
               "   :header-rows: 1", "", "   * - row", "     - where", "     - value", "     - unit"]
     for name, code_frequency in trims(folder).items():
         lines += ["   * - trim code, 0.3 V frequency", "     - %s" % name,
