@@ -181,13 +181,13 @@ The drift bench follows these steps at 27 C and 1.8 V and then holds the code an
 -40 and 105 C, where the gain_drift row judges the gain against its 27 C value. The f0 rows run
 the same search at each corner's own supply and temperature, to show that some code reaches 80 MHz
 there. The ten mismatch seeds of the CI run below chose codes from 4 to 31 over the three
-corners. One seed at ff_hot ended at code 31, the top of the range, 0.365 % below 80 MHz
-(79.708 MHz).
+corners. One seed at ff_hot ended at code 31, the top of the range, 1.644 % below 80 MHz
+(78.685 MHz).
 
 Performance
 -----------
 
-We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit ba88496
+We take every figure below from one whole CI run, ``.ci/run`` on a clean clone of commit d53332d
 on 2026-12-24, with the reports in ``build/signoff/talvik``, ``build/signoff/core`` and
 ``build/signoff/input``. The channel rows simulate both drawn cells, the input block (bias and
 V-to-I converter) and the oscillator core, from their extractions (capacitance only, fingers
@@ -199,7 +199,9 @@ the startup and supply runs, because they load the buffer with the kit's flop ce
 layout here. The views of the drawn cells come from the project, and ``doc/plots.py`` fails unless
 each extracted run's cells file holds the extracted cells. Each cell
 is the worst figure at that corner, over the ten mismatch seeds, both inputs and
-both loops where the row has them. Rows judged at tt alone leave the other corners empty.
+both loops where the row has them. The startup cell is the slowest of six supply ramps, at 0.1
+and 0.5 V of input and at code 0, code 31 and the trimmed code: 0.1 V and code 31 at tt and
+ff_hot, and 0.5 V and code 0 at ss_cold. Rows judged at tt alone leave the other corners empty.
 
 The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
 
@@ -223,14 +225,14 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
    * - conversion
      - at least 15.625 count
      - 20.28
-     - 17.22
+     - 17.19
      - 19.22
      - extracted
      - yes
    * - agreement
      - at most 0.15 count
      - 0.0312
-     - 0.0312
+     - 0
      - 0.0312
      - model and extracted
      - yes
@@ -264,37 +266,37 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - sndr
      - at least 48 dB
-     - 49.9
-     - 42.11
-     - 47.55
+     - 49.91
+     - 42.07
+     - 47.54
      - model
      - no
    * - sndr_stretch
      - at least 54 dB
-     - 49.9
-     - 42.11
-     - 47.55
+     - 49.91
+     - 42.07
+     - 47.54
      - model
      - no, stretch
    * - jitter_snr
      - at least 70 dB
-     - 68.73
-     - 68.8
-     - 67.95
+     - 69.38
+     - 69.32
+     - 68.31
      - model
      - no, stretch
    * - f0
      - at most 2 %
-     - 0.5786
-     - 0.7874
-     - 0.6149
+     - 0.5764
+     - 0.7912
+     - 0.6163
      - extracted
      - yes
    * - f0_mismatch
      - at most 2 %
-     - 0.8939
-     - 0.9763
-     - 0.5421
+     - 0.9247
+     - 0.8066
+     - 1.644
      - extracted
      - yes
    * - deviation
@@ -306,35 +308,35 @@ The table is printed by ``python3 doc/plots.py build/signoff/talvik --table``.
      - yes
    * - nonlinearity
      - at most 0.3 %
-     - 0.2157
-     - 0.8483
-     - 0.3896
+     - 0.2168
+     - 0.8499
+     - 0.3897
      - extracted
      - no
    * - gain_drift
      - at most 15 %
-     - 6.645
+     - 6.643
      - 4.239
-     - 7.763
+     - 7.767
      - extracted
      - yes
    * - phase_margin
      - at least 55 deg
-     - 73.48
-     - 77.1
-     - 74.53
+     - 73.98
+     - 77.41
+     - 75.25
      - extracted
      - yes
    * - startup
      - at most 1 us
-     - 0.7373
-     - 0.8012
-     - 0.6116
+     - 0.6905
+     - 0.8192
+     - 0.6331
      - extracted
      - yes
    * - supply_current
      - at most 150 uA
-     - 135.3
+     - 139.5
      -
      -
      - extracted
@@ -357,25 +359,25 @@ from the trim code above.
      - 13
      - 25
    * - trim codes of the seeds
-     - 6 to 21 (10 seeds)
+     - 6 to 22 (10 seeds)
      - 4 to 20 (10 seeds)
      - 16 to 31 (10 seeds)
    * - mean count at 0.1, 0.3, 0.5 V
      - 28.6250, 38.8438, 48.9062
-     - 30.5000, 39.3750, 47.7188
+     - 30.5312, 39.3750, 47.7188
      - 29.8125, 39.3125, 49.0312
    * - calibration gain (count/V) and offset (count) at 27 C
-     - 50.799, 23.560
-     - 42.392, 26.174
-     - 58.382, 21.940
+     - 50.800, 23.561
+     - 42.392, 26.175
+     - 58.386, 21.940
    * - op-amp loop margin, worst of 0.1 and 0.5 V (deg)
-     - 81.6
-     - 83.2
-     - 79.6
+     - 82.3
+     - 85.6
+     - 79.0
    * - cascode amplifier loop margin, worst of 0.1 and 0.5 V (deg)
-     - 73.5
-     - 77.1
-     - 74.5
+     - 74.0
+     - 77.4
+     - 75.2
 
 The drawn core alone, trimmed from a bench current equal to the V-to-I converter's zero-input
 output, is judged in ``build/signoff/core`` of the same run
@@ -418,9 +420,9 @@ at each corner's zero-input ictl, the worst of 0.1 and 0.5 V.
      - met
    * - input_phase_margin
      - at least 55 deg
-     - 81.59
-     - 83.16
-     - 79.58
+     - 82.18
+     - 85.48
+     - 78.89
      - extracted
      - yes
 
@@ -434,22 +436,22 @@ Supply current and area
      - value
      - condition
    * - analog supply current
-     - 135.29 uA
+     - 139.46 uA
      - tt, vin 0.5 V, code 31, reference and the counter's clock pins included
    * - analog supply current
-     - 92.83 uA
+     - 97.06 uA
      - tt, vin 0.1 V, code 31
    * - area of the drawn input block (bias and V-to-I converter)
-     - 18,157 um2
+     - 19,835 um2
      - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 44 devices and 9 ports
    * - area of the drawn core (trim DAC, ring, buffer)
      - 20,419 um2
      - Magic layout, DRC clean with the KLayout deck and Magic, LVS match of 75 devices and 11 ports
    * - analog area of the channel
-     - 38,577 um2
+     - 40,254 um2
      - the two drawn cells; the routes between them are not drawn
    * - wiring capacitance of the drawn input block
-     - 1,204 fF
+     - 1,354 fF
      - extraction, capacitance only
    * - wiring capacitance of the drawn core
      - 1,687 fF
@@ -474,20 +476,20 @@ share one meter.
      - vin 0.1 V
      - vin 0.5 V
    * - input block: reference and bias (4.8 uA reference) and V-to-I converter (extracted)
-     - 16.14
-     - 35.29
+     - 20.37
+     - 39.47
    * - trim DAC (schematic copy)
      - 20.92
      - 20.92
    * - ring and buffer (extracted core less the DAC copy)
-     - 50.11
-     - 70.66
+     - 50.12
+     - 70.67
    * - the seven counter flops' own current
-     - 5.66
-     - 8.42
+     - 5.65
+     - 8.41
    * - total
-     - 92.83
-     - 135.29
+     - 97.06
+     - 139.46
 
 Curves
 ------
@@ -500,7 +502,7 @@ Curves
 
 .. figure:: talvik_spectrum.png
 
-   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.11 dB), 65,536 samples of
+   The model's output spectrum at ss_cold, the corner of lowest SNDR (42.07 dB), 65,536 samples of
    the -6 dBFS, 1 kHz tone with a Blackman-Harris window, in dB against the tone, with the band
    edges at 31 Hz and 10 kHz. Model fitted at ss_cold in the CI run above, drawn by ``make plots``.
    The second harmonic comes from the tuning curvature and the rise at low frequency from the 1/f
@@ -525,9 +527,9 @@ Unmet rows
 
 Each binding row below stands in ``signoff/pending`` with the figure given here, so every sign-off
 run ends open. The stretch rows sndr_stretch and jitter_snr gate nothing, and both miss at every
-corner (49.90, 42.11 and 47.55 dB against 54 dB, and 68.73, 68.80 and 67.95 dB against 70 dB).
+corner (49.91, 42.07 and 47.54 dB against 54 dB, and 69.38, 69.32 and 68.31 dB against 70 dB).
 
-- **nonlinearity** is 0.848 % at ss_cold and 0.390 % at ff_hot against 0.3 %, and 0.216 % at tt.
+- **nonlinearity** is 0.850 % at ss_cold and 0.390 % at ff_hot against 0.3 %, and 0.217 % at tt.
   The ring's charge per cycle rises with ictl at ss_cold and falls with it at ff_hot. The recorded
   attempts and the review of the ring stage showed that no sizing of this stage holds both
   corners, because the curvature changes sign between them (DR15). A last round judged two more
@@ -536,17 +538,17 @@ corner (49.90, 42.11 and 47.55 dB against 54 dB, and 68.73, 68.80 and 67.95 dB a
   at ff_hot with the recorded ring-to-channel differences, needed about 149 uA of supply and
   rested after a supply ramp at tt and ss_cold. Switches four times wider kept the sign change and
   cut the deviation at ss_cold to 8.92 MHz (*Design failures*, last ring-stage round).
-- **sndr** is 42.11 dB at ss_cold and 47.55 dB at ff_hot against 48 dB, and 49.90 dB at tt (model).
+- **sndr** is 42.07 dB at ss_cold and 47.54 dB at ff_hot against 48 dB, and 49.91 dB at tt (model).
   The tuning nonlinearity sets ss_cold, and the 1/f noise of the ring's bias units, with the
   nonlinearity, sets ff_hot. Three recorded attempts on the bias units (the 0.71 um2 unit, source
   degeneration, and the 2.82 um2 unit with a half copy now built) are in *Design failures*.
 
 Of the five planted faults, signoff caught four in the same run: the op-amp's small compensation,
-drawn and netlisted alike (31.5 degrees at ff_hot and 0.5 V), the early valid flag, the floating
+drawn and netlisted alike (2.6 degrees at ff_hot and 0.5 V), the early valid flag, the floating
 ring capacitor, and one output column too many in the drawn V-to-I mirror (LVS). The planted fault
 that must move a figure of the model (the ring's copy drawn at a quarter of the
-diode) lowers the model's SNDR from 49.90 to 47.53 dB at tt and from 47.55 to 46.14 dB at ff_hot,
-and raises it to 43.52 dB at ss_cold. signoff judges the sndr row over every corner, and that row
+diode) lowers the model's SNDR from 49.91 to 47.53 dB at tt and from 47.54 to 46.12 dB at ff_hot,
+and raises it to 43.50 dB at ss_cold. signoff judges the sndr row over every corner, and that row
 already fails at ss_cold without the fault, so it cannot count the fault as caught. The fault
 stays in CI as a listed miss.
 
@@ -554,20 +556,21 @@ The error budget and two crossings point to further misses, and each stands in
 ``signoff/pending`` too:
 
 - The error budget (``make budget`` on both extracted cells at the three corners, noise estimated
-  from .noise, run outside CI at ba88496) gives a total of 49.0, 41.9 and 46.8 dB at tt, ss_cold
+  from .noise, run outside CI at 13b1973, the circuit of the CI run) gives a total of 48.9, 41.9 and 46.8 dB at tt, ss_cold
   and ff_hot. The control current's 1/f row is 49.9, 49.1 and 49.5 dB
   against targets of 53, 52 and 52 dB.
 - At the crossing of ff devices, 105 C and 1.98 V with passives high, the deviation is 13.96 MHz
   against 16 MHz and code 31 reaches only 77.29 MHz. At ss devices, -40 C and 1.62 V with passives
   low, the nonlinearity is 1.154 %, and at ss devices, -40 C and 1.98 V it is 0.310 %. These come
-  from ``make crossings`` on 2026-12-24 with both drawn cells extracted, which runs outside CI. At
-  the same four crossings start-up, the worst of code 0, code 31 and the trimmed code, took 0.651
-  to 0.737 us, the op-amp loop kept 79.7 degrees and the cascode loop 75.0 degrees at least.
+  from ``make crossings`` on 2026-12-24 at 13b1973 with both drawn cells extracted, which runs
+  outside CI. At the same four crossings start-up, the worst of 0.1 and 0.5 V at code 0, code 31
+  and the trimmed code, took 0.643 to 0.758 us, the op-amp loop kept 79.0 degrees and the cascode
+  loop 75.7 degrees at least.
 
 Further detail
 --------------
 
 The error terms are set out in *Error budget* (``doc/error_budget.rst``), the runs beyond the
-sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR36 in
+sign-off corners in *Crossings* (``doc/crossings.rst``), the review findings DR1 to DR37 in
 *Design review* (``doc/design_review.rst``) and every failure met, with its cause and fix, in
 *Design failures* (``doc/design_failures.rst``).

@@ -1106,6 +1106,21 @@ V-to-I converter
   the follower current could discharge it, the amplifier's NMOS bias charged from 0.4 uA, and the
   OTA then slewed its gate 1.1 V on 0.8 uA. A 1 pF MIM on the diode gate, small NMOS bias devices
   and a 1.2 uA tail with 0.2 pF on the OTA output brought it to 0.37 us.
+- **Start-up missed 1 us above 0.1 V of input.** After the supply rises, the op-amp's output (the
+  follower M8's gate) starts at 0 V and must climb to vin plus the follower's Vgs, 1.15 V at 0.5 V
+  and ss_cold. Once the bias was up it rose at 0.65 to 0.77 V/us, because only the tail's 1.6 uA
+  charged the 2 pF Miller capacitor. The start-up bench ran 0.1 V alone, where the gate has least
+  to rise, so CI passed. Run at 0.1 and 0.5 V, the bench gave 1.263, 1.445 and 1.090 us at tt,
+  ss_cold and ff_hot, each at 0.5 V and code 0 (``signoff sim`` of the startup bench,
+  ``startup_tt_before``, ``startup_ss_cold_before``, ``startup_ff_hot_before``). With the input
+  block from its schematic at ss_cold, 0.5 V and code 13 (1.370 us as drawn before), a 1 pF
+  capacitor alone gave 0.926 us, with the tail at 6 units and M7 at 8 it gave 0.815 us (M6 then no
+  longer three loads wide), and with 8 and 12 units 0.783 us (scratch runs ``c1half``,
+  ``c1half_t6``, ``c1half_t8``). The tail M1 is now 8 bias units (3.2 uA), M7 12 (4.8 uA) and C1
+  22.6 x 22.6 um (about 1 pF), so the capacitor slews at about 3 V/us and the bias's settling near
+  0.7 us sets start-up. This first attempt met DRC and LVS. In the CI run at d53332d start-up took
+  0.691, 0.819 and 0.633 us at the worst of both inputs and three codes, the op-amp loop kept
+  79.0 degrees at worst, and the supply rose by 4.2 uA to 139.46 uA.
 - **A 150 um2 diode started faster but lost the cascode loop.** Its higher Vsg left the loop 22 dB
   short of unity gain at ss_cold and 0.5 V with the first-cut ring's plain nfet_01v8 diode at ictl.
   The diode stays at 300 um2.

@@ -528,6 +528,25 @@ Their findings on the linearized mode concern a part that is not built and are n
        records (ring stage sizing, skewed PMOS drive, wide ring switches).
      - review runs of the schematic ring on its own rail; not rerun by the project
 
+Found after the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR37
+     - Start-up ran at 0.1 V only. At 0.5 V the op-amp slewed its output on 1.6 uA into 2 pF:
+       1.445 us at ss_cold.
+     - serious
+     - 3.2 uA tail, 1 pF Miller capacitor.
+     - startup bench at 0.1 and 0.5 V, three codes, every corner
+
 Departures from the plan
 ------------------------
 

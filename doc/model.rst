@@ -134,7 +134,10 @@ and ff_hot. In the whole CI run at commit 9afde01, with the input block drawn an
 simulated from their extractions, the model gave 49.92, 42.09 and 47.59 dB of SNDR and 69.16, 63.82
 and 67.80 dB of jitter SNR, and count_error was 0.031 at every corner. In the whole CI run at commit
 ba88496, with the steered trim DAC, it gave 49.90, 42.11 and 47.55 dB of SNDR and 68.73, 68.80 and
-67.95 dB of jitter SNR, and count_error was 0.031 at every corner. The table below was not rerun on
+67.95 dB of jitter SNR, and count_error was 0.031 at every corner. In the whole CI run at commit
+d53332d, with the op-amp's 1 pF Miller capacitor and 3.2 uA tail, it gave 49.91, 42.07 and 47.54 dB
+of SNDR and 69.38, 69.32 and 68.31 dB of jitter SNR, and count_error was 0.031, 0.000 and 0.031 at
+tt, ss_cold and ff_hot. The table below was not rerun on
 the drawn input block.
 
 .. list-table::

@@ -66,20 +66,20 @@ labelled on metal.
 
 | figure | talvik_core | talvik_input | run |
 |---|---|---|---|
-| area | 20,419 um2 | 18,157 um2 | CI run at ba88496 |
-| DRC errors (KLayout deck and Magic) | 0 | 0 | CI run at ba88496 |
-| LVS | match, 75 devices and 11 ports | match, 44 devices and 9 ports | CI run at ba88496 |
-| wiring capacitance, extracted | 1,687 fF | 1,204 fF | CI run at ba88496 |
-| transistors after the finger merge | 72 from 291 | 27 from 92 | CI run at ba88496 (`make pex`) |
+| area | 20,419 um2 | 19,835 um2 | CI run at d53332d |
+| DRC errors (KLayout deck and Magic) | 0 | 0 | CI run at d53332d |
+| LVS | match, 75 devices and 11 ports | match, 44 devices and 9 ports | CI run at d53332d |
+| wiring capacitance, extracted | 1,687 fF | 1,354 fF | CI run at d53332d |
+| transistors after the finger merge | 72 from 291 | 27 from 102 | CI run at d53332d (`make pex`) |
 
-The channel's analog area is the two cells, 38,577 um2. The routes between them are not drawn: the
+The channel's analog area is the two cells, 40,254 um2. The routes between them are not drawn: the
 channel netlist places the input block 5 um left of the core and carries 10, 9, 3 and 1.5 fF of
 metal 3 on vbp, vbpc, the signal current and the fb-to-src join.
 
 `signoff run signoff/input.toml` judges the drawn input block alone: DRC, LVS, extraction and the
 op-amp loop of its extraction (the input bench, Tian's probe between fb and src, iout into an
 nfet_01v8_lvt diode of the ring's MND size that stands in for the core at each corner's zero-input
-ictl). In the CI run at ba88496 its margin was 81.6, 83.2 and 79.6 degrees at tt, ss_cold and
+ictl). In the CI run at d53332d its margin was 82.2, 85.5 and 78.9 degrees at tt, ss_cold and
 ff_hot, the worst of 0.1 and 0.5 V, against 55 degrees, and it ended SIGNOFF PASS. Its planted
 layout fault draws one output column too many in the V-to-I mirror (M10 of 240 um in place of
 210 um), and LVS caught it in the same run.
@@ -91,7 +91,7 @@ slow and fast Liberty with a 5 % derate.
 ## Results
 
 All figures in this section come from one whole CI run, `.ci/run` on a clean clone with an empty
-HOME on 2026-12-24 (commit ba88496), with the reports in `build/signoff/talvik/report.json`,
+HOME on 2026-12-24 (commit d53332d), with the reports in `build/signoff/talvik/report.json`,
 `build/signoff/core/report.json` and `build/signoff/input/report.json`. Every channel row simulates
 both drawn cells, the input block and the core, from their extractions (capacitance only, fingers
 merged), which the view column calls "extracted". The sndr and jitter rows come from the real-number
@@ -102,36 +102,44 @@ same figures. `doc/datasheet.rst` gives the same table with the pins, conditions
 | row | limit | tt | ss_cold | ff_hot | view | met |
 |---|---|---|---|---|---|---|
 | conversion_typical, span of mean counts 0.1 to 0.5 V (count) | at least 15.625, tt | 20.28 | | | extracted | yes |
-| conversion (count) | at least 15.625 | 20.28 | 17.22 | 19.22 | extracted | yes |
-| agreement, model against transistors, worst of 0.1, 0.3, 0.5 V (count) | at most 0.15 | 0.031 | 0.031 | 0.031 | model and extracted | yes |
-| sndr, -6 dBFS 1 kHz tone in 31 Hz to 10 kHz (dB) | at least 48 | 49.90 | 42.11 | 47.55 | model | no, ss_cold and ff_hot |
-| sndr_stretch (dB) | at least 54, stretch | 49.90 | 42.11 | 47.55 | model | no |
-| jitter_snr (dB) | at least 70, stretch | 68.73 | 68.80 | 67.95 | model | no |
-| f0, error from 80 MHz at the best code (%) | at most 2 | 0.579 | 0.787 | 0.615 | extracted | yes |
+| conversion (count) | at least 15.625 | 20.28 | 17.19 | 19.22 | extracted | yes |
+| agreement, model against transistors, worst of 0.1, 0.3, 0.5 V (count) | at most 0.15 | 0.031 | 0 | 0.031 | model and extracted | yes |
+| sndr, -6 dBFS 1 kHz tone in 31 Hz to 10 kHz (dB) | at least 48 | 49.91 | 42.07 | 47.54 | model | no, ss_cold and ff_hot |
+| sndr_stretch (dB) | at least 54, stretch | 49.91 | 42.07 | 47.54 | model | no |
+| jitter_snr (dB) | at least 70, stretch | 69.38 | 69.32 | 68.31 | model | no |
+| f0, error from 80 MHz at the best code (%) | at most 2 | 0.576 | 0.791 | 0.616 | extracted | yes |
 | trim code | | 14 | 13 | 25 | extracted | |
-| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.894 | 0.976 | 0.542 | extracted | yes |
-| trim codes of the 10 seeds | | 6 to 21 | 4 to 20 | 16 to 31 | extracted | |
+| f0_mismatch, worst of 10 seeds (%) | at most 2 | 0.925 | 0.807 | 1.644 | extracted | yes |
+| trim codes of the 10 seeds | | 6 to 22 | 4 to 20 | 16 to 31 | extracted | |
 | deviation (MHz) | at least 16 | 20.65 | 17.09 | 19.42 | extracted | yes |
-| nonlinearity (% of span) | at most 0.3 | 0.216 | 0.848 | 0.390 | extracted | no, ss_cold and ff_hot |
-| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 6.65 | 4.24 | 7.76 | extracted | yes |
-| phase_margin, op-amp loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 81.6 | 83.2 | 79.6 | extracted | yes |
-| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 73.5 | 77.1 | 74.5 | extracted | yes |
-| startup, worst of code 0, code 31 and the trimmed code (us) | at most 1 | 0.737 | 0.801 | 0.612 | extracted | yes |
-| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 135.29 | | | extracted | yes |
+| nonlinearity (% of span) | at most 0.3 | 0.217 | 0.850 | 0.390 | extracted | no, ss_cold and ff_hot |
+| gain_drift, -40 to 105 C at 1.8 V (%) | at most 15 | 6.64 | 4.24 | 7.77 | extracted | yes |
+| phase_margin, op-amp loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 82.3 | 85.6 | 79.0 | extracted | yes |
+| phase margin, cascode amplifier's loop, worst of 0.1 and 0.5 V (deg) | at least 55 | 74.0 | 77.4 | 75.2 | extracted | yes |
+| startup, worst of vin 0.1 and 0.5 V at code 0, code 31 and the trimmed code (us) | at most 1 | 0.691 | 0.819 | 0.633 | extracted | yes |
+| supply_current at 0.5 V, code 31 (uA) | at most 150, tt | 139.46 | | | extracted | yes |
 | logic_bench, failed checks | 0 | 0 | | | Icarus, clocked by the model | yes |
 | setup_slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 4.471 | | | OpenROAD flow | yes |
 | hold_slack (ns) | at least 0 | 0.117 | | | OpenROAD flow | yes |
 | route_violations | 0 | 0 | | | OpenROAD flow | yes |
 | core_f0, drawn core alone (%) | at most 2 | 0.917 | 0.671 | 0.429 | extracted (signoff's own) | yes |
-| input_phase_margin, drawn input block alone, worst of 0.1 and 0.5 V (deg) | at least 55 | 81.6 | 83.2 | 79.6 | extracted (signoff's own) | yes |
+| input_phase_margin, drawn input block alone, worst of 0.1 and 0.5 V (deg) | at least 55 | 82.2 | 85.5 | 78.9 | extracted (signoff's own) | yes |
 
 The loop bench gives two margins at each input, and signoff judges the smaller against the
 phase_margin row. We read the two loops apart from the bench's log. The core bench trims the drawn
 core with 8.41, 7.68 and 9.32 uA into iin at tt, ss_cold and ff_hot (codes 14, 13 and 24), with the
 reference bias from its schematic as that bench's current source. Both drawn cells passed DRC, LVS
 and extraction in the same run. signoff caught four of the five planted faults: the op-amp's small
-compensation, drawn and netlisted alike, at 31.5 degrees at ff_hot and 0.5 V, the early valid flag,
+compensation, drawn and netlisted alike, at 2.6 degrees at ff_hot and 0.5 V, the early valid flag,
 the floating ring capacitor, and the extra output column in the drawn V-to-I mirror.
+
+Start-up is the slowest of six supply ramps at each corner, at 0.1 and 0.5 V of input and at code 0,
+code 31 and the trimmed code. The slowest were 0.1 V and code 31 at tt (0.691 us) and ff_hot
+(0.633 us), and 0.5 V and code 0 at ss_cold (0.819 us), where the six ramps took 0.731 to 0.819 us.
+One ff_hot mismatch seed ends at code 31, the top of the range, 1.644 % below 80 MHz (78.685 MHz).
+The extracted input block lists its devices in another order since its bias row was redrawn, so each
+seed's random draws fall on other devices than in runs before 13b1973, and the ten seeds are not the
+same parts as in those runs.
 
 signoff's values file says "schematic" for the startup and supply rows, and its note names
 sky130_fd_sc_hd__dfxtp_1 as simulated from its SPICE netlist with no layout extracted: those two
@@ -139,7 +147,7 @@ benches load the buffer with the kit's seven flops, which are the kit's cells an
 It no longer names the bias or the V-to-I converter.
 
 Mean counts per sample over 32 valid samples at 0.1, 0.3 and 0.5 V were 28.63, 38.84 and 48.91 at
-tt, 30.50, 39.38 and 47.72 at ss_cold, and 29.81, 39.31 and 49.03 at ff_hot. The noiseless model,
+tt, 30.53, 39.38 and 47.72 at ss_cold, and 29.81, 39.31 and 49.03 at ff_hot. The noiseless model,
 fitted from the channel bench's own five tuning points, gave the same means within 0.031 count at
 every corner.
 
@@ -151,18 +159,18 @@ V-to-I converter now share one meter. The total is the one source that feeds eve
 
 | block (uA) | vin 0.1 V | vin 0.5 V |
 |---|---|---|
-| input block: reference and bias (4.8 uA reference) and V-to-I converter (extracted) | 16.14 | 35.29 |
+| input block: reference and bias (4.8 uA reference) and V-to-I converter (extracted) | 20.37 | 39.47 |
 | trim DAC at code 31 (schematic copy) | 20.92 | 20.92 |
-| ring and buffer (extracted core less the DAC copy) | 50.11 | 70.66 |
-| the seven counter flops' own current | 5.66 | 8.42 |
-| total | 92.83 | 135.29 |
+| ring and buffer (extracted core less the DAC copy) | 50.12 | 70.67 |
+| the seven counter flops' own current | 5.65 | 8.41 |
+| total | 97.06 | 139.46 |
 
 In the CI run at edf0e4f, on the schematics, the bias and the V-to-I converter drew 4.90 and 11.24 uA
 at 0.1 V and 4.90 and 30.36 uA at 0.5 V, 16.14 and 35.26 uA together.
 
 The fault that signoff could not count draws the ring's copy MNC at a quarter of the diode instead
 of a half, so the PMOS starvers carry half of ictl. Fitted to that ring, the model reads 47.53 dB at
-tt, 43.52 dB at ss_cold and 46.14 dB at ff_hot (the fault's own run in the same CI run). signoff
+tt, 43.50 dB at ss_cold and 46.12 dB at ff_hot (the fault's own run in the same CI run). signoff
 judges the sndr row over every corner, and that row already fails at ss_cold without the fault, so
 it cannot count the fault as caught, and the fault stands in `signoff/pending` as a listed miss. The
 agreement row, which passes, compares the model with the transistors of the same circuit, so a
@@ -180,7 +188,7 @@ Two binding rows are missed, and each stands in `signoff/pending` after its reco
 (`doc/design_failures.rst`). The locked limits name three records of them as out of reach
 (`doc/attempts/ring_sizing.rst`, `ring_skewed_drive.rst` and `ring_wide_switches.rst`):
 
-- The tuning nonlinearity is 0.848 % at ss_cold and 0.390 % at ff_hot. The ring's charge per cycle
+- The tuning nonlinearity is 0.850 % at ss_cold and 0.390 % at ff_hot. The ring's charge per cycle
   rises with ictl at ss_cold and falls with it at ff_hot, and the review of the ring stage showed
   that no sizing of this stage holds both corners (DR15 in `doc/design_review.rst`). The last
   round judged two more stages against a gate on the ring bench, and both failed it (design
@@ -189,52 +197,52 @@ Two binding rows are missed, and each stands in `signoff/pending` after its reco
   ff_hot with the recorded ring-to-channel differences, needed 149.0 uA of supply and rested after
   a supply ramp at tt and ss_cold. Switches four times wider halved the curvature at every corner
   but kept its sign change and cut the deviation at ss_cold to 8.92 MHz.
-- The model's SNDR is 42.11 dB at ss_cold and 47.55 dB at ff_hot. The tuning nonlinearity sets
+- The model's SNDR is 42.07 dB at ss_cold and 47.54 dB at ff_hot. The tuning nonlinearity sets
   ss_cold, and the 1/f noise of the ring's bias units with the nonlinearity sets ff_hot.
 
 The error budget (`doc/error_budget.rst`, from `make budget` on both extracted cells at all three
-corners, run at ba88496 with the steered trim DAC) gives a total of 49.0, 41.9 and 46.8 dB at tt,
+corners, run at 13b1973, the circuit of the CI run) gives a total of 48.9, 41.9 and 46.8 dB at tt,
 ss_cold and ff_hot, close to the model. The control current's 1/f row is 49.9, 49.1 and 49.5 dB
-against targets of 53, 52 and 52 dB, and the thermal and jitter row 70.6, 70.9 and 69.6 dB. Every
+against targets of 53, 52 and 52 dB, and the thermal and jitter row 70.8, 71.0 and 69.8 dB. Every
 noise figure is an estimate from .noise.
 
 `make crossings` ran the loop, mirror, startup and tuning benches at the four crossings of the
-specification's ranges on 2026-12-24, with both drawn cells extracted and the steered trim DAC
-(`doc/crossings.rst`). The op-amp loop kept 79.7 to 84.3 degrees and the cascode loop 75.0 to
-80.2 degrees, the mirror's own nonlinearity was at most 0.0133 % (ff_passives_high), and the top
-of the tuning sweep stayed at 104.65 MHz or below (M = 1.4). Start-up, the worst of code 0, code 31
-and the trimmed code, took 0.725, 0.662, 0.651 and 0.737 us at ss_cold_high_supply,
-ff_hot_low_supply, ff_passives_high and ss_passives_low. The deviation falls to 13.96 MHz with ff
+specification's ranges on 2026-12-24 at 13b1973, the circuit of the CI run, with both drawn cells
+extracted (`doc/crossings.rst`). The op-amp loop kept 79.0 to 86.2 degrees and the cascode loop
+75.7 to 80.7 degrees, the mirror's own nonlinearity was at most 0.0133 % (ff_passives_high), and
+the top of the tuning sweep stayed at 104.65 MHz or below (M = 1.4). Start-up, the worst of 0.1 and
+0.5 V at code 0, code 31 and the trimmed code, took 0.758, 0.659, 0.643 and 0.747 us at
+ss_cold_high_supply, ff_hot_low_supply, ff_passives_high and ss_passives_low. The deviation falls to 13.96 MHz with ff
 devices and passives high at 105 C and 1.98 V, where the trim ends at code 31 with 77.29 MHz, and
 the nonlinearity is 1.154 % with ss devices and passives low at -40 C and 1.62 V and 0.310 % with
 ss devices at -40 C and 1.98 V. These cases stand in `signoff/pending`.
 
 `doc/design_failures.rst` gives the causes of every failure met, and `doc/design_review.rst` keeps
-the review findings, DR1 to DR36, with the run or test that covers each.
+the review findings, DR1 to DR37, with the run or test that covers each.
 
 ## Run time
 
 The final whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24, commit
-ba88496) took 184.2 CPU minutes (182.4 user and 1.8 system, from the shell's accounting of everything
-the script started) and 1584 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for
-core and input. That is over the project's cap of 150 CPU minutes, and at 184 CPU minutes a 2-core
-machine needs about 92 minutes, inside CI's 120. The wall time is inside the 30 minutes.
+d53332d) took 189.9 CPU minutes (187.5 user and 2.4 system, from the shell's accounting of everything
+the script started) and 1607 s of wall time, and ended SIGNOFF OPEN for talvik and SIGNOFF PASS for
+core and input. That is over the project's cap of 150 CPU minutes, and at 190 CPU minutes a 2-core
+machine needs about 95 minutes, inside CI's 120. The wall time is inside the 30 minutes. A whole CI
+run of the commit before it, whose small-compensation fault did not apply and so ran no
+simulation, took 180.2 CPU minutes and 1546 s with the same row figures.
 
-The same CI at 9afde01 measured 135.3 CPU minutes and 1184 s on the machine of that run. The
-start-up bench below accounts for about 7 of the 49 CPU minutes more, and the rest was not traced to
-a bench. On this machine one channel transient (36 samples, 18.6 us, the counter through d_cosim,
-seven whole flops on the buffer) takes 555 s of CPU alone with the steered DAC and 546 s with the
-switched one, so the DAC does not slow the channel. The CPU accounting here moves with the load: a
-0.56 us frequency run took 11.0 s of CPU alone, 12.0 to 12.6 s with eight copies at once and 15.4 s
-with sixteen, and a second whole CI run of the same simulations (commit 45a5c93, which only held the
-benches to one simulation a core and was reverted) took 227.7 CPU minutes and 2065 s, with
-identical figures.
+The same CI at 9afde01 measured 135.3 CPU minutes and 1184 s on the machine of that run, and at
+ba88496, before the start-up bench ran both inputs, 184.2 CPU minutes and 1584 s. No whole run was
+broken down by bench. On this machine one channel transient (36 samples, 18.6 us, the counter
+through d_cosim, seven whole flops on the buffer) takes 555 s of CPU alone, so the nine channel
+transients are about 83 CPU minutes of the total, and the 54 trims that the benches and the
+quarter-copy fault run (4 to 5 frequency runs each) about 46. The CPU accounting here moves with
+the load: a 0.56 us frequency run took 11.0 s of CPU alone, 12.0 to 12.6 s with eight copies at
+once and 15.4 s with sixteen.
 
-The start-up bench now trims and runs three codes, a reference and a ramp each, for 8.4 CPU minutes
-over the three corners (scratch run `startup_steered`), where the deck at code 0 took about
-0.6 CPU minutes a corner. By the single runs above, the nine channel transients are about
-83 CPU minutes of the total, and the 54 trims that the benches and the quarter-copy fault run
-(4 to 5 frequency runs each) about 46. No whole run was broken down by bench.
+The start-up bench trims and then runs six cases, 0.1 and 0.5 V at three codes, each a reference
+run and a ramp. At ss_cold alone it took 5.7 CPU minutes (`signoff sim` of the startup bench,
+2026-12-24), against 11.3 on the slower op-amp, whose 0.5 V ramps were not steady in 1.2 us and
+ran again for 4.8 us.
 
 ## Running it
 
@@ -307,7 +315,7 @@ fails when any item of the three reports gave no figure.
 | tuning | trim, then nine DC points from 0.1 to 0.5 V; deviation and best-fit nonlinearity |
 | drift | trim and two-point calibration (0.15 and 0.45 V) at 27 C and 1.8 V, gain at -40 and 105 C |
 | trim | codes 0 and 31 predict the code for 80 MHz at 0.3 V, then it and its neighbour on the side of the prediction are measured, one code more while 80 MHz lies beyond the pair |
-| startup | trim, then a 100 ns ramp of supply, reference and high trim pins at 0.1 V with no initial condition, at code 0, code 31 and the trimmed code; each code's time to within 5 % of the frequency of a run from its operating point, the worst code as the figure |
+| startup | trim, then a 100 ns ramp of supply, reference and high trim pins with no initial condition, at 0.1 and 0.5 V and at code 0, code 31 and the trimmed code; each case's time to within 5 % of the frequency of a run from its operating point, the worst case as the figure |
 | supply | analog supply current at code 31 over whole periods, reference included |
 | loop | Tian's probe between fb and src (op-amp loop) and in the cascode amplifier's loop, the input block loaded by the oscillator core |
 | input | the drawn input block alone: Tian's probe between fb and src, iout into an nfet_01v8_lvt diode of the ring's MND size held at each corner's zero-input ictl, at 0.1 and 0.5 V (signoff/input.toml) |
