@@ -243,8 +243,8 @@ def _ramp(corner, folder, vin, code, stop):
 
 
 def startup(corner, folder, vin, code):
-    """Start-up time at one input and trim code from a supply ramp, the steady frequency it is held to, and
-    whether the ring reached it.
+    """Start-up time at one input and trim code from a supply ramp, the steady frequency it is held
+    to, and whether the ring reached it.
 
     The steady frequency comes from a run that starts at its operating point with the same
     sources, so a ring whose frequency still creeps at the end of the ramp run is not read as
